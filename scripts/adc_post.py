@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Codes, reference settling, power and timing of an adc bench run."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = 256
+BITS = 8
+PREROLL = 1
+RECORD = 16
+LOGIC_POWER_MW = 0.15
+
+COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.trkth)", "v(xadc.clkc)",
+           "v(xadc.vrefp)", "v(xadc.vrefn)", "vvdd#branch", "vvddh#branch")
+STIMULUS = ("stim_fin_hz", "stim_amplitude_v", "stim_phase_rad", "stim_vfs_v", "stim_vdd_v", "stim_vddh_v")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_stimulus(log_path):
+    """The stimulus values that the deck printed into its log."""
+    if not log_path.is_file():
+        raise MeasurementError(f"no log at {log_path}")
+    found = {}
+    for line in log_path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(stim_\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"unreadable value in '{line.strip()}'") from None
+    missing = [name for name in STIMULUS if name not in found]
+    if missing:
+        raise MeasurementError(f"the log lacks {', '.join(missing)}")
+    return found
+
+
+def read_waves(path):
+    """The saved vectors as {name: array}, with every column of COLUMNS present."""
+    if not path.is_file():
+        raise MeasurementError(f"no waveform file at {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no data")
+    header = lines[0].split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks the columns {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where {len(header)} belong")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unreadable number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+def crossings(time, signal, level, rising):
+    """Times where the signal crosses the level in one direction, interpolated linearly."""
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+def decode(waves, stimulus):
+    """Sampling instants, EOC and codes of every conversion in the run."""
+    time = waves["time"]
+    logic_level = stimulus["stim_vdd_v"] / 2
+    clock_edges = crossings(time, waves["v(clk)"], logic_level, rising=True)
+    samples = crossings(time, waves["v(xadc.trkth)"], stimulus["stim_vddh_v"] / 2, rising=False)
+    eoc_edges = crossings(time, waves["v(eoc)"], logic_level, rising=True)
+    if len(clock_edges) < 2:
+        raise MeasurementError("the clock has fewer than two rising edges")
+    period = float(np.median(np.diff(clock_edges)))
+
+    conversions = []
+    for index, sample in enumerate(samples):
+        end = samples[index + 1] if index + 1 < len(samples) else sample + 12 * period
+        eoc = eoc_edges[(eoc_edges > sample) & (eoc_edges < end)]
+        conversion = {"sample": sample, "eoc": len(eoc) > 0, "code": None}
+        before = clock_edges[clock_edges <= sample]
+        conversion["aperture"] = sample - before[-1] if len(before) else math.nan
+        if len(eoc):
+            # DOUT changes on the rising edge after EOC, so each bit is read half a period later
+            edges = clock_edges[clock_edges > eoc[0]][:BITS]
+            if len(edges) == BITS and edges[-1] + period / 2 <= time[-1]:
+                levels = value_at(time, waves["v(dout)"], edges + period / 2) > logic_level
+                conversion["code"] = int(sum(int(bit) << (BITS - 1 - place) for place, bit in enumerate(levels)))
+        conversions.append(conversion)
+    return conversions, clock_edges, period
+
+
+def fit_codes(codes, ideal):
+    """Least-squares gain and offset of the codes against the ideal code positions."""
+    gain, offset = np.polyfit(ideal, codes, 1)
+    if not 0.5 < gain < 2:
+        raise MeasurementError(f"fitted gain {gain:.3f} codes per ideal code: the record is inverted or scaled, not a converter to judge")
+    predicted = gain * ideal + offset
+    nearest = np.clip(np.floor(predicted + 0.5), 0, CODES - 1)
+    return gain, offset, np.abs(codes - nearest), np.abs(codes - predicted)
+
+
+def measure(waves, stimulus):
+    conversions, clock_edges, period = decode(waves, stimulus)
+    if len(conversions) < PREROLL + RECORD + 1:
+        raise MeasurementError(f"{len(conversions)} sampling instants, where the record needs {PREROLL + RECORD + 1}")
+    record = conversions[PREROLL:PREROLL + RECORD]
+    window = (record[0]["sample"], conversions[PREROLL + RECORD]["sample"])
+    vfs = stimulus["stim_vfs_v"]
+    lsb = vfs / CODES
+
+    # Codes against the input at each sampling instant
+    coded = [conversion for conversion in record if conversion["code"] is not None]
+    if len(coded) < 3:
+        raise MeasurementError("fewer than three conversions of the record gave a code")
+    instants = np.array([conversion["sample"] for conversion in coded])
+    codes = np.array([conversion["code"] for conversion in coded], dtype=float)
+    differential = 2 * stimulus["stim_amplitude_v"] * np.sin(2 * math.pi * stimulus["stim_fin_hz"] * instants + stimulus["stim_phase_rad"])
+    ideal = CODES / 2 + CODES * differential / vfs
+    gain, offset, errors, residuals = fit_codes(codes, ideal)
+
+    # Reference settling at each comparator decision
+    time = waves["time"]
+    reference = waves["v(xadc.vrefp)"] - waves["v(xadc.vrefn)"]
+    decisions = crossings(time, waves["v(xadc.clkc)"], stimulus["stim_vdd_v"] / 2, rising=True)
+    worst_settle = 0.0
+    for conversion in record:
+        settled = value_at(time, reference, conversion["sample"])
+        fired = decisions[decisions > conversion["sample"]][:BITS]
+        if len(fired) != BITS or fired[-1] > conversion["sample"] + BITS * period:
+            raise MeasurementError(f"fewer than {BITS} comparator decisions in the {BITS} periods after the sample at {conversion['sample'] * 1e9:.2f} ns")
+        worst_settle = max(worst_settle, float(np.max(np.abs(value_at(time, reference, fired) - settled))))
+
+    # Power over the record
+    inside = (time >= window[0]) & (time <= window[1])
+    span = time[inside][-1] - time[inside][0]
+    charge_vdd = np.trapezoid(waves["vvdd#branch"][inside], time[inside])
+    charge_vddh = np.trapezoid(waves["vvddh#branch"][inside], time[inside])
+    analog_mw = -(stimulus["stim_vdd_v"] * charge_vdd + stimulus["stim_vddh_v"] * charge_vddh) / span * 1e3
+    settled_reference = value_at(time, reference, np.array([conversion["sample"] for conversion in record]))
+
+    return {
+        "conversions": record,
+        "ideal": dict(zip(instants, ideal)),
+        "code_error_lsb": float(np.max(errors)),
+        "code_residual_lsb": float(np.max(residuals)),
+        "eoc_missed": sum(not conversion["eoc"] for conversion in record),
+        "ref_settle_lsb": worst_settle / lsb,
+        "power_mw": analog_mw + LOGIC_POWER_MW,
+        "power_analog_mw": analog_mw,
+        "power_logic_budget_mw": LOGIC_POWER_MW,
+        "fs_fit_v": vfs / gain,
+        "vfs_v": 2 * float(np.mean(settled_reference)),
+        "fit_offset_lsb": gain * CODES / 2 + offset - (CODES / 2 - 0.5),
+        "aperture_ns": float(np.mean([conversion["aperture"] for conversion in record])) * 1e9,
+        "clock_period_ns": period * 1e9,
+    }
+
+
+def report(result):
+    lines = ["conversion  sample_ns  eoc  code  ideal"]
+    for number, conversion in enumerate(result["conversions"], start=1):
+        ideal = result["ideal"].get(conversion["sample"])
+        code = "-" if conversion["code"] is None else str(conversion["code"])
+        ideal_text = "-" if ideal is None else f"{ideal:.2f}"
+        lines.append(f"{number:10d}  {conversion['sample'] * 1e9:9.3f}  {int(conversion['eoc']):3d}  {code:>4}  {ideal_text}")
+    names = ("code_error_lsb", "code_residual_lsb", "eoc_missed", "ref_settle_lsb", "power_mw", "power_analog_mw",
+             "power_logic_budget_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb", "aperture_ns", "clock_period_ns")
+    lines += [f"{name} = {result[name]:.6g}" for name in names]
+    fs_error = (result["fs_fit_v"] / result["vfs_v"] - 1) * 100
+    lines.append(f"fs_fit_error_pct = {fs_error:.6g}")
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        stimulus = read_stimulus(folder / "run.log")
+        result = measure(read_waves(folder / "adc_waves.txt"), stimulus)
+    except MeasurementError as error:
+        print(f"adc_post: error: {error}", file=sys.stderr)
+        return 1
+    print(report(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

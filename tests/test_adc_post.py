@@ -1,0 +1,114 @@
+"""Known-answer tests of the adc bench's measurement (scripts/adc_post.py)."""
+
+import os
+import re
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+import synthetic_adc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "adc_post"
+POST = ROOT / "scripts" / "adc_post.py"
+
+
+def run_post(name, **case):
+    folder = CASES / name
+    synthetic_adc.write_case(folder, **case)
+    done = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done.returncode, figures, done.stderr
+
+
+class KnownRecords(unittest.TestCase):
+
+    def test_clean_record(self):
+        code, figures, error = run_post("clean", settle_errors={3: 0.25})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 0)
+        self.assertLess(figures["code_residual_lsb"], 0.6)
+        self.assertEqual(figures["eoc_missed"], 0)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0.25, delta=0.01)
+        self.assertAlmostEqual(figures["power_mw"], 1.2 * 1.0 + 3.3 * 0.5 + 0.15, delta=0.01)
+        self.assertAlmostEqual(figures["aperture_ns"], 0.8, delta=0.02)
+        self.assertAlmostEqual(figures["vfs_v"], 0.9, delta=1e-6)
+        self.assertAlmostEqual(figures["fs_fit_v"], 0.9, delta=0.02)
+        self.assertAlmostEqual(figures["clock_period_ns"], 8.333, delta=0.01)
+
+    def test_low_range_lsb(self):
+        code, figures, error = run_post("low_range", vfs=0.45, settle_errors={5: 0.25}, code_errors={7: 2})
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0.25, delta=0.01)
+        self.assertEqual(figures["code_error_lsb"], 2)
+        self.assertAlmostEqual(figures["vfs_v"], 0.45, delta=1e-6)
+
+    def test_worst_code_error_early(self):
+        code, figures, error = run_post("code_early", code_errors={2: 3, 14: -1})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+
+    def test_worst_code_error_late(self):
+        code, figures, error = run_post("code_late", code_errors={2: -1, 14: 3})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+
+    def test_preroll_is_not_judged(self):
+        code, figures, error = run_post("preroll", code_errors={0: 5}, settle_errors={0: 3})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 0)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0, delta=1e-6)
+
+    def test_worst_settle_first(self):
+        code, figures, error = run_post("settle_first", settle_errors={1: 0.4, 16: -0.2})
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
+
+    def test_worst_settle_last(self):
+        code, figures, error = run_post("settle_last", settle_errors={1: 0.2, 16: -0.4})
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
+
+    def test_missing_eoc_counted(self):
+        code, figures, error = run_post("eoc_missing", missing_eoc=(5, 9))
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["eoc_missed"], 2)
+        self.assertEqual(figures["code_error_lsb"], 0)
+
+
+class BadRecords(unittest.TestCase):
+
+    def test_inverted_converter_fails(self):
+        code, _, error = run_post("inverted", inverted=True)
+        self.assertNotEqual(code, 0)
+        self.assertIn("inverted", error)
+
+    def test_garbled_line_fails(self):
+        code, _, error = run_post("garbled", garble=True)
+        self.assertNotEqual(code, 0)
+        self.assertIn("unreadable", error)
+
+    def test_missing_stimulus_fails(self):
+        code, _, error = run_post("no_stimulus", drop_stimulus="stim_fin_hz")
+        self.assertNotEqual(code, 0)
+        self.assertIn("stim_fin_hz", error)
+
+    def test_truncated_record_fails(self):
+        code, _, error = run_post("truncated", stop=1.2e-6)
+        self.assertNotEqual(code, 0)
+        self.assertIn("sampling instants", error)
+
+    def test_missing_file_fails(self):
+        folder = CASES / "no_waves"
+        synthetic_adc.write_case(folder)
+        (folder / "adc_waves.txt").unlink()
+        done = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no waveform file", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -48,7 +48,10 @@ CEOC EOC 0 50f
 XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
-.tran 20p {tstop} 0 0.5n
+* Trapezoidal steps at the default reltol keep the whole-converter run within
+* CI's time.
+.option method=trap reltol=1e-3
+.tran 20p {tstop} 0 1n
 
 .control
 save v(clk) v(eoc) v(dout) v(xadc.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch

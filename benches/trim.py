@@ -128,13 +128,16 @@ def main():
     with open(deck_path, "w") as handle:
         handle.write(text)
 
+    # Keep stderr apart, because its notes (gmin stepping) can land in the
+    # middle of a buffered stdout line and garble the search.
     run = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     with open(log_path, "w") as handle:
         handle.write(run.stdout)
+        handle.write(run.stderr)
     if run.returncode != 0:
         fail(f"ngspice exited with {run.returncode}, see {log_path}")
-    if re.search(r"^\s*error", run.stdout, re.IGNORECASE | re.MULTILINE):
+    if re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
         fail(f"ngspice reported an error, see {log_path}")
 
     # read back the search, the choice and the corner point

@@ -1,0 +1,335 @@
+arorangesar sampling network, track error at the steepest slope of the 87 % FS record
+
+* Timing follows the conversion: each cycle tracks for four clocks, samples at the
+* fifth CLK edge and holds for one clock. The first two cycles sample a still input
+* and give the array's attenuation. The next eight sample a triangle whose slope is
+* that of the 1.875 MHz sine at its zero crossing, up through the range and back down.
+.param tclk = 8.3333n
+.param tcycle = {5*tclk}
+.param fin = 1.875e6
+.param vfs = {0.45 + 0.45*range_high}
+.param lsb = {vfs/256}
+.param amplitude = {0.87*vfs/4}
+.param tramp = {1/(3.14159265358979*fin)}
+.csparam lsb_v = {lsb}
+.csparam tcycle_s = {tcycle}
+.csparam half_vdd = {vdd/2}
+.csparam half_vddh = {vddh/2}
+.csparam vdd_v = {vdd}
+
+* supplies
+VVDD VDD 0 {vdd}
+VVDDH VDDH 0 {vddh}
+
+* References are another block. Here each comes from a source behind 300 ohm, the
+* follower's output resistance budget, with 1 pF of MIM on the line.
+VREFPS REFPS 0 {0.7125 + 0.1125*range_high}
+RREFP REFPS VREFP 300
+XCREFP VREFP 0 cap_cmim w=25.8u l=25.8u
+VREFNS REFNS 0 {0.4875 - 0.1125*range_high}
+RREFN REFNS VREFN 300
+XCREFN VREFN 0 cap_cmim w=25.8u l=25.8u
+VCMS CMS 0 0.6
+RCM CMS VCM 300
+XCCM VCM 0 cap_cmim w=25.8u l=25.8u
+
+* input, 100 ohm per side
+VINPS INPS 0 dc 0.6 pwl(0 {0.6 - 0.6*amplitude} {tcycle} {0.6 - 0.6*amplitude}
++ {tcycle + 1n} {0.6 + 0.6*amplitude} {2*tcycle} {0.6 + 0.6*amplitude}
++ {2*tcycle + 1n} {0.6 - amplitude} {2*tcycle + 12n} {0.6 - amplitude}
++ {2*tcycle + 12n + tramp} {0.6 + amplitude} {2*tcycle + 12n + 2*tramp} {0.6 - amplitude})
+VINNS INNS 0 dc 0.6 pwl(0 {0.6 + 0.6*amplitude} {tcycle} {0.6 + 0.6*amplitude}
++ {tcycle + 1n} {0.6 - 0.6*amplitude} {2*tcycle} {0.6 - 0.6*amplitude}
++ {2*tcycle + 1n} {0.6 + amplitude} {2*tcycle + 12n} {0.6 + amplitude}
++ {2*tcycle + 12n + tramp} {0.6 - amplitude} {2*tcycle + 12n + 2*tramp} {0.6 + amplitude})
+RINP INPS VINP 100
+RINN INNS VINN 100
+
+* Logic levels with 100 ps edges into kit buffers, as from the SAR logic. HI6 pulses
+* in every hold to move the MSB pair through VREFP and VREFN and back before the
+* held value is read. The dc values set the track state for the switch resistance runs.
+VTRK TRKA 0 dc {vdd} pulse({vdd} 0 {4*tclk} 100p 100p {tclk - 100p} {tcycle})
+VTRKT TRKTA 0 dc {vdd} pulse({vdd} 0 {4*tclk} 100p 100p {tclk - 100p} {tcycle})
+VHI6 HI6A 0 dc 0 pulse(0 {vdd} {4*tclk + 1.5n} 100p 100p 3n {tcycle})
+VHI HIA 0 dc 0
+VLO LOA 0 dc 0
+
+XBTRK TRK TRKA VDD 0 sg13g2_buf_2
+XBTRKT TRKT TRKTA VDD 0 sg13g2_buf_2
+XBHI6 HI6 HI6A VDD 0 sg13g2_buf_2
+XBHI5 HI5 HIA VDD 0 sg13g2_buf_2
+XBHI4 HI4 HIA VDD 0 sg13g2_buf_2
+XBHI3 HI3 HIA VDD 0 sg13g2_buf_2
+XBHI2 HI2 HIA VDD 0 sg13g2_buf_2
+XBHI1 HI1 HIA VDD 0 sg13g2_buf_2
+XBHI0 HI0 HIA VDD 0 sg13g2_buf_2
+XBLO6 LO6 LOA VDD 0 sg13g2_buf_2
+XBLO5 LO5 LOA VDD 0 sg13g2_buf_2
+XBLO4 LO4 LOA VDD 0 sg13g2_buf_2
+XBLO3 LO3 LOA VDD 0 sg13g2_buf_2
+XBLO2 LO2 LOA VDD 0 sg13g2_buf_2
+XBLO1 LO1 LOA VDD 0 sg13g2_buf_2
+XBLO0 LO0 LOA VDD 0 sg13g2_buf_2
+
+* level shifters
+XLSTRK TRK TRKH TRKHB VDD VDDH 0 sar_lvlshift
+XLSTRKT TRKT TRKTH TRKTHB VDD VDDH 0 sar_lvlshift
+XLSHI6 HI6 HI6H HI6HB VDD VDDH 0 sar_lvlshift
+XLSHI5 HI5 HI5H HI5HB VDD VDDH 0 sar_lvlshift
+XLSHI4 HI4 HI4H HI4HB VDD VDDH 0 sar_lvlshift
+XLSHI3 HI3 HI3H HI3HB VDD VDDH 0 sar_lvlshift
+XLSHI2 HI2 HI2H HI2HB VDD VDDH 0 sar_lvlshift
+XLSHI1 HI1 HI1H HI1HB VDD VDDH 0 sar_lvlshift
+XLSHI0 HI0 HI0H HI0HB VDD VDDH 0 sar_lvlshift
+XLSLO6 LO6 LO6H LO6HB VDD VDDH 0 sar_lvlshift
+XLSLO5 LO5 LO5H LO5HB VDD VDDH 0 sar_lvlshift
+XLSLO4 LO4 LO4H LO4HB VDD VDDH 0 sar_lvlshift
+XLSLO3 LO3 LO3H LO3HB VDD VDDH 0 sar_lvlshift
+XLSLO2 LO2 LO2H LO2HB VDD VDDH 0 sar_lvlshift
+XLSLO1 LO1 LO1H LO1HB VDD VDDH 0 sar_lvlshift
+XLSLO0 LO0 LO0H LO0HB VDD VDDH 0 sar_lvlshift
+
+* top-plate switches
+XSAMPP TOPP VCM TRKTH TRKTHB VDDH 0 sar_sampler
+XSAMPN TOPN VCM TRKTH TRKTHB VDDH 0 sar_sampler
+
+* bottom-plate switches, P side
+XSWP6 BP6 VINP TRKH HI6H LO6H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
+XSWP5 BP5 VINP TRKH HI5H LO5H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
+XSWP4 BP4 VINP TRKH HI4H LO4H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
+XSWP3 BP3 VINP TRKH HI3H LO3H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
+XSWP2 BP2 VINP TRKH HI2H LO2H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
+XSWP1 BP1 VINP TRKH HI1H LO1H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
+XSWP0 BP0 VINP TRKH HI0H LO0H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+XSWPD BPD VINP TRKH 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+
+* bottom-plate switches, N side, HI and LO swapped
+XSWN6 BN6 VINN TRKH LO6H HI6H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
+XSWN5 BN5 VINN TRKH LO5H HI5H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
+XSWN4 BN4 VINN TRKH LO4H HI4H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
+XSWN3 BN3 VINN TRKH LO3H HI3H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
+XSWN2 BN2 VINN TRKH LO2H HI2H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
+XSWN1 BN1 VINN TRKH LO1H HI1H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
+XSWN0 BN0 VINN TRKH LO0H HI0H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+XSWND BND VINN TRKH 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+
+XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND sar_capdac
+
+* comparator input, estimate until sar_comparator is in
+XCMPP TOPP 0 cparasitic c=10f
+XCMPN TOPN 0 cparasitic c=10f
+
+* wire loads, estimates
+XWTOPP TOPP 0 cparasitic c=30f
+XWTOPN TOPN 0 cparasitic c=30f
+XWBP6 BP6 0 cparasitic c=21.2f
+XWBP5 BP5 0 cparasitic c=11.6f
+XWBP4 BP4 0 cparasitic c=6.8f
+XWBP3 BP3 0 cparasitic c=4.4f
+XWBP2 BP2 0 cparasitic c=3.2f
+XWBP1 BP1 0 cparasitic c=2.6f
+XWBP0 BP0 0 cparasitic c=2.3f
+XWBPD BPD 0 cparasitic c=2.3f
+XWBN6 BN6 0 cparasitic c=21.2f
+XWBN5 BN5 0 cparasitic c=11.6f
+XWBN4 BN4 0 cparasitic c=6.8f
+XWBN3 BN3 0 cparasitic c=4.4f
+XWBN2 BN2 0 cparasitic c=3.2f
+XWBN1 BN1 0 cparasitic c=2.6f
+XWBN0 BN0 0 cparasitic c=2.3f
+XWBND BND 0 cparasitic c=2.3f
+XWVREFP VREFP 0 cparasitic c=150f
+XWVREFN VREFN 0 cparasitic c=150f
+XWVCM VCM 0 cparasitic c=150f
+XWVINP VINP 0 cparasitic c=50f
+XWVINN VINN 0 cparasitic c=50f
+XWTRK TRKH 0 cparasitic c=10f
+XWTRKT TRKTH 0 cparasitic c=10f
+XWTRKTB TRKTHB 0 cparasitic c=10f
+XWHI6 HI6H 0 cparasitic c=10f
+XWHI5 HI5H 0 cparasitic c=10f
+XWHI4 HI4H 0 cparasitic c=10f
+XWHI3 HI3H 0 cparasitic c=10f
+XWHI2 HI2H 0 cparasitic c=10f
+XWHI1 HI1H 0 cparasitic c=10f
+XWHI0 HI0H 0 cparasitic c=10f
+XWLO6 LO6H 0 cparasitic c=10f
+XWLO5 LO5H 0 cparasitic c=10f
+XWLO4 LO4H 0 cparasitic c=10f
+XWLO3 LO3H 0 cparasitic c=10f
+XWLO2 LO2H 0 cparasitic c=10f
+XWLO1 LO1H 0 cparasitic c=10f
+XWLO0 LO0H 0 cparasitic c=10f
+
+* test currents for the switch resistances, zero in the transient
+ITP6 0 BP6 dc 0
+ITP5 0 BP5 dc 0
+ITP4 0 BP4 dc 0
+ITP3 0 BP3 dc 0
+ITP2 0 BP2 dc 0
+ITP1 0 BP1 dc 0
+ITP0 0 BP0 dc 0
+ITN6 0 BN6 dc 0
+ITN5 0 BN5 dc 0
+ITN4 0 BN4 dc 0
+ITN3 0 BN3 dc 0
+ITN2 0 BN2 dc 0
+ITN1 0 BN1 dc 0
+ITN0 0 BN0 dc 0
+ICVINP VINP 0 dc 0
+ICVINN VINN 0 dc 0
+ICVREFP VREFP 0 dc 0
+ICVREFN VREFN 0 dc 0
+ICVCM VCM 0 dc 0
+
+* KLU, because the default solver's pivoting makes this deck ten times slower at ss_cold
+.option klu
+.tran 10p {10*tcycle} 0 0.2n
+
+.control
+save v(xsampp.g) v(topp) v(topn) v(inps) v(inns) v(trk) v(trkt) v(hi6) v(trkh) v(trkth) v(trkthb) v(hi6h)
++ v(xswp6.sn) v(xswp5.sn) v(xswp4.sn) v(xswp3.sn) v(xswp2.sn) v(xswp1.sn) v(xswp0.sn) v(xswpd.sn)
++ v(xswn6.sn) v(xswn5.sn) v(xswn4.sn) v(xswn3.sn) v(xswn2.sn) v(xswn1.sn) v(xswn0.sn) v(xswnd.sn)
++ v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0)
++ v(vinp) v(vrefp) v(vrefn) v(vcm)
+run
+let vindiff = v(inps) - v(inns)
+let vtopdiff = v(topp) - v(topn)
+
+* sampling instants, input there, and held value at the end of each hold
+let vinput = vector(10)
+let vheld = vector(10)
+let cycle = 0
+while cycle < 10
+  let edge = cycle + 1
+  meas tran tedge when v(xsampp.g)=$&half_vddh fall=$&edge
+  meas tran vin find vindiff at=$&tedge
+  let tread = (cycle + 1)*tcycle_s - 0.3e-9
+  meas tran vtop find vtopdiff at=$&tread
+  let vinput[cycle] = vin
+  let vheld[cycle] = vtop
+  let cycle = cycle + 1
+end
+
+* Attenuation from the two still samples, then every ramp sample referred back to
+* the input. A static offset stays in the error.
+let attenuation = -(vheld[1] - vheld[0])/(vinput[1] - vinput[0])
+let errors = abs(-vheld/attenuation - vinput)/lsb_v
+let track_error_lsb = vecmax(errors[2,9])
+
+* top-plate common mode after sampling, for the comparator's input range
+let vtopcm = (v(topp) + v(topn))/2 - v(vcm)
+let tread = tcycle_s - 0.3e-9
+meas tran vcmshift find vtopcm at=$&tread
+let top_cm_mv = 1e3*vcmshift
+
+* level shifter delay, worst edge of the three that switch
+meas tran dtrkf trig v(trk) val=$&half_vdd fall=1 targ v(trkh) val=$&half_vddh fall=1
+meas tran dtrkr trig v(trk) val=$&half_vdd rise=1 targ v(trkh) val=$&half_vddh rise=1
+meas tran dtopf trig v(trkt) val=$&half_vdd fall=1 targ v(trkth) val=$&half_vddh fall=1
+meas tran dtopr trig v(trkt) val=$&half_vdd rise=1 targ v(trkth) val=$&half_vddh rise=1
+meas tran dtopbr trig v(trkt) val=$&half_vdd fall=1 targ v(trkthb) val=$&half_vddh rise=1
+meas tran dtopbf trig v(trkt) val=$&half_vdd rise=1 targ v(trkthb) val=$&half_vddh fall=1
+meas tran dhir trig v(hi6) val=$&half_vdd rise=1 targ v(hi6h) val=$&half_vddh rise=1
+meas tran dhif trig v(hi6) val=$&half_vdd fall=1 targ v(hi6h) val=$&half_vddh fall=1
+let lvlshift_ns = 1e9*max(max(max(dtrkf, dtrkr), max(dtopf, dtopr)), max(max(dtopbr, dtopbf), max(dhir, dhif)))
+
+* input switches open after the top plate, earliest of the sixteen
+meas tran ttop when v(xsampp.g)=$&half_vddh fall=1
+meas tran tp6 when v(xswp6.sn)=$&half_vddh fall=1
+meas tran tp5 when v(xswp5.sn)=$&half_vddh fall=1
+meas tran tp4 when v(xswp4.sn)=$&half_vddh fall=1
+meas tran tp3 when v(xswp3.sn)=$&half_vddh fall=1
+meas tran tp2 when v(xswp2.sn)=$&half_vddh fall=1
+meas tran tp1 when v(xswp1.sn)=$&half_vddh fall=1
+meas tran tp0 when v(xswp0.sn)=$&half_vddh fall=1
+meas tran tpd when v(xswpd.sn)=$&half_vddh fall=1
+meas tran tn6 when v(xswn6.sn)=$&half_vddh fall=1
+meas tran tn5 when v(xswn5.sn)=$&half_vddh fall=1
+meas tran tn4 when v(xswn4.sn)=$&half_vddh fall=1
+meas tran tn3 when v(xswn3.sn)=$&half_vddh fall=1
+meas tran tn2 when v(xswn2.sn)=$&half_vddh fall=1
+meas tran tn1 when v(xswn1.sn)=$&half_vddh fall=1
+meas tran tn0 when v(xswn0.sn)=$&half_vddh fall=1
+meas tran tnd when v(xswnd.sn)=$&half_vddh fall=1
+let topen = min(min(min(min(tp6, tp5), min(tp4, tp3)), min(min(tp2, tp1), min(tp0, tpd))), min(min(min(tn6, tn5), min(tn4, tn3)), min(min(tn2, tn1), min(tn0, tnd))))
+let sample_order_ns = 1e9*(topen - ttop)
+
+print attenuation top_cm_mv track_error_lsb lvlshift_ns sample_order_ns
+
+* Switch resistances from dc runs with a test current of 2 uA per unit into every
+* bottom plate, drawn back out of the far node so that the references and the input
+* stay at their own levels. The input switch is swept over the input range and its
+* worst point kept. These operating points go back to the default solver, because
+* KLU fails to converge on some of them.
+option sparse
+alter itp6 dc=128u
+alter itp5 dc=64u
+alter itp4 dc=32u
+alter itp3 dc=16u
+alter itp2 dc=8u
+alter itp1 dc=4u
+alter itp0 dc=2u
+alter itn6 dc=128u
+alter itn5 dc=64u
+alter itn4 dc=32u
+alter itn3 dc=16u
+alter itn2 dc=8u
+alter itn1 dc=4u
+alter itn0 dc=2u
+alter icvinp dc=254u
+alter icvinn dc=254u
+dc vinps 0.3 0.9 0.025
+let ronc_in_b6_ns = vecmax(v(bp6) - v(vinp))/128e-6*64*6.3e-6
+let ronc_in_b5_ns = vecmax(v(bp5) - v(vinp))/64e-6*32*6.3e-6
+let ronc_in_b4_ns = vecmax(v(bp4) - v(vinp))/32e-6*16*6.3e-6
+let ronc_in_b3_ns = vecmax(v(bp3) - v(vinp))/16e-6*8*6.3e-6
+let ronc_in_b2_ns = vecmax(v(bp2) - v(vinp))/8e-6*4*6.3e-6
+let ronc_in_b1_ns = vecmax(v(bp1) - v(vinp))/4e-6*2*6.3e-6
+let ronc_in_b0_ns = vecmax(v(bp0) - v(vinp))/2e-6*1*6.3e-6
+print ronc_in_b6_ns ronc_in_b5_ns ronc_in_b4_ns ronc_in_b3_ns ronc_in_b2_ns ronc_in_b1_ns ronc_in_b0_ns
+alter icvinp dc=0
+alter icvinn dc=0
+
+* Bottom plates in hold, every bit to VREFP on the P side and VREFN on the N side.
+* The top plates stay on VCM to give them a dc path.
+alter vtrk dc=0
+alter icvrefp dc=254u
+alter icvrefn dc=254u
+alter vhi6 dc=$&vdd_v
+alter vhi dc=$&vdd_v
+op
+let ronc_refp_b6_ns = (v(bp6) - v(vrefp))/128e-6*64*6.3e-6
+let ronc_refp_b5_ns = (v(bp5) - v(vrefp))/64e-6*32*6.3e-6
+let ronc_refp_b4_ns = (v(bp4) - v(vrefp))/32e-6*16*6.3e-6
+let ronc_refp_b3_ns = (v(bp3) - v(vrefp))/16e-6*8*6.3e-6
+let ronc_refp_b2_ns = (v(bp2) - v(vrefp))/8e-6*4*6.3e-6
+let ronc_refp_b1_ns = (v(bp1) - v(vrefp))/4e-6*2*6.3e-6
+let ronc_refp_b0_ns = (v(bp0) - v(vrefp))/2e-6*1*6.3e-6
+let ronc_refn_b6_ns = (v(bn6) - v(vrefn))/128e-6*64*6.3e-6
+let ronc_refn_b5_ns = (v(bn5) - v(vrefn))/64e-6*32*6.3e-6
+let ronc_refn_b4_ns = (v(bn4) - v(vrefn))/32e-6*16*6.3e-6
+let ronc_refn_b3_ns = (v(bn3) - v(vrefn))/16e-6*8*6.3e-6
+let ronc_refn_b2_ns = (v(bn2) - v(vrefn))/8e-6*4*6.3e-6
+let ronc_refn_b1_ns = (v(bn1) - v(vrefn))/4e-6*2*6.3e-6
+let ronc_refn_b0_ns = (v(bn0) - v(vrefn))/2e-6*1*6.3e-6
+print ronc_refp_b6_ns ronc_refp_b5_ns ronc_refp_b4_ns ronc_refp_b3_ns ronc_refp_b2_ns ronc_refp_b1_ns ronc_refp_b0_ns
+print ronc_refn_b6_ns ronc_refn_b5_ns ronc_refn_b4_ns ronc_refn_b3_ns ronc_refn_b2_ns ronc_refn_b1_ns ronc_refn_b0_ns
+
+* hold, every bit at VCM
+alter icvrefp dc=0
+alter icvrefn dc=0
+alter icvcm dc=508u
+alter vhi6 dc=0
+alter vhi dc=0
+op
+let ronc_vcm_b6_ns = (v(bp6) - v(vcm))/128e-6*64*6.3e-6
+let ronc_vcm_b5_ns = (v(bp5) - v(vcm))/64e-6*32*6.3e-6
+let ronc_vcm_b4_ns = (v(bp4) - v(vcm))/32e-6*16*6.3e-6
+let ronc_vcm_b3_ns = (v(bp3) - v(vcm))/16e-6*8*6.3e-6
+let ronc_vcm_b2_ns = (v(bp2) - v(vcm))/8e-6*4*6.3e-6
+let ronc_vcm_b1_ns = (v(bp1) - v(vcm))/4e-6*2*6.3e-6
+let ronc_vcm_b0_ns = (v(bp0) - v(vcm))/2e-6*1*6.3e-6
+print ronc_vcm_b6_ns ronc_vcm_b5_ns ronc_vcm_b4_ns ronc_vcm_b3_ns ronc_vcm_b2_ns ronc_vcm_b1_ns ronc_vcm_b0_ns
+.endc
+.end

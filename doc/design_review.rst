@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of arorangesar was reviewed before any circuit was drawn. The
+reviewers worked concrete cases through it by hand and reported each fault
+with the case that breaks it. The plan was then changed, and no limit of the
+specification was eased. A second reading of the plan added two more cases
+(9 and 10 below). The table keeps every finding, what was done about it,
+and the test or run that covers it now.
+
+Severity is critical where the converter would not work, major where a limit
+would be missed or passed wrongly, and minor where a stated rating or budget
+would be exceeded without a failing row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - A thin-oxide sampling gate at ss_cold (1.08 V, -40 C) with the input
+       near 0.6 V sits in the dead band of both devices. Making it fast
+       enough costs hundreds of micrometres of PMOS, a quarter of the array
+       in parasitic capacitance and tens of femtocoulombs of injected charge.
+     - critical
+     - Bottom-plate sampling. The input and top-plate switches are sg13_hv
+       transmission gates driven from VDDH through sar_lvlshift.
+     - ``sampler`` bench, row track_error, every corner and both ranges
+       (ss_cold included); rows code_error and code_error_typ.
+   * - 2
+     - The DAC's VCM switch (0.6 V) and the low-range VREFN switch (0.49 V)
+       fall in the same dead band. Sized to work in thin oxide they load the
+       MSB plate and the clock-to-DAC path heavily.
+     - major
+     - Every bottom-plate switch (sar_dacsw) is sg13_hv and gated from VDDH,
+       sized by weight for Ron·C at or below 0.2 ns. Their junctions are part
+       of the simulated reference charge.
+     - ``sampler`` bench prints Ron·C of every bit's switches
+       (``ronc_*_ns``); rows ref_settle and code_error at ss_cold, low range.
+   * - 3
+     - At ff_hot the follower's gm at fixed current drops to about 0.64 of
+       its -40 C value. A follower sized for 400 ohm at ss_cold reaches about
+       600 ohm, and VREFP - VREFN is 1.3 to 3.5 LSB off when the comparator
+       fires after the b6 step.
+     - critical
+     - Follower output resistance at or below 300 ohm at ff_hot, reached by
+       width at the same current, and the decision timing budgeted at both
+       ss_cold and ff_hot with every delay counted. Bridges carry 0.1 ns into
+       kit buffers, and t_d comes from current-starved stages biased from
+       IBIAS.
+     - Row ref_settle at ff_hot, both ranges (``adc`` bench); the ``loops``
+       bench prints ``rout_vrefp_ohm``, ``rout_vrefn_ohm`` and
+       ``rout_vcm_ohm`` at every corner.
+   * - 4
+     - At tt, high range, the sampler opens 0.7 to 1 ns after the CLK edge
+       while the input moves 1.3 LSB/ns near its zero crossing. Ideal codes
+       taken at the CLK edge leave 0.9 to 1.3 LSB that no offset and gain
+       fit removes.
+     - major
+     - The ``adc`` deck records the top-plate switch opening of every
+       conversion, and its post script takes the ideal code at that instant.
+       The model will take the same aperture delay from its block runs.
+     - ``scripts/adc_post.py`` and its tests; ``aperture_ns`` in every
+       ``adc`` run; row code_error_typ. Row agreement once the model exists.
+   * - 5
+     - With top-plate sampling and the top-plate parasitic at its budget the
+       DAC steps shrink by Ctot/(Ctot + Cp) while the input does not, so the
+       converter's full scale lies 4.8 % below VFS and a trim measured on
+       the references passes while the converter misses.
+     - major
+     - Bottom-plate sampling attenuates input and DAC alike, so the full
+       scale equals 2 (VREFP - VREFN). The replica has at least 10 um² of
+       gate so that sigma(VREFP - VREFN) stays within 1.7 % of the low range
+       before trim.
+     - Row vfs_trim (``trim`` bench, 20 samples at every corner and range);
+       ``fs_fit_v`` against ``vfs_v`` in every ``adc`` run.
+   * - 6
+     - About 700 PSP instances and fast edges everywhere make a whole-converter
+       run take many minutes, and nine of them compete with the trim, flow and
+       layout checks for CI's time.
+     - major
+     - The tt run is timed and recorded beside the bench. The record starts
+       from the operating point with one conversion of pre-roll, and only the
+       nodes that the post script reads are saved.
+     - ``benches/README.md`` records the measured time of the tt,
+       high-range ``adc`` run; CI's own duration.
+   * - 7
+     - At bcs and -40 C a 100 kohm ladder falls to about 90 kohm and VREF
+       supplies 13.1 to 13.5 uA against 12 uA.
+     - minor
+     - The ladder is 160 kohm nominal.
+     - ``vref_ua`` printed by the ``trim`` bench at every corner and sample.
+   * - 8
+     - At power-up, or with CLK stopped and RST_N low, a synchronous reset
+       leaves the DAC controls at their power-up values, and HI = LO = 1
+       would join VREFP to VREFN through two MSB switches.
+     - minor
+     - Reset is asserted asynchronously and released on a CLK edge. The
+       switch decode in sar_dacsw maps HI = LO = 1 (and HI = LO = 0) to VCM.
+     - The ``startup`` bench; the reset test of the logic in Icarus is not
+       built yet and stands in the pending list.
+   * - 9
+     - In ngspice the SAR logic's outputs reach the DAC through a 0.1 ns
+       bridge and a kit buffer, about 0.3 ns at ss_cold, while the routed
+       block's clock tree, flip-flop and output buffer may take 0.8 ns. A
+       constant-current delay chain gives about 3.0 ns at ss_cold, so the
+       extra 0.5 ns would let the comparator fire before the DAC settles,
+       with every row still passing.
+     - major
+     - t_d has a floor at ss_cold as well as a ceiling: the chain gives
+       3.95 ns there. The flow will constrain the clock-to-output delay of
+       trk, hi and lo and the arrival of cmp, and the bridges will then
+       carry the routed delay of each corner. That part waits for the flow
+       and stands in the pending list.
+     - ``delay`` bench, row td_ss_cold (floor 3.4 ns at ss_cold).
+   * - 10
+     - The power row judges the ``adc`` deck, in which the SAR logic runs in
+       d_cosim and draws nothing, so the macro could exceed 4 mW while the
+       row passes.
+     - major
+     - The post script adds the logic's share to ``power_mw``. Until the flow
+       reports the routed block's power at 120 MHz it adds the plan's
+       0.15 mW budget, printed on its own as ``power_logic_budget_mw``. Reading
+       the flow's report, and failing when it is missing, waits for the flow
+       and stands in the pending list.
+     - Row power (``adc`` bench at tt, high range).

@@ -1,0 +1,127 @@
+# arorangesar
+
+arorangesar is an 8-bit, 10 MS/s fully differential SAR ADC hard macro on IHP SG13G2, made for the baseband
+receive path of a radio SoC. It samples on the bottom plates of two binary-weighted MIM arrays, switches them
+around VCM, and resolves each sample with a StrongARM comparator in eight decisions of a 120 MHz clock. The
+DAC references VREFP, VREFN and VCM are made on chip by replica-biased source followers on a 3.3 V rail, so
+the SoC supplies only VREF (1.2 V), a 10 uA bias current and the clock. RANGE selects a full scale VFS of
+0.9 V or 0.45 V (differential, peak to peak), and each range has its own 4-bit trim word.
+
+This first cut is the whole converter at transistor level with the SAR logic running in ngspice through
+d_cosim and Verilator. Every figure below comes from the schematic (estimated wire loads, no layout drawn).
+
+## Block diagram
+
+```
+                     VREF     IBIAS                               VDDH (3.0 to 3.6 V)
+                       |        |
+                 +-----+----+ +-+--------+     +----------------------------------+
+  RANGE, TRIMH,  |ref_ladder| | ref_bias |     | ref_follower x3                  |
+  TRIML -------->| 160 kohm |-|          |---->| error amplifier, replica (1 part)|---> VREFP
+                 | taps,trim| |          |     | and main follower (10 parts)     |---> VREFN
+                 +----------+ +----+-----+     +----------------------------------+---> VCM
+                       VSETP, VSETN, VSETCM         |                      |
+                                   | IBN3           |                      |
+  CLK --[buf]--+--> sar_delay --> CLKC              v                      v
+               |                   |        +-------------+  +-------------------------------+
+               |            +------v-----+  | sar_sampler |  | sar_dacsw x16 (input, VREFP,  |
+               |            | sar_compa- |  | top plates  |  | VCM, VREFN), break-before-    |
+               |            | rator, SR  |<-+ to VCM      |  | make decode on VDDH           |
+               |            | latch      |  +------^------+  +---------------^---------------+
+               |            +------+-----+         |  TOPP, TOPN            |  BP[6:0], BN[6:0]
+               |                   | CMP    +------+-------------------------+------+
+               v                   v        |  sar_capdac: 2 x 128 units of cap_cmim  |<--- VINP, VINN
+        +------------------------------+    +-----------------------------------------+
+        | sar_logic (SystemVerilog)    |  TRK, TRK_TOP, HI[6:0], LO[6:0]
+        | 12 states per conversion     |---> sar_lvlshift x16 (VDD to VDDH) ---> switches
+        +------------------------------+
+                 | DOUT (serial, MSB first), EOC
+```
+
+The logic and the comparator run on VDD (1.08 to 1.32 V). Every switch on the capacitor side is sg13_hv and
+gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.65 V at 1.08 V and -40 C.
+
+## Results
+
+Each figure is the worst over the run named in its row. "sim" is `signoff sim signoff/arorangesar.toml BENCH
+--corner CORNER`, run on 2026-12-24 on the schematic. Rows marked pending stand in signoff/pending with their
+reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| code_error_typ, high range | at most 1 LSB | 0 | | | sim adc, tt, range_high = 1 |
+| code_error, both ranges | at most 2 LSB | 0 / 0 | SSCE | 0 / 0 | sim adc at each corner |
+| eoc_missed, both ranges | 0 | 0 / 0 | SSEOC | 0 / 0 | sim adc at each corner |
+| ref_settle, both ranges | at most 0.5 LSB | 0.039 / 0.053 | SSRS | 0.324 / 0.373 | sim adc at each corner |
+| power, high range | at most 4 mW | 3.46 | | | sim adc, tt (3.31 mW simulated and the SAR logic's 0.15 mW budget) |
+| track_error, both ranges | at most 0.5 LSB | 0.305 | 0.324 | 0.299 | sim sampler at each corner |
+| comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | sim comparator_noise at each corner |
+| vfs_trim, 20 samples, both ranges | at most 3 % | 0.49 | 0.54 | 0.54 | sim trim at each corner |
+| loop_phase_margin, both ranges | at least 45 deg | 73.9 | 73.1 | 75.4 | sim loops at each corner |
+| startup_time, both ranges | at most 20 us | 4.41 | 4.66 | 4.19 | sim startup at each corner |
+| td_window (own row) | 2.8 to 4.3 ns | 3.46 | 3.95 | 3.33 | sim delay at each corner |
+| td_floor_ss_cold (own row) | at least 3.4 ns | | 3.95 | | sim delay, ss_cold |
+| decision_time (own row) | at most 2.3 ns | 0.54 | 0.91 | 0.36 | sim delay at each corner |
+| model_enob_high, model_enob_low, model_sfdr, agreement | | pending | | | the model is not built yet |
+| logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet |
+
+Pairs are high range / low range. Other figures from the same runs: the fitted full scale lies within 0.19 %
+of 2 (VREFP - VREFN) at every corner (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt and
+0.74 ns at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP, tt / ss_cold / ff_hot)
+and VREF draws at most 8.2 uA.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | in | Input, common mode 0.6 V, driven through 100 ohm per side |
+| VREF | in | Reference voltage, 1.2 V, draws at most 12 uA |
+| IBIAS | in | Bias current, 10 uA into the pin |
+| CLK | in | 120 MHz clock, 45 to 55 % duty |
+| RST_N | in | Reset, active low, asserted asynchronously and released on a CLK edge |
+| RANGE | in | 1 selects VFS = 0.9 V, 0 selects VFS = 0.45 V |
+| TRIMH[3:0], TRIML[3:0] | in | VFS trim word of each range, two's complement, 0 is nominal, about 1 % of VFS a step |
+| DOUT | out | Serial data, MSB first, changes on the rising CLK edge |
+| EOC | out | High for one clock, the clock before the first bit of a word |
+| VDD, VSS | supply | Core, 1.08 to 1.32 V |
+| VDDH | supply | Reference drivers and capacitor-side switches, 3.0 to 3.6 V |
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the
+specification on the project's benches and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, as it does while parts of the
+design are still missing. The project also needs ngspice 45 with Verilator (for d_cosim), Python 3 with
+NumPy, make, patch and g++. `.ci/run` installs the last four when they are missing.
+
+Run the converter at typical, high range (it builds the SAR logic for d_cosim first):
+
+    make adc
+
+Run the tests, which build everything, lint the RTL, test the measurement code and then run `signoff run`
+whole on signoff/arorangesar.toml:
+
+    make test
+
+A whole run takes over an hour on 8 cores, most of it in the six whole-converter runs (benches/README.md).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written block a file, and spice/arorangesar.spice, the top level. sar_capdac.spice is written by scripts/gen_capdac.py |
+| rtl/ | sar_logic.sv and its d_cosim wrapper |
+| benches/ | ngspice decks and the trim search |
+| scripts/ | The adc bench's measurement and the capacitor array generator |
+| tests/ | Tests of the measurement code, and planted faults in tests/faults/ |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | Design review and design failures |
+
+## Not built yet
+
+The real-number model and its agreement run, the logic's self-checking bench and reset test, the OpenROAD
+flow of the SAR logic, the drawn DAC array and the datasheet are still to come. Each stands in
+signoff/pending. The flow must constrain the clock-to-output delay of trk, trk_top, hi and lo and the
+arrival of cmp, and the ngspice bridges will then carry the routed delay of each corner. The adc post script
+adds the plan's 0.15 mW budget for the SAR logic to power_mw until it can read the flow's power report at
+120 MHz, and from then on it must fail when that report is missing.

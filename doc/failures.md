@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs
+(no layout exists yet). Runs named "scratch" are plain ngspice decks outside the project; the others are
+`signoff sim` runs of the named bench.
+
+## References
+
+**Bias outputs 7 % high.** Scratch DC, every corner. Channel-length modulation in the L = 2 um NMOS input
+mirror of ref_bias, whose output sits 1.4 V above the diode. Fixed by L = 8 um; the outputs are now within 1 %.
+
+**Trim run too slow.** The `trim` bench took about 20 s a sample, because each of its 17 operating points
+needed gmin stepping. It now sweeps one code source in a DC sweep and takes about 3.5 s.
+
+**Untrimmed VFS error up to 3 %.** `trim` at tt, sample 2, first follower. Scratch Monte Carlo showed 5.5 mV
+of offset per follower: L mismatch of the replica at L = 0.45 um (4.6 mV) and the error amplifier's sinks at
+low overdrive (about 4 mV). Fixed with the followers at L = 0.9 um, long narrow sinks on their own diode and a
+40/2 um input pair. Now 1.18 mV per follower.
+
+**DAC kick residue 0.48 / 0.54 mV at ff_hot.** Scratch kick test (47 fC in 0.2 ns, residue 1.6 ns later,
+limit 0.44 mV). The wider follower coupled more of the kick through its gate-source capacitance, and a 0.5 pF
+decoupling capacitor at OUT slowed the recovery. Without that capacitor the residue is 0.24 / 0.26 mV.
+
+**Trim step up to 1.054 % of VFS.** ff_hot (bcs), low range. The heads of the narrow trim resistors made up
+23 % of each and do not follow the sheet resistance over corners. Fixed with 8 um wide trim resistors and a
+nominal step of 0.99 %.
+
+## Comparator and delay
+
+**Latch memory.** Scratch decision bench at tt: with the StrongARM outputs driving the NAND latch directly,
+the stored state loaded the two sides unequally and decisions stuck to the previous result at 0.88 mV.
+Moving the latch inputs to the bottom NMOS fixed tt, but at ff_hot the comparator then decided against the
+input every cycle. Two buffer inverters on each side fixed it at every corner.
+
+**Noise above target.** First cut (8/0.3 um pair, no integration capacitors): 299 / 202 / 478 uV at
+tt / ss_cold / ff_hot in a scratch noise deck, over the 350 uV design target at ff_hot. A 16 um pair and
+25 fF of MIM on each integration node give 140 / 97 / 241 uV (`comparator_noise`).
+
+**Noise method.** Holding the integration nodes at low impedance exaggerated the flicker noise of the
+cross-coupled NMOS (523 uV at ss_cold). The bench now holds the latch nodes instead and leaves the
+integration nodes free. Integrating with a sinc² weight out to 1 THz did not converge, since the
+input-referred density rises at high frequency; the noise bandwidth 1/(2 T_int) is used.
+
+**Delay spread over corners.** Two starved stages on MIM loads gave 3.38 / 4.47 / 2.96 ns (tt / ss_cold /
+ff_hot), over 4.3 ns at ss_cold. One starved stage with 73 fF ramped longer than the CLK high time and lost
+CLKC pulses. Two starved stages with inverters between them, still on MIM, gave 3.87 / 5.03 / 3.33 ns,
+because MIM is 10 % high at wcs while the current drops. MOS gate capacitance as the ramp load brought the
+ss/tt ratio from 1.30 to 1.14: 3.46 / 3.95 / 3.33 ns (`delay`).
+
+**Noise bench cut short at ss_cold.** The 5 ns transient ended before CLKC fired and the measure failed.
+It runs 7 ns now.
+
+## Whole converter
+
+**adc run over its time limit.** `adc` at tt, high range, with the project's gear integration at
+reltol = 1e-4, was stopped by its 40-minute limit before the record ended. The converter held about 1440 PSP
+transistors where the plan counted 800, and each Newton iteration took 11 to 15 ms. Two changes brought the
+run within its limit. The ladder's tap selection went from transmission-gate trees (266 transistors) to one
+PMOS-only and one NMOS-only tree and two range switches in the string (88 transistors), with the trim,
+loops and startup rows checked again at every corner. The adc deck itself integrates with the trapezoidal
+method at reltol = 1e-3, which needs 2.3 times less CPU and was compared with gear on the first 230 ns
+(benches/README.md). The run still takes longer than the plan's CPU budget, which counted on CI within
+30 minutes, and that stands in signoff/pending.

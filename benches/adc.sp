@@ -48,9 +48,12 @@ CEOC EOC 0 50f
 XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
-* Trapezoidal steps at the default reltol keep the whole-converter run within
-* CI's time.
-.option method=trap reltol=1e-3
+* Trapezoidal steps at reltol = 1e-3 halve the run time against gear at 1e-4.
+* KLU, because the default solver's pivoting makes the ss_cold run ten times slower.
+* KLU finds the operating point singular while the top plates float, so rshunt
+* gives every node 1 Tohm to ground, which moves a held top plate by less than
+* 0.01 LSB in a conversion.
+.option method=trap reltol=1e-3 klu rshunt=1e12
 .tran 20p {tstop} 0 1n
 
 .control

@@ -20,7 +20,11 @@ The adc deck holds 1260 PSP transistors, which makes it by far the longest run. 
 range_high = 1 (`signoff sim signoff/arorangesar.toml adc --corner tt --at range_high=1`, schematic, on this
 machine with five other adc runs beside it) took 30 minutes (1822 s). The bench allows 90 minutes a run.
 
-The deck uses trapezoidal integration at reltol = 1e-3 instead of the project's gear at 1e-4. It needs 2.3 times
-less CPU for the same result. Over the first 230 ns at tt (two conversions, 20 comparator decisions), the
-differential top-plate voltage at each decision agreed between the two settings within 6 uV wherever it was
-below 10 mV, and within 0.2 % of its value above that (scratch runs of the adc deck, 294 s against 675 s).
+The deck uses trapezoidal integration at reltol = 1e-3 instead of the project's gear at 1e-4, and the KLU
+solver with rshunt = 1e12. Trapezoidal steps need 2.3 times less CPU for the same result. Over the first 230
+ns at tt (two conversions, 20 comparator decisions), the differential top-plate voltage at each decision
+agreed between the two settings within 6 uV wherever it was below 10 mV, and within 0.2 % of its value above
+that (scratch runs of the adc deck, 294 s against 675 s). The default sparse solver made the ss_cold run ten
+times slower than tt. KLU needs rshunt to find the operating point while the top plates float, and the 1 Tohm
+it puts on every node equals the gmin that ngspice places across every junction. KLU against sparse on the
+same 230 ns agreed within 0.17 mV above 10 mV and within 11 uV below.

@@ -50,9 +50,9 @@ reason.
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | code_error_typ, high range | at most 1 LSB | 0 | | | sim adc, tt, range_high = 1 |
-| code_error, both ranges | at most 2 LSB | 0 / 0 | SSCE | 0 / 0 | sim adc at each corner |
-| eoc_missed, both ranges | 0 | 0 / 0 | SSEOC | 0 / 0 | sim adc at each corner |
-| ref_settle, both ranges | at most 0.5 LSB | 0.039 / 0.053 | SSRS | 0.324 / 0.373 | sim adc at each corner |
+| code_error, both ranges | at most 2 LSB | 0 / 0 | 1 / 1 | 0 / 0 | sim adc at each corner |
+| eoc_missed, both ranges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | sim adc at each corner |
+| ref_settle, both ranges | at most 0.5 LSB | 0.039 / 0.053 | 0.015 / 0.014 | 0.323 / 0.372 | sim adc at each corner |
 | power, high range | at most 4 mW | 3.46 | | | sim adc, tt (3.31 mW simulated and the SAR logic's 0.15 mW budget) |
 | track_error, both ranges | at most 0.5 LSB | 0.305 | 0.324 | 0.299 | sim sampler at each corner |
 | comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | sim comparator_noise at each corner |
@@ -66,8 +66,8 @@ reason.
 | logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet |
 
 Pairs are high range / low range. Other figures from the same runs: the fitted full scale lies within 0.19 %
-of 2 (VREFP - VREFN) at every corner (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt and
-0.74 ns at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP, tt / ss_cold / ff_hot)
+of 2 (VREFP - VREFN) at every corner (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt, 1.05 ns at
+ss_cold and 0.74 ns at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP, tt / ss_cold / ff_hot)
 and VREF draws at most 8.2 uA.
 
 ## Pins

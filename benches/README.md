@@ -16,9 +16,10 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 
 ## Whole-converter run time
 
-The adc deck holds 1260 PSP transistors, which makes it by far the longest run. One tt run at
-range_high = 1 (`signoff sim signoff/arorangesar.toml adc --corner tt --at range_high=1`, schematic, on this
-machine with five other adc runs beside it) took 30 minutes (1822 s). The bench allows 90 minutes a run.
+The adc deck holds 1260 PSP transistors, which makes it by far the longest run. One tt run at range_high = 1
+(`signoff sim signoff/arorangesar.toml adc --corner tt`, schematic, on this machine with the five other adc
+runs beside it) took 18 minutes (1077 s). The ss_cold and ff_hot runs took 1085 s and 1157 s. The bench allows
+90 minutes a run.
 
 The deck uses trapezoidal integration at reltol = 1e-3 instead of the project's gear at 1e-4, and the KLU
 solver with rshunt = 1e12. Trapezoidal steps need 2.3 times less CPU for the same result. Over the first 230

@@ -62,10 +62,11 @@ method at reltol = 1e-3, which needs 2.3 times less CPU and was compared with ge
 (benches/README.md). The run still takes longer than the plan's CPU budget, which counted on CI within
 30 minutes, and that stands in signoff/pending.
 
-**adc at ss_cold ten times slower than at tt.** The first ss_cold runs of `adc` were still in their first
-conversions when the tt runs had ended, and a scratch run needed 364 s for the first 30 ns against about 26 s
-at tt. The default sparse solver's pivoting was the cause, as it had been for the sampler bench. KLU alone
-could not find the operating point, because the top plates float while the sampler is open. The deck now runs
-KLU with rshunt = 1e12 (1 Tohm from every node to ground, the same conductance as the gmin across every
-junction), and the same 30 ns take 18 s. Over the first 230 ns at tt the decision voltages agreed with the
-sparse solver's within 0.17 mV on residues above 10 mV and 11 uV below.
+**adc at ss_cold ten times slower than at tt.** The first ss_cold runs of `adc` had not ended after 65
+minutes, twice as long as the tt runs beside them. A scratch run of the deck at ss_cold needed 364 s for its
+first 30 ns, where tt takes about 0.9 s a nanosecond once its operating point is found. The default sparse
+solver's pivoting was the cause, as it had been for the sampler bench. KLU alone could not find the operating
+point, because the top plates float while the sampler is open. The deck now runs KLU with rshunt = 1e12 (1
+Tohm from every node to ground, the same conductance as the gmin across every junction), and the same 30 ns
+take 18 s. Over the first 230 ns at tt the decision voltages agreed with the sparse solver's within 0.17 mV on
+residues above 10 mV and 11 uV below.

@@ -44,8 +44,8 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 ## Results
 
 Each figure is the worst over the run named in its row. "sim" is `signoff sim signoff/arorangesar.toml BENCH
---corner CORNER`, run on 2026-12-24 on the schematic. Rows marked pending stand in signoff/pending with their
-reason.
+--corner CORNER`, run on 2026-12-24 on the schematic. The whole `signoff run` of CI on a clean clone gave the
+same figures. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ whole on signoff/arorangesar.toml:
 
     make test
 
-A whole run takes over an hour on 8 cores, most of it in the six whole-converter runs (benches/README.md).
+A whole run took 26 minutes on 8 cores, most of it in the six whole-converter runs (benches/README.md).
 
 ## Layout of the project
 

@@ -28,4 +28,5 @@ agreed between the two settings within 6 uV wherever it was below 10 mV, and wit
 that (scratch runs of the adc deck, 294 s against 675 s). The default sparse solver made the ss_cold run ten
 times slower than tt. KLU needs rshunt to find the operating point while the top plates float, and the 1 Tohm
 it puts on every node equals the gmin that ngspice places across every junction. KLU against sparse on the
-same 230 ns agreed within 0.17 mV above 10 mV and within 11 uV below.
+same 230 ns agreed within 0.17 mV above 10 mV and within 11 uV below at tt, and within 12 uV at every decision
+at ss_cold, where sparse took 2410 s and KLU 145 s.

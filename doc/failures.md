@@ -52,15 +52,14 @@ It runs 7 ns now.
 
 ## Whole converter
 
-**adc run over its time limit.** `adc` at tt, high range, with the project's gear integration at
-reltol = 1e-4, was stopped by its 40-minute limit before the record ended. The converter held about 1440 PSP
+**adc run over its time limit.** `adc` at tt, high range, with the project's gear integration at reltol =
+1e-4, was stopped by its 40-minute limit before the record ended. The converter held about 1440 PSP
 transistors where the plan counted 800, and each Newton iteration took 11 to 15 ms. Two changes brought the
 run within its limit. The ladder's tap selection went from transmission-gate trees (266 transistors) to one
-PMOS-only and one NMOS-only tree and two range switches in the string (88 transistors), with the trim,
-loops and startup rows checked again at every corner. The adc deck itself integrates with the trapezoidal
-method at reltol = 1e-3, which needs 2.3 times less CPU and was compared with gear on the first 230 ns
-(benches/README.md). The run still takes longer than the plan's CPU budget, which counted on CI within
-30 minutes, and that stands in signoff/pending.
+PMOS-only and one NMOS-only tree and two range switches in the string (88 transistors), with the trim, loops
+and startup rows checked again at every corner. The adc deck itself integrates with the trapezoidal method at
+reltol = 1e-3, which needs 2.3 times less CPU and was compared with gear on the first 230 ns
+(benches/README.md). With the solver change below, the whole CI run took 26 minutes on 8 cores.
 
 **adc at ss_cold ten times slower than at tt.** The first ss_cold runs of `adc` had not ended after 65
 minutes, twice as long as the tt runs beside them. A scratch run of the deck at ss_cold needed 364 s for its

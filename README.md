@@ -103,7 +103,7 @@ whole on signoff/arorangesar.toml:
 
     make test
 
-A whole run took 26 minutes on 8 cores, most of it in the six whole-converter runs (benches/README.md).
+A whole run took 26 to 29 minutes on 8 cores, most of it in the six whole-converter runs (benches/README.md).
 
 ## Layout of the project
 

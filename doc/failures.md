@@ -59,7 +59,7 @@ run within its limit. The ladder's tap selection went from transmission-gate tre
 PMOS-only and one NMOS-only tree and two range switches in the string (88 transistors), with the trim, loops
 and startup rows checked again at every corner. The adc deck itself integrates with the trapezoidal method at
 reltol = 1e-3, which needs 2.3 times less CPU and was compared with gear on the first 230 ns
-(benches/README.md). With the solver change below, the whole CI run took 26 minutes on 8 cores.
+(benches/README.md). With the solver change below, the whole CI run took 26 to 29 minutes on 8 cores.
 
 **adc at ss_cold ten times slower than at tt.** The first ss_cold runs of `adc` had not ended after 65
 minutes, twice as long as the tt runs beside them. A scratch run of the deck at ss_cold needed 364 s for its

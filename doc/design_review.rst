@@ -112,11 +112,12 @@ would be exceeded without a failing row.
        with every row still passing.
      - major
      - t_d has a floor at ss_cold as well as a ceiling: the chain gives
-       3.95 ns there. The flow will constrain the clock-to-output delay of
-       trk, hi and lo and the arrival of cmp, and the bridges will then
-       carry the routed delay of each corner. That part waits for the flow
-       and stands in the pending list.
-     - ``delay`` bench, row td_ss_cold (floor 3.4 ns at ss_cold).
+       3.95 ns there (``delay`` bench at ss_cold, schematic). The flow will
+       constrain the clock-to-output delay of trk, trk_top, hi and lo and
+       the arrival of cmp, and the bridges will then carry the routed delay
+       of each corner. That part waits for the flow and stands in the
+       pending list.
+     - ``delay`` bench, row td_floor_ss_cold (floor 3.4 ns at ss_cold).
    * - 10
      - The power row judges the ``adc`` deck, in which the SAR logic runs in
        d_cosim and draws nothing, so the macro could exceed 4 mW while the

@@ -51,7 +51,7 @@ XSWN2 BN2 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
 XSWN1 BN1 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
 XSWN0 BN0 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
 XSWND BND VINN 0 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND sar_capdac
+XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND 0 sar_capdac
 XSAMPP TOPP VCM VDDH 0 VDDH 0 sar_sampler
 XSAMPN TOPN VCM VDDH 0 VDDH 0 sar_sampler
 

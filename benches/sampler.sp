@@ -113,7 +113,7 @@ XSWN1 BN1 VINN TRKH LO1H HI1H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
 XSWN0 BN0 VINN TRKH LO0H HI0H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
 XSWND BND VINN TRKH 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
 
-XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND sar_capdac
+XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND 0 sar_capdac
 
 * comparator input, an estimate: the bench leaves sar_comparator out
 XCMPP TOPP 0 cparasitic c=10f

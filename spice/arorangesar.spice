@@ -98,7 +98,7 @@ XSWN0 BN0 VINN TRKH LO0H HI0H VREFP VCM VREFN VDDH VSS sar_dacsw params: units=1
 XSWND BND VINN TRKH VSS VSS VREFP VCM VREFN VDDH VSS sar_dacsw params: units=1
 
 * Capacitor arrays
-XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND sar_capdac
+XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSS sar_capdac
 
 * Estimated wire loads, until the layout is extracted
 XWTOPP TOPP VSS cparasitic c=30f

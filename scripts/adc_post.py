@@ -100,7 +100,7 @@ def decode(waves, stimulus):
     for index, sample in enumerate(samples):
         end = samples[index + 1] if index + 1 < len(samples) else sample + 12 * period
         eoc = eoc_edges[(eoc_edges > sample) & (eoc_edges < end)]
-        conversion = {"sample": sample, "eoc": len(eoc) > 0, "code": None}
+        conversion = {"sample": sample, "eoc": len(eoc) > 0, "code": None, "fault": "no EOC pulse"}
         before = clock_edges[clock_edges <= sample]
         conversion["aperture"] = sample - before[-1] if len(before) else math.nan
         if len(eoc):
@@ -109,6 +109,9 @@ def decode(waves, stimulus):
             if len(edges) == BITS and edges[-1] + period / 2 <= time[-1]:
                 levels = value_at(time, waves["v(dout)"], edges + period / 2) > logic_level
                 conversion["code"] = int(sum(int(bit) << (BITS - 1 - place) for place, bit in enumerate(levels)))
+                conversion["fault"] = None
+            else:
+                conversion["fault"] = "its word is cut off by the end of the run"
         conversions.append(conversion)
     return conversions, clock_edges, period
 
@@ -133,11 +136,13 @@ def measure(waves, stimulus):
     lsb = vfs / CODES
 
     # Codes against the input at each sampling instant
-    coded = [conversion for conversion in record if conversion["code"] is not None]
-    if len(coded) < 3:
-        raise MeasurementError("fewer than three conversions of the record gave a code")
-    instants = np.array([conversion["sample"] for conversion in coded])
-    codes = np.array([conversion["code"] for conversion in coded], dtype=float)
+    # A conversion without a code fails the run. Dropping it would judge a shorter record.
+    for number, conversion in enumerate(record, start=1):
+        if conversion["code"] is None:
+            raise MeasurementError(f"conversion {number} of the record (sampled at {conversion['sample'] * 1e9:.2f} ns) "
+                                   f"has no code: {conversion['fault']}")
+    instants = np.array([conversion["sample"] for conversion in record])
+    codes = np.array([conversion["code"] for conversion in record], dtype=float)
     differential = 2 * stimulus["stim_amplitude_v"] * np.sin(2 * math.pi * stimulus["stim_fin_hz"] * instants + stimulus["stim_phase_rad"])
     ideal = CODES / 2 + CODES * differential / vfs
     gain, offset, errors, residuals = fit_codes(codes, ideal)
@@ -183,10 +188,8 @@ def measure(waves, stimulus):
 def report(result):
     lines = ["conversion  sample_ns  eoc  code  ideal"]
     for number, conversion in enumerate(result["conversions"], start=1):
-        ideal = result["ideal"].get(conversion["sample"])
-        code = "-" if conversion["code"] is None else str(conversion["code"])
-        ideal_text = "-" if ideal is None else f"{ideal:.2f}"
-        lines.append(f"{number:10d}  {conversion['sample'] * 1e9:9.3f}  {int(conversion['eoc']):3d}  {code:>4}  {ideal_text}")
+        ideal = result["ideal"][conversion["sample"]]
+        lines.append(f"{number:10d}  {conversion['sample'] * 1e9:9.3f}  {int(conversion['eoc']):3d}  {conversion['code']:4d}  {ideal:.2f}")
     names = ("code_error_lsb", "code_residual_lsb", "eoc_missed", "ref_settle_lsb", "power_mw", "power_analog_mw",
              "power_logic_budget_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb", "aperture_ns", "clock_period_ns")
     lines += [f"{name} = {result[name]:.6g}" for name in names]

@@ -36,9 +36,10 @@ def _pulses(starts, width, high, grid):
 
 
 def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eoc=(), inverted=False,
-               stop=None, garble=False, drop_stimulus=None, vdd=1.2, vddh=3.3):
+               stop=None, garble=False, drop_stimulus=None, vdd=1.2, vddh=3.3, lsb_first=False):
     """Write run.log and adc_waves.txt. code_errors and settle_errors map a conversion number to
-    an error in LSB; conversion 0 is the pre-roll and 1 to 16 are the record."""
+    an error in LSB; conversion 0 is the pre-roll and 1 to 16 are the record. lsb_first sends
+    each word on DOUT in reversed bit order."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code_errors = code_errors or {}
@@ -72,7 +73,8 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
             eoc_starts.append(eoc_edge + LOGIC_DELAY)
         for place in range(8):
             bit_times.append(eoc_edge + (place + 1) * PERIOD + LOGIC_DELAY)
-            bit_values.append((codes[number] >> (7 - place)) & 1)
+            shift = place if lsb_first else 7 - place
+            bit_values.append((codes[number] >> shift) & 1)
     eoc = _pulses(eoc_starts, PERIOD, vdd, grid)
     dout = _bits(bit_times, bit_values, vdd, grid)
 

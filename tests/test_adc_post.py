@@ -71,14 +71,32 @@ class KnownRecords(unittest.TestCase):
         self.assertEqual(code, 0, error)
         self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
 
-    def test_missing_eoc_counted(self):
-        code, figures, error = run_post("eoc_missing", missing_eoc=(5, 9))
-        self.assertEqual(code, 0, error)
-        self.assertEqual(figures["eoc_missed"], 2)
-        self.assertEqual(figures["code_error_lsb"], 0)
-
 
 class BadRecords(unittest.TestCase):
+
+    def test_missing_eoc_fails(self):
+        code, figures, error = run_post("eoc_missing", missing_eoc=(5, 9))
+        self.assertNotEqual(code, 0)
+        self.assertIn("conversion 5 of the record", error)
+        self.assertIn("no EOC pulse", error)
+        self.assertNotIn("code_error_lsb", figures)
+        self.assertNotIn("eoc_missed", figures)
+
+    def test_cut_word_fails(self):
+        # The run ends just after the last sample, inside the last word of the record.
+        stop = synthetic_adc.FIRST_EDGE + synthetic_adc.PERIOD * (synthetic_adc.SAMPLE_EDGE + 12 * 16 + 13)
+        code, figures, error = run_post("word_cut", stop=stop)
+        self.assertNotEqual(code, 0)
+        self.assertIn("conversion 16 of the record", error)
+        self.assertIn("cut off", error)
+        self.assertNotIn("code_error_lsb", figures)
+
+    def test_lsb_first_fails(self):
+        # Read MSB first, the reversed words scatter about the sine and fit a gain near zero.
+        code, figures, error = run_post("lsb_first", lsb_first=True)
+        self.assertNotEqual(code, 0)
+        self.assertIn("fitted gain", error)
+        self.assertNotIn("code_error_lsb", figures)
 
     def test_inverted_converter_fails(self):
         code, _, error = run_post("inverted", inverted=True)

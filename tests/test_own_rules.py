@@ -6,19 +6,20 @@ import shutil
 import subprocess
 import sys
 import unittest
-import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
-RULES = ROOT / "rules" / "latchup_wide_metal.drc"
+sys.path.insert(0, str(ROOT / "scripts"))
+import own_rules  # noqa: E402
+
 MAKE_CASES = ROOT / "tests" / "cases" / "own_rules" / "make_cases.py"
 WORK = ROOT / "build" / "own_rules"
 CASES = WORK / "cases" / "cases.gds"
 
-CATEGORIES = ["LU.b", "M1.wide", "M1.wide10", "Mx.wide", "Mx.wide10", "TM2.wide"]
+CATEGORIES = own_rules.CATEGORIES
 AREAS = re.compile(r"\((\d+) N\+ areas outside a well checked\)")
 SHAPES = re.compile(r"\((\d+) wide shapes checked\)")
 
@@ -84,30 +85,15 @@ MIM_ONLY = {"LU.b": 0, "M1.wide": 0, "M1.wide10": 0, "Mx.wide": 4, "Mx.wide10": 
 
 def run_rules(gds, top_cell, name):
     report = WORK / f"{name}.lyrdb"
-    report.unlink(missing_ok=True)
-    command = ["klayout", "-b", "-r", str(RULES), "-rd", f"input={gds}", "-rd", f"top_cell={top_cell}",
-               "-rd", f"report={report}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    return done, report
+    return own_rules.run_rules(gds, top_cell, report), report
 
 
 def read_report(path):
-    """Return each category's description and its markers' boxes; anything unread raises."""
-    root = ElementTree.parse(path).getroot()
-    descriptions = {}
-    for category in root.find("categories"):
-        descriptions[category.findtext("name")] = category.findtext("description")
-    markers = {name: [] for name in descriptions}
-    for item in root.find("items"):
-        category = item.findtext("category").strip("'")
-        value = item.findtext("values/value")
-        kind, _, shape = value.partition(": ")
-        numbers = [float(number) for number in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", shape)]
-        if kind not in ("polygon", "edge-pair") or not numbers or len(numbers) % 2:
-            raise ValueError(f"{path}: unread marker {value!r}")
-        xs, ys = numbers[0::2], numbers[1::2]
-        markers[category].append(db.DBox(min(xs), min(ys), max(xs), max(ys)))
-    return descriptions, markers
+    """Each category's description and its markers' bounding boxes."""
+    descriptions, markers = own_rules.read_report(path)
+    boxes = {name: [db.DBox(min(numbers[0::2]), min(numbers[1::2]), max(numbers[0::2]), max(numbers[1::2]))
+                    for _, numbers in found] for name, found in markers.items()}
+    return descriptions, boxes
 
 
 def checked(description, pattern):

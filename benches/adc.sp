@@ -1,5 +1,6 @@
 arorangesar whole converter, 16 samples of a 1.875 MHz sine at 87 % of full scale
 * The tt run at range_high = 1 takes the time recorded in benches/README.md.
+.include $ROOT/spice/sar_sampling_network.spice
 .include $ROOT/spice/arorangesar.spice
 
 * Stimulus
@@ -57,12 +58,12 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 .tran 20p {tstop} 0 1n
 
 .control
-save v(clk) v(eoc) v(dout) v(xadc.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
 run
-linearize v(clk) v(eoc) v(dout) v(xadc.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
 set wr_singlescale
 set wr_vecnames
-wrdata adc_waves.txt v(clk) v(eoc) v(dout) v(xadc.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+wrdata adc_waves.txt v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
 print stim_fin_hz stim_amplitude_v stim_phase_rad stim_vfs_v stim_vdd_v stim_vddh_v
 .endc
 .end

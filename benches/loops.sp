@@ -35,22 +35,14 @@ RINP VIN_SRC VINP 100
 RINN VIN_SRC VINN 100
 XWVINP VINP 0 cparasitic c=50f ; wire estimate
 XWVINN VINN 0 cparasitic c=50f ; wire estimate
-XSWP6 BP6 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
-XSWP5 BP5 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
-XSWP4 BP4 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
-XSWP3 BP3 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
-XSWP2 BP2 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
-XSWP1 BP1 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
-XSWP0 BP0 VINP 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XSWPD BPD VINP 0 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XSWN6 BN6 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
-XSWN5 BN5 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
-XSWN4 BN4 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
-XSWN3 BN3 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
-XSWN2 BN2 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
-XSWN1 BN1 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
-XSWN0 BN0 VINN 0 0 VDDH VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XSWND BND VINN 0 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+XSW6 BP6 BN6 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
+XSW5 BP5 BN5 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
+XSW4 BP4 BN4 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
+XSW3 BP3 BN3 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
+XSW2 BP2 BN2 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
+XSW1 BP1 BN1 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
+XSW0 BP0 BN0 VINP VINN 0 VDDH 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
+XSWD BPD BND VINP VINN 0 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
 XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND 0 sar_capdac
 XSAMPP TOPP VCM VDDH 0 VDDH 0 sar_sampler
 XSAMPN TOPN VCM VDDH 0 VDDH 0 sar_sampler
@@ -84,6 +76,11 @@ VLOOPCM XREFCM.FB XREFCM.RO dc 0 ac 0
 IOUTP 0 VREFP dc 0 ac 0
 IOUTN 0 VREFN dc 0 ac 0
 IOUTCM 0 VCM dc 0 ac 0
+
+* Each ac analysis finds its own operating point. Going straight to gmin stepping
+* reaches the same point (every figure equal at ss_cold) in a fifth of the time,
+* where the plain Newton start fails after its full iteration limit.
+.option noopiter
 
 .control
 * VREFP loop

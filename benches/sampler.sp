@@ -1,4 +1,5 @@
 arorangesar sampling network, track error at the steepest slope of the 87 % FS record
+.include $ROOT/spice/sar_sampling_network.spice
 
 * Timing follows the conversion: each cycle tracks for four clocks, samples at the
 * fifth CLK edge and holds for one clock. The first two cycles sample a still input
@@ -71,126 +72,56 @@ XBLO2 LO2 LOA VDD 0 sg13g2_buf_2
 XBLO1 LO1 LOA VDD 0 sg13g2_buf_2
 XBLO0 LO0 LOA VDD 0 sg13g2_buf_2
 
-* level shifters
-XLSTRK TRK TRKH TRKHB VDD VDDH 0 sar_lvlshift
-XLSTRKT TRKT TRKTH TRKTHB VDD VDDH 0 sar_lvlshift
-XLSHI6 HI6 HI6H HI6HB VDD VDDH 0 sar_lvlshift
-XLSHI5 HI5 HI5H HI5HB VDD VDDH 0 sar_lvlshift
-XLSHI4 HI4 HI4H HI4HB VDD VDDH 0 sar_lvlshift
-XLSHI3 HI3 HI3H HI3HB VDD VDDH 0 sar_lvlshift
-XLSHI2 HI2 HI2H HI2HB VDD VDDH 0 sar_lvlshift
-XLSHI1 HI1 HI1H HI1HB VDD VDDH 0 sar_lvlshift
-XLSHI0 HI0 HI0H HI0HB VDD VDDH 0 sar_lvlshift
-XLSLO6 LO6 LO6H LO6HB VDD VDDH 0 sar_lvlshift
-XLSLO5 LO5 LO5H LO5HB VDD VDDH 0 sar_lvlshift
-XLSLO4 LO4 LO4H LO4HB VDD VDDH 0 sar_lvlshift
-XLSLO3 LO3 LO3H LO3HB VDD VDDH 0 sar_lvlshift
-XLSLO2 LO2 LO2H LO2HB VDD VDDH 0 sar_lvlshift
-XLSLO1 LO1 LO1H LO1HB VDD VDDH 0 sar_lvlshift
-XLSLO0 LO0 LO0H LO0HB VDD VDDH 0 sar_lvlshift
+* sampling network of the macro
+XNET VINP VINN TRK TRKT HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO6 LO5 LO4 LO3 LO2 LO1 LO0
++ VREFP VCM VREFN TOPP TOPN VDD VDDH 0 sar_sampling_network
 
-* top-plate switches
-XSAMPP TOPP VCM TRKTH TRKTHB VDDH 0 sar_sampler
-XSAMPN TOPN VCM TRKTH TRKTHB VDDH 0 sar_sampler
+* comparator on the top plates
+* CLKC is held low, the reset state in which the comparator meets every sampling
+* edge, because it fires only t_d after the edge.
+XCMP TOPN TOPP 0 OUTP OUTN VDD 0 sar_comparator
+XCMPBUFP CMPP OUTP VDD 0 sg13g2_buf_1
+XCMPBUFN CMPN OUTN VDD 0 sg13g2_buf_1
 
-* bottom-plate switches, P side
-XSWP6 BP6 VINP TRKH HI6H LO6H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
-XSWP5 BP5 VINP TRKH HI5H LO5H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
-XSWP4 BP4 VINP TRKH HI4H LO4H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
-XSWP3 BP3 VINP TRKH HI3H LO3H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
-XSWP2 BP2 VINP TRKH HI2H LO2H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
-XSWP1 BP1 VINP TRKH HI1H LO1H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
-XSWP0 BP0 VINP TRKH HI0H LO0H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XSWPD BPD VINP TRKH 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-
-* bottom-plate switches, N side, HI and LO swapped
-XSWN6 BN6 VINN TRKH LO6H HI6H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=64
-XSWN5 BN5 VINN TRKH LO5H HI5H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=32
-XSWN4 BN4 VINN TRKH LO4H HI4H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=16
-XSWN3 BN3 VINN TRKH LO3H HI3H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=8
-XSWN2 BN2 VINN TRKH LO2H HI2H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=4
-XSWN1 BN1 VINN TRKH LO1H HI1H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=2
-XSWN0 BN0 VINN TRKH LO0H HI0H VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-XSWND BND VINN TRKH 0 0 VREFP VCM VREFN VDDH 0 sar_dacsw params: units=1
-
-XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND 0 sar_capdac
-
-* comparator input, an estimate: the bench leaves sar_comparator out
-XCMPP TOPP 0 cparasitic c=10f
-XCMPN TOPN 0 cparasitic c=10f
-
-* wire loads, estimates
-XWTOPP TOPP 0 cparasitic c=30f
-XWTOPN TOPN 0 cparasitic c=30f
-XWBP6 BP6 0 cparasitic c=21.2f
-XWBP5 BP5 0 cparasitic c=11.6f
-XWBP4 BP4 0 cparasitic c=6.8f
-XWBP3 BP3 0 cparasitic c=4.4f
-XWBP2 BP2 0 cparasitic c=3.2f
-XWBP1 BP1 0 cparasitic c=2.6f
-XWBP0 BP0 0 cparasitic c=2.3f
-XWBPD BPD 0 cparasitic c=2.3f
-XWBN6 BN6 0 cparasitic c=21.2f
-XWBN5 BN5 0 cparasitic c=11.6f
-XWBN4 BN4 0 cparasitic c=6.8f
-XWBN3 BN3 0 cparasitic c=4.4f
-XWBN2 BN2 0 cparasitic c=3.2f
-XWBN1 BN1 0 cparasitic c=2.6f
-XWBN0 BN0 0 cparasitic c=2.3f
-XWBND BND 0 cparasitic c=2.3f
+* wire loads of the lines outside the network, estimates
 XWVREFP VREFP 0 cparasitic c=150f
 XWVREFN VREFN 0 cparasitic c=150f
 XWVCM VCM 0 cparasitic c=150f
 XWVINP VINP 0 cparasitic c=50f
 XWVINN VINN 0 cparasitic c=50f
-XWTRK TRKH 0 cparasitic c=10f
-XWTRKT TRKTH 0 cparasitic c=10f
-XWTRKTB TRKTHB 0 cparasitic c=10f
-XWHI6 HI6H 0 cparasitic c=10f
-XWHI5 HI5H 0 cparasitic c=10f
-XWHI4 HI4H 0 cparasitic c=10f
-XWHI3 HI3H 0 cparasitic c=10f
-XWHI2 HI2H 0 cparasitic c=10f
-XWHI1 HI1H 0 cparasitic c=10f
-XWHI0 HI0H 0 cparasitic c=10f
-XWLO6 LO6H 0 cparasitic c=10f
-XWLO5 LO5H 0 cparasitic c=10f
-XWLO4 LO4H 0 cparasitic c=10f
-XWLO3 LO3H 0 cparasitic c=10f
-XWLO2 LO2H 0 cparasitic c=10f
-XWLO1 LO1H 0 cparasitic c=10f
-XWLO0 LO0H 0 cparasitic c=10f
 
 * test currents for the switch resistances, zero in the transient
-ITP6 0 BP6 dc 0
-ITP5 0 BP5 dc 0
-ITP4 0 BP4 dc 0
-ITP3 0 BP3 dc 0
-ITP2 0 BP2 dc 0
-ITP1 0 BP1 dc 0
-ITP0 0 BP0 dc 0
-ITN6 0 BN6 dc 0
-ITN5 0 BN5 dc 0
-ITN4 0 BN4 dc 0
-ITN3 0 BN3 dc 0
-ITN2 0 BN2 dc 0
-ITN1 0 BN1 dc 0
-ITN0 0 BN0 dc 0
+ITP6 0 XNET.BP6 dc 0
+ITP5 0 XNET.BP5 dc 0
+ITP4 0 XNET.BP4 dc 0
+ITP3 0 XNET.BP3 dc 0
+ITP2 0 XNET.BP2 dc 0
+ITP1 0 XNET.BP1 dc 0
+ITP0 0 XNET.BP0 dc 0
+ITN6 0 XNET.BN6 dc 0
+ITN5 0 XNET.BN5 dc 0
+ITN4 0 XNET.BN4 dc 0
+ITN3 0 XNET.BN3 dc 0
+ITN2 0 XNET.BN2 dc 0
+ITN1 0 XNET.BN1 dc 0
+ITN0 0 XNET.BN0 dc 0
 ICVINP VINP 0 dc 0
 ICVINN VINN 0 dc 0
 ICVREFP VREFP 0 dc 0
 ICVREFN VREFN 0 dc 0
 ICVCM VCM 0 dc 0
 
-* KLU, because the default solver's pivoting makes this deck ten times slower at ss_cold
-.option klu
+* KLU, because the default solver's pivoting makes this deck ten times slower at ss_cold.
+* KLU finds the operating point singular without rshunt, whose 1 Tohm to ground from
+* every node matches the gmin across every junction.
+.option klu rshunt=1e12
 .tran 10p {10*tcycle} 0 0.2n
 
 .control
-save v(xsampp.g) v(topp) v(topn) v(inps) v(inns) v(trk) v(trkt) v(hi6) v(trkh) v(trkth) v(trkthb) v(hi6h)
-+ v(xswp6.sn) v(xswp5.sn) v(xswp4.sn) v(xswp3.sn) v(xswp2.sn) v(xswp1.sn) v(xswp0.sn) v(xswpd.sn)
-+ v(xswn6.sn) v(xswn5.sn) v(xswn4.sn) v(xswn3.sn) v(xswn2.sn) v(xswn1.sn) v(xswn0.sn) v(xswnd.sn)
-+ v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0)
+save v(xnet.xsampp.g) v(topp) v(topn) v(inps) v(inns) v(trk) v(trkt) v(hi6) v(xnet.trkh) v(xnet.trkth) v(xnet.trkthb) v(xnet.hi6h)
++ v(xnet.xsw6.sn) v(xnet.xsw5.sn) v(xnet.xsw4.sn) v(xnet.xsw3.sn) v(xnet.xsw2.sn) v(xnet.xsw1.sn)
++ v(xnet.xsw0.sn) v(xnet.xswd.sn)
++ v(xnet.bp6) v(xnet.bp5) v(xnet.bp4) v(xnet.bp3) v(xnet.bp2) v(xnet.bp1) v(xnet.bp0) v(xnet.bn6) v(xnet.bn5) v(xnet.bn4) v(xnet.bn3) v(xnet.bn2) v(xnet.bn1) v(xnet.bn0)
 + v(vinp) v(vrefp) v(vrefn) v(vcm)
 run
 let vindiff = v(inps) - v(inns)
@@ -202,7 +133,7 @@ let vheld = vector(10)
 let cycle = 0
 while cycle < 10
   let edge = cycle + 1
-  meas tran tedge when v(xsampp.g)=$&half_vddh fall=$&edge
+  meas tran tedge when v(xnet.xsampp.g)=$&half_vddh fall=$&edge
   meas tran vin find vindiff at=$&tedge
   let tread = (cycle + 1)*tcycle_s - 0.3e-9
   meas tran vtop find vtopdiff at=$&tread
@@ -224,35 +155,27 @@ meas tran vcmshift find vtopcm at=$&tread
 let top_cm_mv = 1e3*vcmshift
 
 * level shifter delay, worst edge of the three that switch
-meas tran dtrkf trig v(trk) val=$&half_vdd fall=1 targ v(trkh) val=$&half_vddh fall=1
-meas tran dtrkr trig v(trk) val=$&half_vdd rise=1 targ v(trkh) val=$&half_vddh rise=1
-meas tran dtopf trig v(trkt) val=$&half_vdd fall=1 targ v(trkth) val=$&half_vddh fall=1
-meas tran dtopr trig v(trkt) val=$&half_vdd rise=1 targ v(trkth) val=$&half_vddh rise=1
-meas tran dtopbr trig v(trkt) val=$&half_vdd fall=1 targ v(trkthb) val=$&half_vddh rise=1
-meas tran dtopbf trig v(trkt) val=$&half_vdd rise=1 targ v(trkthb) val=$&half_vddh fall=1
-meas tran dhir trig v(hi6) val=$&half_vdd rise=1 targ v(hi6h) val=$&half_vddh rise=1
-meas tran dhif trig v(hi6) val=$&half_vdd fall=1 targ v(hi6h) val=$&half_vddh fall=1
+meas tran dtrkf trig v(trk) val=$&half_vdd fall=1 targ v(xnet.trkh) val=$&half_vddh fall=1
+meas tran dtrkr trig v(trk) val=$&half_vdd rise=1 targ v(xnet.trkh) val=$&half_vddh rise=1
+meas tran dtopf trig v(trkt) val=$&half_vdd fall=1 targ v(xnet.trkth) val=$&half_vddh fall=1
+meas tran dtopr trig v(trkt) val=$&half_vdd rise=1 targ v(xnet.trkth) val=$&half_vddh rise=1
+meas tran dtopbr trig v(trkt) val=$&half_vdd fall=1 targ v(xnet.trkthb) val=$&half_vddh rise=1
+meas tran dtopbf trig v(trkt) val=$&half_vdd rise=1 targ v(xnet.trkthb) val=$&half_vddh fall=1
+meas tran dhir trig v(hi6) val=$&half_vdd rise=1 targ v(xnet.hi6h) val=$&half_vddh rise=1
+meas tran dhif trig v(hi6) val=$&half_vdd fall=1 targ v(xnet.hi6h) val=$&half_vddh fall=1
 let lvlshift_ns = 1e9*max(max(max(dtrkf, dtrkr), max(dtopf, dtopr)), max(max(dtopbr, dtopbf), max(dhir, dhif)))
 
-* input switches open after the top plate, earliest of the sixteen
-meas tran ttop when v(xsampp.g)=$&half_vddh fall=1
-meas tran tp6 when v(xswp6.sn)=$&half_vddh fall=1
-meas tran tp5 when v(xswp5.sn)=$&half_vddh fall=1
-meas tran tp4 when v(xswp4.sn)=$&half_vddh fall=1
-meas tran tp3 when v(xswp3.sn)=$&half_vddh fall=1
-meas tran tp2 when v(xswp2.sn)=$&half_vddh fall=1
-meas tran tp1 when v(xswp1.sn)=$&half_vddh fall=1
-meas tran tp0 when v(xswp0.sn)=$&half_vddh fall=1
-meas tran tpd when v(xswpd.sn)=$&half_vddh fall=1
-meas tran tn6 when v(xswn6.sn)=$&half_vddh fall=1
-meas tran tn5 when v(xswn5.sn)=$&half_vddh fall=1
-meas tran tn4 when v(xswn4.sn)=$&half_vddh fall=1
-meas tran tn3 when v(xswn3.sn)=$&half_vddh fall=1
-meas tran tn2 when v(xswn2.sn)=$&half_vddh fall=1
-meas tran tn1 when v(xswn1.sn)=$&half_vddh fall=1
-meas tran tn0 when v(xswn0.sn)=$&half_vddh fall=1
-meas tran tnd when v(xswnd.sn)=$&half_vddh fall=1
-let topen = min(min(min(min(tp6, tp5), min(tp4, tp3)), min(min(tp2, tp1), min(tp0, tpd))), min(min(min(tn6, tn5), min(tn4, tn3)), min(min(tn2, tn1), min(tn0, tnd))))
+* input switches open after the top plate, earliest of the eight
+meas tran ttop when v(xnet.xsampp.g)=$&half_vddh fall=1
+meas tran t6 when v(xnet.xsw6.sn)=$&half_vddh fall=1
+meas tran t5 when v(xnet.xsw5.sn)=$&half_vddh fall=1
+meas tran t4 when v(xnet.xsw4.sn)=$&half_vddh fall=1
+meas tran t3 when v(xnet.xsw3.sn)=$&half_vddh fall=1
+meas tran t2 when v(xnet.xsw2.sn)=$&half_vddh fall=1
+meas tran t1 when v(xnet.xsw1.sn)=$&half_vddh fall=1
+meas tran t0 when v(xnet.xsw0.sn)=$&half_vddh fall=1
+meas tran td when v(xnet.xswd.sn)=$&half_vddh fall=1
+let topen = min(min(min(t6, t5), min(t4, t3)), min(min(t2, t1), min(t0, td)))
 let sample_order_ns = 1e9*(topen - ttop)
 
 print attenuation top_cm_mv track_error_lsb lvlshift_ns sample_order_ns
@@ -280,13 +203,13 @@ alter itn0 dc=2u
 alter icvinp dc=254u
 alter icvinn dc=254u
 dc vinps 0.3 0.9 0.025
-let ronc_in_b6_ns = vecmax(v(bp6) - v(vinp))/128e-6*64*6.3e-6
-let ronc_in_b5_ns = vecmax(v(bp5) - v(vinp))/64e-6*32*6.3e-6
-let ronc_in_b4_ns = vecmax(v(bp4) - v(vinp))/32e-6*16*6.3e-6
-let ronc_in_b3_ns = vecmax(v(bp3) - v(vinp))/16e-6*8*6.3e-6
-let ronc_in_b2_ns = vecmax(v(bp2) - v(vinp))/8e-6*4*6.3e-6
-let ronc_in_b1_ns = vecmax(v(bp1) - v(vinp))/4e-6*2*6.3e-6
-let ronc_in_b0_ns = vecmax(v(bp0) - v(vinp))/2e-6*1*6.3e-6
+let ronc_in_b6_ns = vecmax(v(xnet.bp6) - v(vinp))/128e-6*64*6.3e-6
+let ronc_in_b5_ns = vecmax(v(xnet.bp5) - v(vinp))/64e-6*32*6.3e-6
+let ronc_in_b4_ns = vecmax(v(xnet.bp4) - v(vinp))/32e-6*16*6.3e-6
+let ronc_in_b3_ns = vecmax(v(xnet.bp3) - v(vinp))/16e-6*8*6.3e-6
+let ronc_in_b2_ns = vecmax(v(xnet.bp2) - v(vinp))/8e-6*4*6.3e-6
+let ronc_in_b1_ns = vecmax(v(xnet.bp1) - v(vinp))/4e-6*2*6.3e-6
+let ronc_in_b0_ns = vecmax(v(xnet.bp0) - v(vinp))/2e-6*1*6.3e-6
 print ronc_in_b6_ns ronc_in_b5_ns ronc_in_b4_ns ronc_in_b3_ns ronc_in_b2_ns ronc_in_b1_ns ronc_in_b0_ns
 alter icvinp dc=0
 alter icvinn dc=0
@@ -299,20 +222,20 @@ alter icvrefn dc=254u
 alter vhi6 dc=$&vdd_v
 alter vhi dc=$&vdd_v
 op
-let ronc_refp_b6_ns = (v(bp6) - v(vrefp))/128e-6*64*6.3e-6
-let ronc_refp_b5_ns = (v(bp5) - v(vrefp))/64e-6*32*6.3e-6
-let ronc_refp_b4_ns = (v(bp4) - v(vrefp))/32e-6*16*6.3e-6
-let ronc_refp_b3_ns = (v(bp3) - v(vrefp))/16e-6*8*6.3e-6
-let ronc_refp_b2_ns = (v(bp2) - v(vrefp))/8e-6*4*6.3e-6
-let ronc_refp_b1_ns = (v(bp1) - v(vrefp))/4e-6*2*6.3e-6
-let ronc_refp_b0_ns = (v(bp0) - v(vrefp))/2e-6*1*6.3e-6
-let ronc_refn_b6_ns = (v(bn6) - v(vrefn))/128e-6*64*6.3e-6
-let ronc_refn_b5_ns = (v(bn5) - v(vrefn))/64e-6*32*6.3e-6
-let ronc_refn_b4_ns = (v(bn4) - v(vrefn))/32e-6*16*6.3e-6
-let ronc_refn_b3_ns = (v(bn3) - v(vrefn))/16e-6*8*6.3e-6
-let ronc_refn_b2_ns = (v(bn2) - v(vrefn))/8e-6*4*6.3e-6
-let ronc_refn_b1_ns = (v(bn1) - v(vrefn))/4e-6*2*6.3e-6
-let ronc_refn_b0_ns = (v(bn0) - v(vrefn))/2e-6*1*6.3e-6
+let ronc_refp_b6_ns = (v(xnet.bp6) - v(vrefp))/128e-6*64*6.3e-6
+let ronc_refp_b5_ns = (v(xnet.bp5) - v(vrefp))/64e-6*32*6.3e-6
+let ronc_refp_b4_ns = (v(xnet.bp4) - v(vrefp))/32e-6*16*6.3e-6
+let ronc_refp_b3_ns = (v(xnet.bp3) - v(vrefp))/16e-6*8*6.3e-6
+let ronc_refp_b2_ns = (v(xnet.bp2) - v(vrefp))/8e-6*4*6.3e-6
+let ronc_refp_b1_ns = (v(xnet.bp1) - v(vrefp))/4e-6*2*6.3e-6
+let ronc_refp_b0_ns = (v(xnet.bp0) - v(vrefp))/2e-6*1*6.3e-6
+let ronc_refn_b6_ns = (v(xnet.bn6) - v(vrefn))/128e-6*64*6.3e-6
+let ronc_refn_b5_ns = (v(xnet.bn5) - v(vrefn))/64e-6*32*6.3e-6
+let ronc_refn_b4_ns = (v(xnet.bn4) - v(vrefn))/32e-6*16*6.3e-6
+let ronc_refn_b3_ns = (v(xnet.bn3) - v(vrefn))/16e-6*8*6.3e-6
+let ronc_refn_b2_ns = (v(xnet.bn2) - v(vrefn))/8e-6*4*6.3e-6
+let ronc_refn_b1_ns = (v(xnet.bn1) - v(vrefn))/4e-6*2*6.3e-6
+let ronc_refn_b0_ns = (v(xnet.bn0) - v(vrefn))/2e-6*1*6.3e-6
 print ronc_refp_b6_ns ronc_refp_b5_ns ronc_refp_b4_ns ronc_refp_b3_ns ronc_refp_b2_ns ronc_refp_b1_ns ronc_refp_b0_ns
 print ronc_refn_b6_ns ronc_refn_b5_ns ronc_refn_b4_ns ronc_refn_b3_ns ronc_refn_b2_ns ronc_refn_b1_ns ronc_refn_b0_ns
 
@@ -323,13 +246,13 @@ alter icvcm dc=508u
 alter vhi6 dc=0
 alter vhi dc=0
 op
-let ronc_vcm_b6_ns = (v(bp6) - v(vcm))/128e-6*64*6.3e-6
-let ronc_vcm_b5_ns = (v(bp5) - v(vcm))/64e-6*32*6.3e-6
-let ronc_vcm_b4_ns = (v(bp4) - v(vcm))/32e-6*16*6.3e-6
-let ronc_vcm_b3_ns = (v(bp3) - v(vcm))/16e-6*8*6.3e-6
-let ronc_vcm_b2_ns = (v(bp2) - v(vcm))/8e-6*4*6.3e-6
-let ronc_vcm_b1_ns = (v(bp1) - v(vcm))/4e-6*2*6.3e-6
-let ronc_vcm_b0_ns = (v(bp0) - v(vcm))/2e-6*1*6.3e-6
+let ronc_vcm_b6_ns = (v(xnet.bp6) - v(vcm))/128e-6*64*6.3e-6
+let ronc_vcm_b5_ns = (v(xnet.bp5) - v(vcm))/64e-6*32*6.3e-6
+let ronc_vcm_b4_ns = (v(xnet.bp4) - v(vcm))/32e-6*16*6.3e-6
+let ronc_vcm_b3_ns = (v(xnet.bp3) - v(vcm))/16e-6*8*6.3e-6
+let ronc_vcm_b2_ns = (v(xnet.bp2) - v(vcm))/8e-6*4*6.3e-6
+let ronc_vcm_b1_ns = (v(xnet.bp1) - v(vcm))/4e-6*2*6.3e-6
+let ronc_vcm_b0_ns = (v(xnet.bp0) - v(vcm))/2e-6*1*6.3e-6
 print ronc_vcm_b6_ns ronc_vcm_b5_ns ronc_vcm_b4_ns ronc_vcm_b3_ns ronc_vcm_b2_ns ronc_vcm_b1_ns ronc_vcm_b0_ns
 .endc
 .end

@@ -15,7 +15,7 @@ PREROLL = 1
 RECORD = 16
 LOGIC_POWER_MW = 0.15
 
-COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.trkth)", "v(xadc.clkc)",
+COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.xnet.trkth)", "v(xadc.clkc)",
            "v(xadc.vrefp)", "v(xadc.vrefn)", "vvdd#branch", "vvddh#branch")
 STIMULUS = ("stim_fin_hz", "stim_amplitude_v", "stim_phase_rad", "stim_vfs_v", "stim_vdd_v", "stim_vddh_v")
 
@@ -90,7 +90,7 @@ def decode(waves, stimulus):
     time = waves["time"]
     logic_level = stimulus["stim_vdd_v"] / 2
     clock_edges = crossings(time, waves["v(clk)"], logic_level, rising=True)
-    samples = crossings(time, waves["v(xadc.trkth)"], stimulus["stim_vddh_v"] / 2, rising=False)
+    samples = crossings(time, waves["v(xadc.xnet.trkth)"], stimulus["stim_vddh_v"] / 2, rising=False)
     eoc_edges = crossings(time, waves["v(eoc)"], logic_level, rising=True)
     if len(clock_edges) < 2:
         raise MeasurementError("the clock has fewer than two rising edges")

@@ -1,9 +1,12 @@
-* Bottom-plate switches of one DAC capacitor, all on VDDH
-.subckt sar_dacsw BOT VIN TRKH HIH LOH VREFP VCM VREFN VDDH VSS units=1
+* Bottom-plate switches of one capacitor pair, all on VDDH
+.subckt sar_dacsw BOTP BOTN VINP VINN TRKH HIH LOH VREFP VCM VREFN VDDH VSS units=1
 
-* Drivers grow with the bit (k = 1, 2, 4 for 16, 32, 64 units) and switches are
-* split in fingers of about 4 units. Junction areas follow the kit's finger formula.
-.param k = {max(1, units/16)}
+* One decode serves both sides of a bit, because the N side takes HI and LO swapped:
+* the gate that puts the P plate on VREFP puts the N plate on VREFN, and so on.
+* Drivers grow with the bit (k = 2, 4, 8 for 16, 32, 64 units, twice the single-side
+* sizes for the two switches that each gate drives) and switches are split in fingers
+* of about 4 units. Junction areas follow the kit's finger formula.
+.param k = {2*max(1, units/16)}
 .param nf = {max(1, units/4)}
 .func fas(w, n) {n > 1 ? w/n*(0.68u + (n - 2)/2*0.38u) : w*0.34u}
 .func fad(w, n) {n > 1 ? w*0.19u : w*0.34u}
@@ -75,13 +78,18 @@ XMCN3 gc3 lob VSS VSS sg13_hv_nmos w={wh} l=0.45u ng={k} as={fas(wh,k)} ad={fad(
 XMCN4 gc LOH gc4 VSS sg13_hv_nmos w={wh} l=0.45u ng={k} as={fas(wh,k)} ad={fad(wh,k)} ps={fps(wh,k)} pd={fpd(wh,k)}
 XMCN5 gc4 hib VSS VSS sg13_hv_nmos w={wh} l=0.45u ng={k} as={fas(wh,k)} ad={fad(wh,k)} ps={fps(wh,k)} pd={fpd(wh,k)}
 
-* input switch, 0.35u per unit for Ron*C near 0.04 ns at 0.9 V, ff_hot
+* input switches, 0.35u per unit for Ron*C near 0.04 ns at 0.9 V, ff_hot
 * The PMOS, its bulk on VDDH, adds little below 0.9 V and is kept at 0.1u per unit.
-XMIN BOT sn VIN VSS sg13_hv_nmos w={win} l=0.45u ng={nf} as={fas(win,nf)} ad={fad(win,nf)} ps={fps(win,nf)} pd={fpd(win,nf)}
-XMIP BOT sp VIN VDDH sg13_hv_pmos w={wip} l=0.4u ng={nf} as={fas(wip,nf)} ad={fad(wip,nf)} ps={fps(wip,nf)} pd={fpd(wip,nf)}
+XMINP BOTP sn VINP VSS sg13_hv_nmos w={win} l=0.45u ng={nf} as={fas(win,nf)} ad={fad(win,nf)} ps={fps(win,nf)} pd={fpd(win,nf)}
+XMIPP BOTP sp VINP VDDH sg13_hv_pmos w={wip} l=0.4u ng={nf} as={fas(wip,nf)} ad={fad(wip,nf)} ps={fps(wip,nf)} pd={fpd(wip,nf)}
+XMINN BOTN sn VINN VSS sg13_hv_nmos w={win} l=0.45u ng={nf} as={fas(win,nf)} ad={fad(win,nf)} ps={fps(win,nf)} pd={fpd(win,nf)}
+XMIPN BOTN sp VINN VDDH sg13_hv_pmos w={wip} l=0.4u ng={nf} as={fas(wip,nf)} ad={fad(wip,nf)} ps={fps(wip,nf)} pd={fpd(wip,nf)}
 
 * reference switches, 0.2u per unit for Ron*C near 0.07 ns at VREFP, ff_hot
-XMRP BOT gp VREFP VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
-XMRC BOT gc VCM VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
-XMRN BOT gn VREFN VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRPP BOTP gp VREFP VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRCP BOTP gc VCM VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRNP BOTP gn VREFN VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRPN BOTN gn VREFP VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRCN BOTN gc VCM VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
+XMRNN BOTN gp VREFN VSS sg13_hv_nmos w={wref} l=0.45u ng={nf} as={fas(wref,nf)} ad={fad(wref,nf)} ps={fps(wref,nf)} pd={fpd(wref,nf)}
 .ends sar_dacsw

@@ -89,7 +89,7 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
     vrefn = 0.6 - reference / 2
 
     columns = [grid, clock, eoc, dout, track, fire, vrefp, vrefn, np.full_like(grid, -1e-3), np.full_like(grid, -0.5e-3)]
-    names = "time v(clk) v(eoc) v(dout) v(xadc.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch"
+    names = "time v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch"
     lines = [names] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     if garble:
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)

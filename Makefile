@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim capdac layout rules lint unit test adc signoff clean
+.PHONY: all cosim capdac layout rules lint unit test adc adc-long signoff crossings clean
 
 all: cosim capdac layout
 
@@ -46,6 +46,21 @@ unit:
 # Whole converter at typical, high range
 adc: cosim
 	signoff sim $(CONFIG) adc --corner tt --at range_high=1
+
+# A second, longer record of the whole converter at the two extreme corners, low
+# range, too long for CI
+adc-long: cosim layout
+	signoff sim benches/records.toml adc_long --corner ss_cold,ff_hot --at range_high=0 \
+	    --out $(or $(RECORDS_OUT),build/records)
+
+# Block benches at the crossings of the specification's ranges, run by hand and
+# never in CI. Every bench runs even when one misses, and the target fails after.
+crossings: layout
+	@out=$(or $(CROSSINGS_OUT),build/crossings); status=0; \
+	signoff sim benches/crossings.toml delay comparator_noise loops startup -j 2 --out $$out/blocks || status=1; \
+	signoff sim benches/crossings.toml comparator_offset trim --samples 5 -j 2 --out $$out/mismatch || status=1; \
+	signoff sim benches/crossings.toml weights -j 2 --out $$out/weights || status=1; \
+	exit $$status
 
 signoff: all
 	signoff run $(ARRAY)

@@ -1,0 +1,116 @@
+# Corner crossings
+
+The three sign-off corners move process, supplies, temperature and passives together: tt, ss_cold (ss, -40 C,
+1.08 V, VDDH 3.0 V, passives wcs) and ff_hot (ff, 125 C, 1.32 V, VDDH 3.6 V, passives bcs). The specification's
+ranges (VDD 1.08 to 1.32 V, VDDH 3.0 to 3.6 V, -40 to 125 C) also allow points where these pull apart, and a block
+can be worst at one of them. Before the corners count as closed, each block's shortest bench is run once at the
+following four crossings, outside CI. "Passives" sets the kit's res, cap and hbt corners together.
+
+| Crossing | Process | Temp | VDD | VDDH | Passives | What it presses on |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | -40 C | 1.08 V | 3.0 V | wcs | The slowest delay chain, comparator decision and switch drive. This is the ss_cold corner itself, repeated so that every block has a row at each crossing |
+| fast_hot_low_supply | ff | 125 C | 1.08 V | 3.0 V | bcs | The shortest t_d, because the ramps of sar_delay's starved stages end near VDD/2 and run fastest on fast MOS. The comparator integrates for the shortest time while hot, and the followers' gm is at its lowest. The ladder's thin-oxide switches run hot on the lowest VDD |
+| slow_mos_fast_passives | ss | -40 C | 1.08 V | 3.0 V | bcs | The reference loops, whose dominant pole is a MIM gate capacitor. At bcs that capacitor is smallest and the crossover is highest, while slow MOS put the other poles lowest. The DAC units are smallest too, so fixed wiring weighs most in the DNL |
+| fast_mos_slow_passives | ff | 125 C | 1.32 V | 3.6 V | wcs | Fast hot MOS at the highest supplies against the largest MIM. The comparator's integration window is shortest and its supply current highest, and the followers run hot with their largest gate capacitor, so their loops cross over lowest |
+
+The hbt corner changes nothing here, because the macro holds no bipolar device.
+
+## Running the crossings
+
+`make crossings` runs every bench below at all four crossings and writes its results under build/crossings
+(set CROSSINGS_OUT to write elsewhere). The target needs the drawn array, so it makes `layout` first, and it
+runs every bench before it fails on any miss. It takes about 7 minutes on two cores.
+
+The configuration is benches/crossings.toml. It is kept out of signoff/ because CI runs every configuration
+there. It stands alone, of kind models for ihp-sg13g2, with the four crossings as its only corners, the same
+[library] cells and schematics as the sign-off configuration, the drawn sar_capdac, and copies of the bench
+entries and of the rows that judge them, with the specification's limits. `signoff validate` accepts it and
+`signoff sim` runs it from the project's root without including the locked limits. Including them would bring
+in the three sign-off corners and the rows of the model, logic and flow benches, which this file does not run,
+and `signoff lock` passes without the include. The rows differ from the sign-off ones in three places:
+
+- The t_d floor of 3.4 ns is held at both slow-MOS crossings, where the sign-off row holds it at ss_cold.
+- The mismatch rows name all four crossings. Without corners, mismatch would be drawn at a typical corner,
+  which this file does not have.
+- The rows of the weights bench give a reason that VDD does not enter, because the array has no supply.
+
+Every figure comes from the schematic of the blocks, with estimated wire loads, and from the extracted layout
+of sar_capdac (Magic, capacitance only) wherever the array appears, which is in the weights, loops and startup
+benches. The target never passes `--corner`, because that option replaces each row's own corners, and the t_d
+floor would then be judged at the fast crossings too.
+
+## Results
+
+Three runs of `signoff sim benches/crossings.toml`, all from one `make crossings` on 2026-12-24 with the layout
+already built:
+
+| Run | Benches | Options |
+|---|---|---|
+| blocks | delay comparator_noise loops startup | `-j 2` |
+| mismatch | comparator_offset trim | `--samples 5 -j 2` (fixed seeds 1 to 5) |
+| weights | weights | `-j 2` (20 fixed-seed samples, as in dac_dnl) |
+
+Every row was met at every crossing and no block stopped working, so no crossing was added to the sign-off
+rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
+
+| Block | Bench | Crossing | Range | Judged figures (limit) | Other figures | Status | Run |
+|---|---|---|---|---|---|---|---|
+| sar_delay | delay | slow_cold | | t_d 3.946 ns (2.8 to 4.3 ns, floor 3.4 ns) | | met | blocks |
+| sar_delay | delay | fast_hot_low_supply | | t_d 2.905 ns (2.8 to 4.3 ns) | | met | blocks |
+| sar_delay | delay | slow_mos_fast_passives | | t_d 3.917 ns (2.8 to 4.3 ns, floor 3.4 ns) | | met | blocks |
+| sar_delay | delay | fast_mos_slow_passives | | t_d 3.353 ns (2.8 to 4.3 ns) | | met | blocks |
+| sar_comparator | delay, comparator_noise, comparator_offset | slow_cold | | decision 0.908 ns (at most 2.3 ns), noise 96.9 uV (at most 500 uV), offset sigma 1.90 mV of 5 samples (at most 5 mV) | integration window 561 ps, VDD power 41 uW, offsets -1.23 to 3.61 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | fast_hot_low_supply | | decision 0.482 ns, noise 257.5 uV, offset sigma 2.10 mV | integration window 219 ps, VDD power 53 uW, offsets -0.14 to 5.27 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | slow_mos_fast_passives | | decision 0.882 ns, noise 102.1 uV, offset sigma 1.92 mV | integration window 525 ps, VDD power 39 uW, offsets -1.20 to 3.70 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | fast_mos_slow_passives | | decision 0.379 ns, noise 227.8 uV, offset sigma 1.98 mV | integration window 167 ps, VDD power 98 uW, offsets -0.36 to 4.73 mV | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_cold | high | phase margin 77.8 / 81.8 / 85.7 deg (at least 45), settling 4.61 us (at most 20 us), VFS error 0.42 % worst of 5 (at most 3 %) | amplifier gain 84.6 / 83.9 / 80.1 dB, Rout 148 / 149 / 309 ohm | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_cold | low | phase margin 73.1 / 77.9 / 84.6 deg, settling 4.66 us, VFS error 0.42 % | amplifier gain 84.7 / 84.3 / 80.1 dB, Rout 148 / 149 / 309 ohm | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | fast_hot_low_supply | high | phase margin 79.2 / 82.5 / 86.0 deg, settling 4.18 us, VFS error 0.39 % | amplifier gain 76.3 / 72.5 / 73.4 dB, Rout 196 / 197 / 442 ohm | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | fast_hot_low_supply | low | phase margin 76.4 / 80.2 / 85.3 deg, settling 4.29 us, VFS error 1.09 % | amplifier gain 76.0 / 74.4 / 73.4 dB, Rout 197 / 197 / 442 ohm, settled VCM 0.6033 V | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_mos_fast_passives | high | phase margin 76.1 / 80.8 / 85.2 deg, settling 4.27 us, VFS error 0.47 % | amplifier gain 84.6 / 83.9 / 80.1 dB, Rout 148 / 149 / 309 ohm | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_mos_fast_passives | low | phase margin 70.9 / 76.5 / 84.1 deg, settling 4.30 us, VFS error 0.46 % | amplifier gain 84.7 / 84.3 / 80.1 dB, Rout 148 / 149 / 309 ohm, VREFP crossover 1.87 MHz | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | fast_mos_slow_passives | high | phase margin 79.9 / 83.8 / 86.4 deg, settling 4.44 us, VFS error 0.44 % | amplifier gain 76.7 / 72.4 / 73.6 dB, Rout 195 / 194 / 439 ohm | met | blocks, mismatch |
+| ref_bias, ref_ladder, ref_follower | loops, startup, trim | fast_mos_slow_passives | low | phase margin 76.9 / 81.9 / 85.6 deg, settling 4.58 us, VFS error 0.50 % | amplifier gain 76.2 / 74.4 / 73.6 dB, Rout 195 / 195 / 439 ohm | met | blocks, mismatch |
+| sar_capdac (extracted) | weights | slow_cold | | DNL 0.134 LSB worst of 20 (at most 0.5), top-plate parasitic 79.45 / 79.81 fF (at most 100 fF), balance 0.455 % (at most 2 %) | TOPP total 1006 fF | met | weights |
+| sar_capdac (extracted) | weights | fast_hot_low_supply | | DNL 0.140 LSB, parasitic 79.45 / 79.82 fF, balance 0.462 % | TOPP total 853 fF | met | weights |
+| sar_capdac (extracted) | weights | slow_mos_fast_passives | | DNL 0.140 LSB, parasitic 79.45 / 79.82 fF, balance 0.461 % | TOPP total 853 fF | met | weights |
+| sar_capdac (extracted) | weights | fast_mos_slow_passives | | DNL 0.134 LSB, parasitic 79.45 / 79.82 fF, balance 0.467 % | TOPP total 1007 fF | met | weights |
+
+In the sar_capdac rows the parasitic pair is TOPP / TOPN. The start-up runs also show that no thin-oxide
+node rises above VDD at any crossing.
+
+## Findings
+
+**t_d at fast_hot_low_supply.** t_d is 2.905 ns, 0.105 ns above the bottom of its window and 0.43 ns shorter
+than at ff_hot (3.333 ns, `signoff sim signoff/arorangesar.toml delay --corner tt,ss_cold,ff_hot` on
+2026-12-24). The starved stages trip near VDD/2, so the lowest supply with fast MOS gives the shortest delay.
+The rows of this bench hold, but this crossing also gives the DAC and the references the shortest time to
+settle before the comparator fires, while the followers' Rout is near its hot value (196 ohm). ref_settle is
+judged by the adc bench, which was not run here, and this is the crossing where we expect it to be tightest.
+
+**VFS in the low range at fast_hot_low_supply.** After the 27 C trim, VFS lies 0.64 to 0.67 % higher than at
+fast_mos_slow_passives in every one of the five samples, and the worst sample reaches 1.09 % against 0.50 %.
+The settled VCM of the untrimmed start-up run is 0.6033 V against 0.5997 V at slow_cold. The shift follows
+VDD. The same trim run at this crossing with VDD raised to 1.32 V gives 0.52 % at worst, while VDDH raised to
+3.6 V alone leaves 1.00 % (`signoff sim benches/crossings.toml trim --corner fast_hot_low_supply --samples 5
+--at vdd=1.32`, and `--at vddh=3.6`, on 2026-12-24). The cause is the PMOS range switch at the top of
+ref_ladder's string, which the low range holds off with its gate at VDD. Its source rests at 1.067 V, so at
+VDD = 1.08 V the gate stands only 13 mV above it, and at 125 C on fast MOS it leaks past part of the 1600-unit
+segment that the low range adds. A scratch operating point on the trim netlist of sample 1 at this crossing
+moves VSETP from 0.7121 V to 0.7159 V and VSETCM from 0.5997 V to 0.6029 V when VDD drops from 1.32 V to
+1.08 V. The row keeps 1.9 % of margin, but the switch has no gate overdrive to spare at the bottom of the
+VDD range.
+
+**Phase margin at slow_mos_fast_passives.** The lowest margin of any loop is 70.9 deg (VREFP, low range),
+against 73.1 deg at slow_cold. The smaller MIM gate capacitor raises the VREFP crossover from 1.58 MHz to
+1.87 MHz while slow MOS keep the non-dominant poles where they were.
+
+**DAC linearity.** The crossings differ for the array only in the cap corner and the temperature. At bcs the
+units are 16 % smaller while the wiring stays, so the worst DNL rises from 0.134 to 0.140 LSB.
+
+## Not run
+
+The sampler and adc benches were not run at the crossings, because the switches and level shifters are being
+changed. Their rows (track_error, code_error, eoc_missed, ref_settle) remain to be run at these crossings once
+that work lands. The comparator offset and VFS trim rows were judged on 5 fixed-seed samples at each crossing,
+against 20 in sign-off. The model, logic and flow rows have no bench yet and have no crossing runs.

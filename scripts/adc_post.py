@@ -12,12 +12,12 @@ import numpy as np
 CODES = 256
 BITS = 8
 PREROLL = 1
-RECORD = 16
 LOGIC_POWER_MW = 0.15
 
 COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.xnet.trkth)", "v(xadc.clkc)",
            "v(xadc.vrefp)", "v(xadc.vrefn)", "vvdd#branch", "vvddh#branch")
-STIMULUS = ("stim_fin_hz", "stim_amplitude_v", "stim_phase_rad", "stim_vfs_v", "stim_vdd_v", "stim_vddh_v")
+STIMULUS = ("stim_fin_hz", "stim_amplitude_v", "stim_phase_rad", "stim_vfs_v", "stim_vdd_v", "stim_vddh_v",
+            "stim_conversions")
 
 
 class MeasurementError(Exception):
@@ -127,11 +127,15 @@ def fit_codes(codes, ideal):
 
 
 def measure(waves, stimulus):
+    length = stimulus["stim_conversions"]
+    if length != int(length) or length < 3:
+        raise MeasurementError(f"a record of {length} conversions can't be judged")
+    length = int(length)
     conversions, clock_edges, period = decode(waves, stimulus)
-    if len(conversions) < PREROLL + RECORD + 1:
-        raise MeasurementError(f"{len(conversions)} sampling instants, where the record needs {PREROLL + RECORD + 1}")
-    record = conversions[PREROLL:PREROLL + RECORD]
-    window = (record[0]["sample"], conversions[PREROLL + RECORD]["sample"])
+    if len(conversions) < PREROLL + length + 1:
+        raise MeasurementError(f"{len(conversions)} sampling instants, where the record needs {PREROLL + length + 1}")
+    record = conversions[PREROLL:PREROLL + length]
+    window = (record[0]["sample"], conversions[PREROLL + length]["sample"])
     vfs = stimulus["stim_vfs_v"]
     lsb = vfs / CODES
 

@@ -37,25 +37,27 @@ XSWD BPD BND VINP VINN TRKH VSS VSS VREFP VCM VREFN VDDH VSS sar_dacsw params: u
 * Capacitor arrays
 XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSS sar_capdac
 
-* Estimated wire loads of the DAC, until the layout is extracted
-XWTOPP TOPP VSS cparasitic c=30f
-XWTOPN TOPN VSS cparasitic c=30f
-XWBP6 BP6 VSS cparasitic c=21.2f
-XWBP5 BP5 VSS cparasitic c=11.6f
-XWBP4 BP4 VSS cparasitic c=6.8f
-XWBP3 BP3 VSS cparasitic c=4.4f
-XWBP2 BP2 VSS cparasitic c=3.2f
-XWBP1 BP1 VSS cparasitic c=2.6f
-XWBP0 BP0 VSS cparasitic c=2.3f
-XWBPD BPD VSS cparasitic c=2.3f
-XWBN6 BN6 VSS cparasitic c=21.2f
-XWBN5 BN5 VSS cparasitic c=11.6f
-XWBN4 BN4 VSS cparasitic c=6.8f
-XWBN3 BN3 VSS cparasitic c=4.4f
-XWBN2 BN2 VSS cparasitic c=3.2f
-XWBN1 BN1 VSS cparasitic c=2.6f
-XWBN0 BN0 VSS cparasitic c=2.3f
-XWBND BND VSS cparasitic c=2.3f
+* Estimated routes from the array's edge to the switches, the sampler and the
+* comparator, which the array's extraction does not hold: about 40 um of Metal3
+* for each bit line and 60 um of TopMetal2 for each top plate
+XWTOPP TOPP VSS cparasitic c=6f
+XWTOPN TOPN VSS cparasitic c=6f
+XWBP6 BP6 VSS cparasitic c=4f
+XWBP5 BP5 VSS cparasitic c=4f
+XWBP4 BP4 VSS cparasitic c=4f
+XWBP3 BP3 VSS cparasitic c=4f
+XWBP2 BP2 VSS cparasitic c=4f
+XWBP1 BP1 VSS cparasitic c=4f
+XWBP0 BP0 VSS cparasitic c=4f
+XWBPD BPD VSS cparasitic c=4f
+XWBN6 BN6 VSS cparasitic c=4f
+XWBN5 BN5 VSS cparasitic c=4f
+XWBN4 BN4 VSS cparasitic c=4f
+XWBN3 BN3 VSS cparasitic c=4f
+XWBN2 BN2 VSS cparasitic c=4f
+XWBN1 BN1 VSS cparasitic c=4f
+XWBN0 BN0 VSS cparasitic c=4f
+XWBND BND VSS cparasitic c=4f
 
 * Estimated wire loads of the switch controls
 XWTRK TRKH VSS cparasitic c=10f

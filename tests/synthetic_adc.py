@@ -15,7 +15,7 @@ FIRE_DELAY = 3.3e-9
 SAMPLE_EDGE = 5
 FIN = 1.875e6
 PHASE = 0.913  # every ideal position lies at least 0.25 LSB from a code boundary
-CONVERSIONS = 18
+RECORD = 16
 
 
 def ideal_positions(samples, vfs):
@@ -36,23 +36,26 @@ def _pulses(starts, width, high, grid):
 
 
 def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eoc=(), inverted=False,
-               stop=None, garble=False, drop_stimulus=None, vdd=1.2, vddh=3.3, lsb_first=False):
+               stop=None, garble=False, drop_stimulus=None, vdd=1.2, vddh=3.3, lsb_first=False,
+               record=RECORD, declared=None):
     """Write run.log and adc_waves.txt. code_errors and settle_errors map a conversion number to
-    an error in LSB; conversion 0 is the pre-roll and 1 to 16 are the record. lsb_first sends
-    each word on DOUT in reversed bit order."""
+    an error in LSB; conversion 0 is the pre-roll and 1 to record are the record, and one more
+    conversion closes it. lsb_first sends each word on DOUT in reversed bit order. declared is the
+    record length that the log states, record's own by default."""
+    conversions = record + 2
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code_errors = code_errors or {}
     settle_errors = settle_errors or {}
     lsb = vfs / 256
-    edges = FIRST_EDGE + PERIOD * np.arange(SAMPLE_EDGE + 12 * CONVERSIONS + 12)
-    stop = stop or edges[SAMPLE_EDGE + 12 * (CONVERSIONS - 1) + 18]
+    edges = FIRST_EDGE + PERIOD * np.arange(SAMPLE_EDGE + 12 * conversions + 12)
+    stop = stop or edges[SAMPLE_EDGE + 12 * (conversions - 1) + 18]
     grid = np.arange(0, stop, STEP)
 
     clock = _pulses(edges, PERIOD / 2, vdd, grid)
     fire = _pulses(edges + FIRE_DELAY, PERIOD / 2, vdd, grid)
 
-    sample_edges = edges[SAMPLE_EDGE::12][:CONVERSIONS]
+    sample_edges = edges[SAMPLE_EDGE::12][:conversions]
     samples = sample_edges + APERTURE
     positions = ideal_positions(samples, vfs)
     codes = np.clip(np.floor(positions), 0, 255).astype(int)
@@ -96,7 +99,8 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
     (folder / "adc_waves.txt").write_text("\n".join(lines) + "\n")
 
     stimulus = {"stim_fin_hz": FIN, "stim_amplitude_v": 0.87 * vfs / 4, "stim_phase_rad": PHASE,
-                "stim_vfs_v": vfs, "stim_vdd_v": vdd, "stim_vddh_v": vddh}
+                "stim_vfs_v": vfs, "stim_vdd_v": vdd, "stim_vddh_v": vddh,
+                "stim_conversions": record if declared is None else declared}
     log = [f"{name} = {value:.6e}" for name, value in stimulus.items() if name != drop_stimulus]
     (folder / "run.log").write_text("\n".join(["No. of Data Rows : 1"] + log) + "\n")
     return {"samples": samples, "codes": codes, "positions": positions}

@@ -72,7 +72,25 @@ class KnownRecords(unittest.TestCase):
         self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
 
 
+    def test_longer_record(self):
+        code, figures, error = run_post("record_24", record=24, code_errors={23: 2, 24: -3})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+        self.assertEqual(figures["eoc_missed"], 0)
+
+
 class BadRecords(unittest.TestCase):
+
+    def test_record_shorter_than_declared_fails(self):
+        code, figures, error = run_post("record_short", record=16, declared=24)
+        self.assertNotEqual(code, 0)
+        self.assertIn("18 sampling instants, where the record needs 26", error)
+        self.assertNotIn("code_error_lsb", figures)
+
+    def test_missing_record_length_fails(self):
+        code, _, error = run_post("no_length", drop_stimulus="stim_conversions")
+        self.assertNotEqual(code, 0)
+        self.assertIn("stim_conversions", error)
 
     def test_missing_eoc_fails(self):
         code, figures, error = run_post("eoc_missing", missing_eoc=(5, 9))

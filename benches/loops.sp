@@ -47,25 +47,25 @@ XDAC TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND 0
 XSAMPP TOPP VCM VDDH 0 VDDH 0 sar_sampler
 XSAMPN TOPN VCM VDDH 0 VDDH 0 sar_sampler
 
-* DAC wires
-XWTOPP TOPP 0 cparasitic c=30f ; wire estimate
-XWTOPN TOPN 0 cparasitic c=30f ; wire estimate
-XWBP6 BP6 0 cparasitic c=21.2f ; wire estimate
-XWBP5 BP5 0 cparasitic c=11.6f ; wire estimate
-XWBP4 BP4 0 cparasitic c=6.8f ; wire estimate
-XWBP3 BP3 0 cparasitic c=4.4f ; wire estimate
-XWBP2 BP2 0 cparasitic c=3.2f ; wire estimate
-XWBP1 BP1 0 cparasitic c=2.6f ; wire estimate
-XWBP0 BP0 0 cparasitic c=2.3f ; wire estimate
-XWBPD BPD 0 cparasitic c=2.3f ; wire estimate
-XWBN6 BN6 0 cparasitic c=21.2f ; wire estimate
-XWBN5 BN5 0 cparasitic c=11.6f ; wire estimate
-XWBN4 BN4 0 cparasitic c=6.8f ; wire estimate
-XWBN3 BN3 0 cparasitic c=4.4f ; wire estimate
-XWBN2 BN2 0 cparasitic c=3.2f ; wire estimate
-XWBN1 BN1 0 cparasitic c=2.6f ; wire estimate
-XWBN0 BN0 0 cparasitic c=2.3f ; wire estimate
-XWBND BND 0 cparasitic c=2.3f ; wire estimate
+* Routes from the array's edge to the switches, estimates; the extracted array holds the rest
+XWTOPP TOPP 0 cparasitic c=6f
+XWTOPN TOPN 0 cparasitic c=6f
+XWBP6 BP6 0 cparasitic c=4f
+XWBP5 BP5 0 cparasitic c=4f
+XWBP4 BP4 0 cparasitic c=4f
+XWBP3 BP3 0 cparasitic c=4f
+XWBP2 BP2 0 cparasitic c=4f
+XWBP1 BP1 0 cparasitic c=4f
+XWBP0 BP0 0 cparasitic c=4f
+XWBPD BPD 0 cparasitic c=4f
+XWBN6 BN6 0 cparasitic c=4f
+XWBN5 BN5 0 cparasitic c=4f
+XWBN4 BN4 0 cparasitic c=4f
+XWBN3 BN3 0 cparasitic c=4f
+XWBN2 BN2 0 cparasitic c=4f
+XWBN1 BN1 0 cparasitic c=4f
+XWBN0 BN0 0 cparasitic c=4f
+XWBND BND 0 cparasitic c=4f
 
 * Voltage injection across the feedback resistor, T = -v(ro)/v(fb), assumes the amplifier input impedance far above the replica output impedance.
 VLOOPP XREFP.FB XREFP.RO dc 0 ac 0

@@ -58,6 +58,7 @@ JOIN_GAP = 1.0
 TRACK = 0.3
 TRACK_PITCH = 1.5
 PORT_LENGTH = 1.5
+PAIR = 2.4
 
 UNITS = {"6": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "D": 1}
 P_COLUMNS = {0, 3, 4, 7, 8, 11, 12, 15}
@@ -65,10 +66,16 @@ FULL = {3: "6", 4: "6", 11: "6", 12: "6", 0: "5", 15: "5",
         1: "6", 2: "6", 13: "6", 14: "6", 5: "5", 10: "5"}
 
 # Central column of each side, bottom to top. Its mirror column is the reverse with B0
-# swapped for BD. P's lines leave at the bottom and N's at the top, so N's order is P's
-# upside down and both keep their small bits nearest the middle.
+# swapped for BD. N's order is P's upside down, so that across the gaps between columns
+# 6 and 7 and between 8 and 9 no plate faces a plate of the same bit, whose line moves
+# the other way.
 MIXED_P = ["3"] * 4 + ["2"] * 2 + ["1", "0"] + ["4"] * 8
 MIXED_N = list(reversed(MIXED_P))
+
+# Bit of each port slot, west to east. Slot i lies under columns 2i and 2i + 1, where no
+# line comes down, and holds that bit's two ports, so that the bit's switch cell can sit
+# right below them. The small bits take the middle slots, next to the central lines.
+SLOTS = ["5", "3", "1", "0", "D", "2", "4", "6"]
 
 
 def mirror(bits):
@@ -124,8 +131,10 @@ class Drawing:
         x, y = grid(x), grid(y)
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(LAYERS[layer], LABEL)).insert(pya.DText(text, grid(x), grid(y)))
+    def label(self, layer, text, x, y, align=pya.HAlign.HAlignLeft):
+        text = pya.DText(text, grid(x), grid(y))
+        text.halign = align
+        self.top.shapes(self.layout.layer(LAYERS[layer], LABEL)).insert(text)
 
     def place(self, x, y):
         shift = pya.DCplxTrans(1, 0, False, grid(x - MIM / 2), grid(y - MIM / 2))
@@ -142,15 +151,13 @@ class Drawing:
 def line_order(column):
     """Bits of a column in the order of their lines, nearest the column first.
 
-    A line runs from its bit's farthest unit to the edge where the side leaves, so the
-    bit that reaches deepest into the array gets the line farthest out and no stub crosses
-    another bit's line.
+    A line runs from its bit's topmost unit down to the south edge, so the bit that reaches
+    highest gets the line farthest out and no stub crosses another bit's line.
     """
     bits = column_bits(column)
 
     def depth(bit):
-        rows = [row for row, one in enumerate(bits) if one == bit]
-        return max(rows) if side(column) == "P" else CORE - 1 - min(rows)
+        return max(row for row, one in enumerate(bits) if one == bit)
 
     return sorted(dict.fromkeys(bits), key=depth)
 
@@ -202,9 +209,7 @@ def build(drawing):
             else:
                 x = first + index * (LINE + SPACE) if index >= 0 else last + (index + 1) * (LINE + SPACE)
             rows = [row for column in columns for row, one in enumerate(column_bits(column)) if one == bit]
-            name = side(columns[0])
-            start = ys[max(rows)] + STUB / 2 if name == "P" else ys[min(rows)] - STUB / 2
-            lines[name].setdefault(bit, []).append((grid(x), start))
+            lines[side(columns[0])].setdefault(bit, []).append((grid(x), ys[max(rows)] + STUB / 2))
             for column in columns:
                 places[(column, bit)] = grid(x)
             covers.setdefault(channel, []).append(grid(x))
@@ -225,9 +230,14 @@ def build(drawing):
             end = places[(column, bit)] + way * LINE / 2
             drawing.box("Metal3", tap - way * (VIA / 2 + 0.05), y - STUB / 2, end, y + STUB / 2)
 
-    # lines out of the array, P's down and N's up
-    join(drawing, lines["P"], "BP", outer[1], -1)
-    join(drawing, lines["N"], "BN", outer[3], 1)
+    # lines out of the array, both sides down to their port slots
+    slots = {}
+    for index, bit in enumerate(SLOTS):
+        middle = (xs[2 * index] + xs[2 * index + 1]) / 2
+        outward = -1 if middle < 0 else 1
+        slots[("N", bit)] = grid(middle + outward * PAIR / 2)
+        slots[("P", bit)] = grid(middle - outward * PAIR / 2)
+    join(drawing, lines, slots, outer[1])
 
     # top plates: a TopMetal1 strip over every column, each side's tied by a TopMetal2 bus
     # over its outermost row, since the dummy row leaves TopMetal1 no way round
@@ -261,22 +271,48 @@ def build(drawing):
     ring(drawing, inner, outer)
 
 
-def join(drawing, lines, prefix, edge, way):
-    """Ties each bit's lines on a Metal4 track beyond the ring, and runs the one nearest the middle out as its port."""
-    shared = [bit for bit in ("1", "2", "3", "4", "5", "6") if len(lines.get(bit, [])) > 1]
-    tracks = {bit: edge + way * (JOIN_GAP + index * TRACK_PITCH + TRACK / 2) for index, bit in enumerate(shared)}
-    end = edge + way * (JOIN_GAP + len(shared) * TRACK_PITCH + PORT_LENGTH)
-    for bit, places in lines.items():
-        port = min(places, key=lambda place: (abs(place[0]), place[0]))
-        for x, start in places:
-            stop = tracks[bit] + way * (VIA / 2 + 0.05) if bit in tracks and (x, start) != port else end
-            drawing.box("Metal3", x - LINE / 2, start, x + LINE / 2, stop)
-            if bit in tracks:
-                drawing.square("Via3", x, tracks[bit], VIA / 2)
-        if bit in tracks:
-            xs = [x for x, _ in places]
-            drawing.box("Metal4", min(xs) - LINE / 2 - 0.1, tracks[bit] - TRACK / 2, max(xs) + LINE / 2 + 0.1, tracks[bit] + TRACK / 2)
-        drawing.label("Metal3", prefix + bit, port[0], end - way * 0.2)
+def join(drawing, lines, slots, edge):
+    """Takes every line down to a Metal4 track beyond the ring, one track per bit and side,
+    and runs the port down from that track at its slot.
+
+    P's tracks lie nearest the ring and N's below them, so that the two tracks of a bit,
+    whose lines move in opposite directions, never run side by side. Tracks of a side
+    that do not overlap share a level.
+    """
+    levels = []
+    for name in "PN":
+        tracks = []
+        for bit, places in lines[name].items():
+            port = slots[(name, bit)]
+            xs = [x for x, _ in places] + [port]
+            tracks.append((min(xs), max(xs), name, bit, places, port))
+        block = []
+        for track in sorted(tracks, key=lambda track: track[:2]):
+            free = next((level for level in block if level[-1][1] + CLEAR < track[0]), None)
+            if free is None:
+                block.append([track])
+            else:
+                free.append(track)
+        levels += block
+    split = len(levels) - len(block)
+    shared = {track[3] for track in levels[split - 1]} & {track[3] for track in levels[split]}
+    if shared:
+        raise RuntimeError(f"the P and N tracks of bit {', '.join(sorted(shared))} lie side by side")
+    end = edge - (JOIN_GAP + len(levels) * TRACK_PITCH + PORT_LENGTH)
+
+    for index, level in enumerate(levels):
+        y = edge - (JOIN_GAP + index * TRACK_PITCH + TRACK / 2)
+        for left, right, name, bit, places, port in level:
+            for x, start in places:
+                drawing.box("Metal3", x - LINE / 2, start, x + LINE / 2, y - VIA / 2 - 0.05)
+                drawing.square("Via3", x, y, VIA / 2)
+            drawing.box("Metal4", left - LINE / 2 - 0.1, y - TRACK / 2, right + LINE / 2 + 0.1, y + TRACK / 2)
+            drawing.square("Via3", port, y, VIA / 2)
+            drawing.box("Metal3", port - LINE / 2, y + VIA / 2 + 0.05, port + LINE / 2, end)
+            # the two labels of a pair read away from each other, to stay legible in the picture
+            partner = slots[("N" if name == "P" else "P", bit)]
+            align = pya.HAlign.HAlignRight if port < partner else pya.HAlign.HAlignLeft
+            drawing.label("Metal3", "B" + name + bit, port, end + 0.2, align)
 
 
 def ring(drawing, inner, outer):

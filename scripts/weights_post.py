@@ -10,6 +10,7 @@ from pathlib import Path
 BITS = ("6", "5", "4", "3", "2", "1", "0", "d")
 MOVED = ("6", "5", "4", "3", "2", "1", "0")
 CODES = 256
+ROUNDING = 1e-6
 
 
 class MeasurementError(Exception):
@@ -17,11 +18,12 @@ class MeasurementError(Exception):
 
 
 def read_figures(text):
-    """The cp*, cn* and ctot_* values (fF) that the deck printed."""
-    wanted = [f"c{side}{bit}_ff" for side in "pn" for bit in BITS] + ["ctot_p_ff", "ctot_n_ff"]
+    """The cp*, cn*, xp*, xn* and ctot_* values (fF) that the deck printed."""
+    wanted = ([f"{kind}{name}{bit}_ff" for kind in "cx" for name in "pn" for bit in BITS]
+              + ["ctot_p_ff", "ctot_n_ff"])
     found = {}
     for line in text.splitlines():
-        match = re.match(r"\s*(c(?:[pn][0-6d]|tot_[pn])_ff)\s*=\s*(.*?)\s*$", line, re.I)
+        match = re.match(r"\s*([cx][pn][0-6d]_ff|ctot_[pn]_ff)\s*=\s*(.*?)\s*$", line, re.I)
         if not match:
             continue
         name = match[1].lower()
@@ -29,7 +31,10 @@ def read_figures(text):
             value = float(match[2])
         except ValueError:
             raise MeasurementError(f"unreadable value in '{line.strip()}'") from None
-        if not math.isfinite(value) or value <= 0:
+        # A cross term can come out as a rounding error around zero where the extraction
+        # finds no coupling, so only a clearly negative one is refused.
+        floor = -ROUNDING if name.startswith("x") else 0
+        if not math.isfinite(value) or value <= floor:
             raise MeasurementError(f"{name} = {match[2]} is no capacitance")
         if name in found and found[name] != value:
             raise MeasurementError(f"{name} is printed twice with different values")
@@ -41,8 +46,11 @@ def read_figures(text):
 
 
 def side(figures, name):
-    """({bit: C in fF}, total top-plate C in fF) of side 'p' or 'n'."""
-    return {bit: figures[f"c{name}{bit}_ff"] for bit in BITS}, figures[f"ctot_{name}_ff"]
+    """Side 'p' or 'n' as ({bit: C to its own top plate}, {bit: C to the other top plate},
+    total C of its own top plate), all in fF."""
+    own = {bit: figures[f"c{name}{bit}_ff"] for bit in BITS}
+    cross = {bit: figures[f"x{name}{bit}_ff"] for bit in BITS}
+    return own, cross, figures[f"ctot_{name}_ff"]
 
 
 def parasitic(weights, total):
@@ -53,13 +61,23 @@ def parasitic(weights, total):
     return extra
 
 
-def steps(p_side, n_side):
+def steps(p_side, n_side, cross=True):
     """Differential step of each moving bit, in units of the reference step.
 
-    Moving bit k on both sides shifts the top-plate difference by Ck_P / Ctot_P + Ck_N / Ctot_N.
+    Moving bit k raises TOPP through C(BPk, TOPP) and lowers it through C(BNk, TOPP), since
+    the N capacitor moves the other way, and the reverse on TOPN. Without cross, the
+    step is that of the own weights alone.
     """
-    (p_weights, p_total), (n_weights, n_total) = p_side, n_side
-    return {int(bit): p_weights[bit] / p_total + n_weights[bit] / n_total for bit in MOVED}
+    (p_own, p_cross, p_total), (n_own, n_cross, n_total) = p_side, n_side
+    if not cross:
+        p_cross = n_cross = dict.fromkeys(BITS, 0.0)
+    return {int(bit): (p_own[bit] - n_cross[bit]) / p_total + (n_own[bit] - p_cross[bit]) / n_total for bit in MOVED}
+
+
+def cross_share(p_side, n_side):
+    """Part of each moving bit's own step that the cross terms take away, in %."""
+    own, net = steps(p_side, n_side, cross=False), steps(p_side, n_side)
+    return {bit: 100 * (own[bit] - net[bit]) / own[bit] for bit in own}
 
 
 def transitions(step):
@@ -102,10 +120,13 @@ def main():
     figures = read_figures(log.read_text(errors="replace"))
 
     p_side, n_side = side(figures, "p"), side(figures, "n")
-    p_extra, n_extra = parasitic(*p_side), parasitic(*n_side)
+    p_extra, n_extra = parasitic(p_side[0], p_side[2]), parasitic(n_side[0], n_side[2])
     print(f"cpar_p_ff = {p_extra:.4f}")
     print(f"cpar_n_ff = {n_extra:.4f}")
     print(f"cpar_diff_pct = {200 * abs(p_extra - n_extra) / (p_extra + n_extra):.4f}")
+    for bit, share in cross_share(p_side, n_side).items():
+        print(f"cross{bit}_pct = {share:.4f}")
+    print(f"dnl_own_lsb = {worst(dnl(steps(p_side, n_side, cross=False))):.5f}")
     print(f"dnl_lsb = {worst(dnl(steps(p_side, n_side))):.5f}")
 
 

@@ -49,11 +49,13 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
 * Trapezoidal steps at reltol = 1e-3 halve the run time against gear at 1e-4.
+* xmu = 0.45 damps the trapezoidal rule a little, because undamped it let the
+* ff_hot record on the extracted array ring until the step collapsed (889 ns).
 * KLU, because the default solver's pivoting makes the ss_cold run ten times slower.
 * KLU finds the operating point singular while the top plates float, so rshunt
 * gives every node 1 Tohm to ground, which moves a held top plate by less than
 * 0.01 LSB in a conversion.
-.option method=trap reltol=1e-3 klu rshunt=1e12
+.option method=trap xmu=0.45 reltol=1e-3 klu rshunt=1e12
 .tran 20p {tstop} 0 1n
 
 .control

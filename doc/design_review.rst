@@ -5,7 +5,8 @@ The plan of arorangesar was reviewed before any circuit was drawn. The
 reviewers worked concrete cases through it by hand and reported each fault
 with the case that breaks it. The plan was then changed, and no limit of the
 specification was eased. A second reading of the plan added two more cases
-(9 and 10 below). The table keeps every finding, what was done about it,
+(9 and 10 below). The review of the first landing added cases 11 to 13, and
+one reader's look at the shared switch decode added cases 14 to 17. The table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
 Severity is critical where the converter would not work, major where a limit
@@ -129,3 +130,80 @@ would be exceeded without a failing row.
        the flow's report, and failing when it is missing, waits for the flow
        and stands in the pending list.
      - Row power (``adc`` bench at tt, high range).
+   * - 11
+     - A 24-sample record of another input at ss_cold, low range, stopped at
+       2.015 us with "timestep too small, trouble with node vinp", and the
+       standard record at ff_hot, low range, on the extracted array stopped
+       at 889 ns with "timestep too small, cause unrecorded" while the
+       comparator fired. A sign-off deck that converges only on the record
+       it was tuned on hides failures.
+     - major
+     - The trapezoidal rule gives no damping to modes much faster than the
+       step, so a stiff node can ring from step to step until Newton fails.
+       The same ff_hot run passes with gear, with the sparse solver and with
+       the trapezoidal rule damped by xmu = 0.45, which the adc decks now
+       use. Its figures agree with the undamped run's (benches/README.md).
+       The ss_cold input was not reproduced after the switch change; a
+       second record of our own runs at both extreme corners.
+     - ``make adc-long``: 24 samples of 3.05 MHz at 95 % FS, ss_cold and
+       ff_hot, low range, results in benches/README.md; the six adc runs of
+       CI.
+   * - 12
+     - The adc post script judged only the conversions of the record that
+       had a readable code, so a missing EOC or a word cut off by the end of
+       the run shrank the record and could pass.
+     - major
+     - A conversion without a code fails the run, naming the conversion.
+       The record length comes from the deck, and a shorter record fails.
+     - tests/test_adc_post.py: missing EOC, cut word, LSB-first bit order,
+       short and unstated record length.
+   * - 13
+     - The sampler bench typed out again the level shifters, switches, DAC
+       and wire loads of the top level, and loaded each top plate with a
+       10 fF estimate of the comparator, so a change to the macro could pass
+       the bench unseen.
+     - major
+     - The sampling network is one subcircuit, sar_sampling_network, which
+       the top level and the bench share, and the bench loads the top plates
+       with sar_comparator held in reset, the state in which it meets every
+       sampling edge.
+     - ``sampler`` bench, row track_error, every corner and both ranges.
+   * - 14
+     - With one decode for both capacitors of a bit, the nine whole-converter
+       runs still cost about 13 to 15 CPU-minutes each, where the plan's CI
+       budget needs 6. Reaching 6 would take about 390 transistors in the
+       whole deck, while the converter without any level shifter or decode
+       holds about 400.
+     - major
+     - Measured and recorded as out of reach with three attempts
+       (doc/failures.md). The whole CI run is held to its 150 CPU-minutes
+       with the measured budget table in benches/README.md.
+     - benches/README.md budget table; ``time bash .ci/run``.
+   * - 15
+     - The array brought the P bit lines out at its south edge and the N ones
+       at its north edge, so a switch cell shared by both capacitors of a bit
+       needed 160 to 240 um of line or gate wiring around the array: the far
+       b0 line would reach 45 fF and Ron·C 0.28 ns.
+     - minor
+     - Both sides' lines now leave at the south edge, each bit's pair of
+       ports side by side, at 1.4 to 4.7 fF more per line.
+     - LVS and the weights bench of the array; the sampler and adc benches
+       on the extracted array.
+   * - 16
+     - Inside the switch decode, edges couple through the long-channel
+       drivers and the series stacks, so some sg13_hv gates see up to
+       3.59 V at tt and 3.89 V at ff_hot (XMCP3), above the 3.3 V rating.
+       This was so before the decode was shared.
+     - minor
+     - Not fixed yet. Listed in signoff/pending with its figure.
+     - A maximum of \|VGS\| and \|VGD\| over the sg13_hv devices, still
+       to be printed by the sampler bench.
+   * - 17
+     - The loops and startup benches kept the schematic's DAC wire loads on
+       top of the extracted array, about 21 fF too much on the b6 lines and
+       30 fF on each top plate.
+     - minor
+     - They carry only the route estimates from the array's edge now, as
+       the sampling network does.
+     - ``loops`` and ``startup`` benches at every corner.
+

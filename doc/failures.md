@@ -69,3 +69,32 @@ point, because the top plates float while the sampler is open. The deck now runs
 Tohm from every node to ground, the same conductance as the gmin across every junction), and the same 30 ns
 take 18 s. Over the first 230 ns at tt the decision voltages agreed with the sparse solver's within 0.17 mV on
 residues above 10 mV and 11 uV below.
+
+## Verification cost
+
+A whole-converter run must stay at or under 6 CPU-minutes at every corner. Each attempt below was measured
+side by side with the deck it replaced, in one session on this machine with other runs beside it, and
+compared on the top-plate voltage at every comparator decision of the record.
+
+**Attempt 1, looser step control for the XSPICE parts.** ngspice lowers trtol from 7 to 1 for the whole
+circuit when the deck holds XSPICE devices. `set xtrtol=7` halved the tt run (scratch runs of the adc deck:
+697 s against 1436 s, 98,600 against 193,400 Newton iterations), but the comparator then decided a 53 mV
+input the wrong way at the seventh decision: a 0.5 ns step straddled the CLKC edge, and every later code
+of that conversion was wrong. Rejected. xtrtol = 2 and 3, and reltol = 2e-3, cut the iterations over the
+first 230 ns by 18, 24 and 20 % (scratch runs), too little to matter and each a new risk at the decisions,
+so none was kept. A sine-shaped clock source, which sets no breakpoints, changed nothing (+3 %).
+
+**Attempt 2, one switch decode for both capacitors of a bit.** The N capacitor of each bit takes HI and LO
+swapped, so its gates equal the P capacitor's with VREFP and VREFN exchanged. One decode now drives both
+(sar_dacsw), which takes the converter from 1260 to 988 transistors. The tt run needed the same 193,600
+iterations, and its load time fell from 1252 to 904 s (scratch runs, 1036 s in all against 1436 s). The
+decision voltages agreed with the old deck's within 146 uV below 10 mV and within 1.2 % above, and the
+codes were the same. Kept. With the extracted array the tt run took 18.8 CPU-minutes under the same load
+(`signoff sim ... adc --corner tt --at range_high=1`).
+
+**Attempt 3, fewer device evaluations elsewhere.** Each Newton iteration costs about 4.7 ms at 988
+transistors, and a record needs about 50,000 time points and 194,000 iterations at trtol = 1. Reaching 6
+CPU-minutes would need about 390 transistors in the whole deck, while the references, comparator, delay,
+samplers, ladder and kit buffers alone hold about 400. A reading of the changed plan came to the same
+count. The budget is therefore out of reach for a transistor-level deck of this converter, and the whole
+CI run is kept within its 150 CPU-minutes by the other benches instead (benches/README.md).

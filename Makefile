@@ -55,11 +55,13 @@ adc-long: cosim layout
 
 # Block benches at the crossings of the specification's ranges, run by hand and
 # never in CI. Every bench runs even when one misses, and the target fails after.
-crossings: layout
+crossings: cosim layout
 	@out=$(or $(CROSSINGS_OUT),build/crossings); status=0; \
 	signoff sim benches/crossings.toml delay comparator_noise loops startup -j 2 --out $$out/blocks || status=1; \
 	signoff sim benches/crossings.toml comparator_offset trim --samples 5 -j 2 --out $$out/mismatch || status=1; \
 	signoff sim benches/crossings.toml weights -j 2 --out $$out/weights || status=1; \
+	signoff sim benches/crossings.toml sampler -j 2 --out $$out/sampler || status=1; \
+	signoff sim benches/crossings.toml adc -j 2 --out $$out/adc || status=1; \
 	exit $$status
 
 signoff: all

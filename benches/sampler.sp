@@ -111,10 +111,11 @@ ICVREFP VREFP 0 dc 0
 ICVREFN VREFN 0 dc 0
 ICVCM VCM 0 dc 0
 
-* KLU, because the default solver's pivoting makes this deck ten times slower at ss_cold.
-* KLU finds the operating point singular without rshunt, whose 1 Tohm to ground from
-* every node matches the gmin across every junction.
-.option klu rshunt=1e12
+* The comparator's SR latch sits at its balance point in the operating point, where
+* KLU failed to converge at tt or ff_hot with or without rshunt. The default solver
+* converges at every corner and takes as long as KLU (297 s against 282 s at ss_cold).
+* rshunt gives every node 1 Tohm to ground, the gmin across every junction.
+.option rshunt=1e12
 .tran 10p {10*tcycle} 0 0.2n
 
 .control
@@ -183,9 +184,7 @@ print attenuation top_cm_mv track_error_lsb lvlshift_ns sample_order_ns
 * Switch resistances from dc runs with a test current of 2 uA per unit into every
 * bottom plate, drawn back out of the far node so that the references and the input
 * stay at their own levels. The input switch is swept over the input range and its
-* worst point kept. These operating points go back to the default solver, because
-* KLU fails to converge on some of them.
-option sparse
+* worst point kept.
 alter itp6 dc=128u
 alter itp5 dc=64u
 alter itp4 dc=32u

@@ -41,14 +41,15 @@ floor would then be judged at the fast crossings too.
 
 ## Results
 
-Three runs of `signoff sim benches/crossings.toml`, all from one `make crossings` on 2026-12-24 with the layout
-already built:
+Four runs of `signoff sim benches/crossings.toml` on 2026-12-24, with the layout already built. The first
+three came from one `make crossings`, and the sampler run was added when the sampling network had settled:
 
 | Run | Benches | Options |
 |---|---|---|
 | blocks | delay comparator_noise loops startup | `-j 2` |
 | mismatch | comparator_offset trim | `--samples 5 -j 2` (fixed seeds 1 to 5) |
 | weights | weights | `-j 2` (20 fixed-seed samples, as in dac_dnl) |
+| sampler | sampler | `-j 4`, both ranges |
 
 Every row was met at every crossing and no block stopped working, so no crossing was added to the sign-off
 rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
@@ -75,6 +76,14 @@ rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
 | sar_capdac (extracted) | weights | fast_hot_low_supply | | DNL 0.140 LSB, parasitic 79.45 / 79.82 fF, balance 0.462 % | TOPP total 853 fF | met | weights |
 | sar_capdac (extracted) | weights | slow_mos_fast_passives | | DNL 0.140 LSB, parasitic 79.45 / 79.82 fF, balance 0.461 % | TOPP total 853 fF | met | weights |
 | sar_capdac (extracted) | weights | fast_mos_slow_passives | | DNL 0.134 LSB, parasitic 79.45 / 79.82 fF, balance 0.467 % | TOPP total 1007 fF | met | weights |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_cold | high | track error 0.393 LSB (at most 0.5) | level-shifter delay 0.559 ns, input switches open 0.449 ns after the top plate, MSB Ron·C 0.057 / 0.046 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.836 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_cold | low | track error 0.407 LSB (at most 0.5) | level-shifter delay 0.559 ns, input switches open 0.449 ns after the top plate, MSB Ron·C 0.053 / 0.048 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.836 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_hot_low_supply | high | track error 0.434 LSB (at most 0.5) | level-shifter delay 0.496 ns, input switches open 0.549 ns after the top plate, MSB Ron·C 0.093 / 0.074 / 0.082 ns (VREFP / VREFN / VCM), attenuation 0.809 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_hot_low_supply | low | track error 0.451 LSB (at most 0.5) | level-shifter delay 0.496 ns, input switches open 0.549 ns after the top plate, MSB Ron·C 0.087 / 0.078 / 0.082 ns (VREFP / VREFN / VCM), attenuation 0.809 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_mos_fast_passives | high | track error 0.350 LSB (at most 0.5) | level-shifter delay 0.557 ns, input switches open 0.452 ns after the top plate, MSB Ron·C 0.057 / 0.046 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.811 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_mos_fast_passives | low | track error 0.366 LSB (at most 0.5) | level-shifter delay 0.557 ns, input switches open 0.452 ns after the top plate, MSB Ron·C 0.053 / 0.048 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.811 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | high | track error 0.438 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.073 / 0.063 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
+| sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | low | track error 0.459 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.070 / 0.065 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
 
 In the sar_capdac rows the parasitic pair is TOPP / TOPN. The start-up runs also show that no thin-oxide
 node rises above VDD at any crossing.

@@ -98,3 +98,14 @@ CPU-minutes would need about 390 transistors in the whole deck, while the refere
 samplers, ladder and kit buffers alone hold about 400. A reading of the changed plan came to the same
 count. The budget is therefore out of reach for a transistor-level deck of this converter, and the whole
 CI run is kept within its 150 CPU-minutes by the other benches instead (benches/README.md).
+
+**Attempt 4, a lean level shifter.** The 3.3 V level shifter of each reference switch was cut to 12
+transistors (a cross-coupled pair with its pull-downs and an output inverter), which takes the converter
+from 988 to about 860 transistors. The extracted adc run at ff_hot, low range (`signoff sim
+signoff/arorangesar.toml adc --corner ff_hot --at range_high=0`, xmu 0.45) gave code_error 1 LSB,
+ref_settle 0.2565 LSB and 3.843 mW against 0.253 LSB and 1 LSB with the old shifter, but took 28.5
+CPU-minutes, no faster. The sampler bench's hold-state operating point, which draws 254 uA of test
+current through the reference switches, then failed to converge at slow_cold and slow_mos_fast_passives,
+high range (gmin and source stepping failed, NaN at VREFP), where the old shifter converges in the same
+scratch deck. Rejected; the old level shifter stays. The row adc_cpu_budget stays pending as out of reach
+with its best figure, 17 CPU-minutes at tt.

@@ -48,14 +48,17 @@ CEOC EOC 0 50f
 XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
-* Trapezoidal steps at reltol = 1e-3 halve the run time against gear at 1e-4.
-* xmu = 0.45 damps the trapezoidal rule a little, because undamped it let the
-* ff_hot record on the extracted array ring until the step collapsed (889 ns).
+* Gear (second order) at reltol = 1e-3 instead of the project's gear at 1e-4.
+* The trapezoidal rule at the same reltol was 12 % cheaper, but it does not damp
+* modes much faster than its step: undamped it let the ff_hot record on the
+* extracted array ring until the step collapsed (889 ns), and damped by
+* xmu = 0.45 it still stopped the fast_mos_slow_passives crossing (14 ns, node
+* vinp) and the 24-sample record at ff_hot (2.25 us) with "timestep too small".
 * KLU, because the default solver's pivoting makes the ss_cold run ten times slower.
 * KLU finds the operating point singular while the top plates float, so rshunt
 * gives every node 1 Tohm to ground, which moves a held top plate by less than
 * 0.01 LSB in a conversion.
-.option method=trap xmu=0.45 reltol=1e-3 klu rshunt=1e12
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .tran 20p {tstop} 0 1n
 
 .control

@@ -140,11 +140,13 @@ would be exceeded without a failing row.
      - major
      - The trapezoidal rule gives no damping to modes much faster than the
        step, so a stiff node can ring from step to step until Newton fails.
-       The same ff_hot run passes with gear, with the sparse solver and with
-       the trapezoidal rule damped by xmu = 0.45, which the adc decks now
-       use. Its figures agree with the undamped run's (benches/README.md).
-       The ss_cold input was not reproduced after the switch change; a
-       second record of our own runs at both extreme corners.
+       Damped by xmu = 0.45 it still stopped a crossing at 14 ns (node vinp)
+       and the 24-sample ff_hot record at 2.25 us, so the adc decks now
+       integrate with second-order gear at reltol = 1e-3, which damps such
+       modes. Its decisions agree with the trapezoidal runs' and it costs
+       12 % more (benches/README.md, doc/failures.md). The ss_cold input
+       was not reproduced after the switch change; a second record of our
+       own runs at both extreme corners.
      - ``make adc-long``: 24 samples of 3.05 MHz at 95 % FS, ss_cold and
        ff_hot, low range, results in benches/README.md; the six adc runs of
        CI.

@@ -7,8 +7,11 @@ DAC references VREFP, VREFN and VCM are made on chip by replica-biased source fo
 the SoC supplies only VREF (1.2 V), a 10 uA bias current and the clock. RANGE selects a full scale VFS of
 0.9 V or 0.45 V (differential, peak to peak), and each range has its own 4-bit trim word.
 
-This first cut is the whole converter at transistor level with the SAR logic running in ngspice through
-d_cosim and Verilator. Every figure below comes from the schematic (estimated wire loads, no layout drawn).
+The converter stands at transistor level with the SAR logic running in ngspice through d_cosim and
+Verilator. Its core, the two capacitor arrays, is drawn as one common-centroid array of MIM units with a
+ring of dummies (doc/layout.md), clean under the kit's DRC deck and LVS, and every bench that holds the
+array simulates it as extracted (Magic, capacitance only). The other blocks are schematics with estimated
+wire loads. Each row below says which.
 
 ## Block diagram
 
@@ -89,21 +92,33 @@ and VREF draws at most 8.2 uA.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the
-specification on the project's benches and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending, as it does while parts of the
-design are still missing. The project also needs ngspice 45 with Verilator (for d_cosim), Python 3 with
-NumPy, make, patch and g++. `.ci/run` installs the last four when they are missing.
+specification on the project's benches and on the drawn array's DRC, LVS and extraction, and prints a
+verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, as it does while parts of the design are still missing. The project also needs
+ngspice 45 with Verilator (for d_cosim), KLayout with the IHP SG13G2 kit under PDK_ROOT (for the drawn
+array), Python 3 with NumPy and KLayout's Python module, make, patch and g++. `.ci/run` installs the last
+five when they are missing.
 
-Run the converter at typical, high range (it builds the SAR logic for d_cosim first):
+Run the converter at typical, high range (it builds the SAR logic for d_cosim and draws the array first):
 
     make adc
 
-Run the tests, which build everything, lint the RTL, test the measurement code and then run `signoff run`
-whole on signoff/arorangesar.toml:
+Run the tests, which build everything, lint the RTL, test the measurement and rule code, run the own
+latch-up and wide-metal rules on the drawn array, and then run `signoff run` whole on
+signoff/sar_capdac.toml (the drawn array) and on signoff/arorangesar.toml (the converter):
 
     make test
 
-A whole run took 26 to 29 minutes on 8 cores, most of it in the six whole-converter runs (benches/README.md).
+@CI_TIME@
+
+Other targets, none of them in CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the array into build/layout/sar_capdac.gds (never committed) |
+| `make rules` | the own LU.b and wide-metal rules on the drawn array (also part of `make test`) |
+| `make adc-long` | a 24-sample record of a 3.046875 MHz sine at 95 % of full scale, ss_cold and ff_hot, low range, extracted array (benches/README.md) |
+| `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (doc/corners.md) |
 
 ## Layout of the project
 
@@ -112,16 +127,16 @@ A whole run took 26 to 29 minutes on 8 cores, most of it in the six whole-conver
 | spice/ | One hand-written block a file, and spice/arorangesar.spice, the top level. sar_capdac.spice is written by scripts/gen_capdac.py |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the trim search |
-| scripts/ | The adc bench's measurement and the capacitor array generator |
-| tests/ | Tests of the measurement code, and planted faults in tests/faults/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review and design failures |
+| scripts/ | The adc and weights benches' measurements, the capacitor array's netlist generator (gen_capdac.py) and layout script (draw_capdac.py), and the own rules (own_rules.py) |
+| tests/ | Tests of the measurement and rule code, the rules' GDS cases in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | The configurations of the converter and of the drawn array, the locked limits and the pending list |
+| doc/ | Design review, design failures, the array's layout (layout.md, sar_capdac.png) and the corner crossings (corners.md) |
 
 ## Not built yet
 
 The real-number model and its agreement run, the logic's self-checking bench and reset test, the OpenROAD
-flow of the SAR logic, the drawn DAC array and the datasheet are still to come. Each stands in
-signoff/pending. The flow must constrain the clock-to-output delay of trk, trk_top, hi and lo and the
-arrival of cmp, and the ngspice bridges will then carry the routed delay of each corner. The adc post script
-adds the plan's 0.15 mW budget for the SAR logic to power_mw until it can read the flow's power report at
-120 MHz, and from then on it must fail when that report is missing.
+flow of the SAR logic and the datasheet are still to come. Each stands in signoff/pending. The flow must
+constrain the clock-to-output delay of trk, trk_top, hi and lo and the arrival of cmp, and the ngspice
+bridges will then carry the routed delay of each corner. The adc post script adds the plan's 0.15 mW budget
+for the SAR logic to power_mw until it can read the flow's power report at 120 MHz, and from then on it must
+fail when that report is missing. Only the capacitor array is drawn; the other blocks have no layout yet.

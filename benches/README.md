@@ -4,29 +4,62 @@ Every bench is a plain ngspice deck that `signoff` runs at each corner, except t
 command bench. Each prints its figures as `name = value`. The rows that hold them are in
 signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 
-| Bench | Kind | Circuit | Main figures |
-|---|---|---|---|
-| adc | deck, post script scripts/adc_post.py | whole converter, SAR logic in d_cosim | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns |
-| sampler | deck | sampling network, level shifters, switches and DAC | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
-| comparator_noise | deck | sar_comparator, .noise at the integration-phase bias | noise_uv_rms (an estimate from .noise) |
-| loops | deck | bias, ladder and the three followers on the DAC load | phase_margin_deg, erramp_gain_db, rout_*_ohm |
-| startup | deck | bias, ladder and followers, supplies ramped in 1 us | settle_us, lv_peak_v |
-| trim | command, benches/trim.py | bias, ladder and followers | vfs_error_pct, trim_code, vref_ua |
-| delay | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
+| Bench | Configuration | Kind | Circuit | Main figures |
+|---|---|---|---|---|
+| adc | arorangesar, crossings | deck benches/adc.sp (through benches/converter_fixture.inc), post script scripts/adc_post.py | whole converter, extracted array, SAR logic in d_cosim; 16 samples of 1.875 MHz at 87 % FS | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns |
+| adc_long | records (`make adc-long`) | deck benches/adc_long.sp, the same fixture and post script | the same converter; 24 samples of 3.046875 MHz at 95 % FS | the same figures |
+| sampler | arorangesar, crossings | deck | sar_sampling_network (level shifters, switches, sampler), extracted array, loaded by sar_comparator | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
+| comparator_noise | arorangesar, crossings | deck | sar_comparator, .noise at the integration-phase bias | noise_uv_rms (an estimate from .noise) |
+| comparator_offset | arorangesar, crossings | deck, 20 fixed-seed mismatch samples | sar_comparator clocked through the kit buffer and sar_delay, held input found by bisection | offset_mv (sigma over the samples), resolution_mv |
+| loops | arorangesar, crossings | deck | bias, ladder and the three followers on the extracted DAC load | phase_margin_deg, erramp_gain_db, rout_*_ohm |
+| startup | arorangesar, crossings | deck | bias, ladder and followers, supplies ramped in 1 us | settle_us, lv_peak_v |
+| trim | arorangesar, crossings | command, benches/trim.py, 20 fixed-seed samples | bias, ladder and followers | vfs_error_pct, trim_code, vref_ua |
+| delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
+| weights | sar_capdac, crossings | deck benches/weights.sp (.ac), post script scripts/weights_post.py, 20 fixed-seed samples | extracted sar_capdac alone, capacitance only | dnl_lsb, cpar_p_ff, cpar_n_ff, cpar_diff_pct, per-bit weights |
+
+The configurations are signoff/arorangesar.toml and signoff/sar_capdac.toml (both run whole in CI),
+benches/records.toml (`make adc-long`) and benches/crossings.toml (`make crossings`, doc/corners.md). The
+last two are never run in CI.
+
+## CI budget
+
+@BUDGET@
 
 ## Whole-converter run time
 
-The adc deck holds 1260 PSP transistors, which makes it by far the longest run. One tt run at range_high = 1
-(`signoff sim signoff/arorangesar.toml adc --corner tt`, schematic, on this machine with the five other adc
-runs beside it) took 18 minutes (1077 s). The ss_cold and ff_hot runs took 1085 s and 1157 s. The bench allows
-90 minutes a run.
+The adc deck holds 988 PSP transistors and the extracted array, which makes it by far the longest run. The
+specification's budget of 6 CPU-minutes a run is out of reach (signoff/pending, adc_cpu_budget): four
+recorded attempts in doc/failures.md show why, and the CI run above gives the figures. The bench allows 90
+minutes a run.
 
-The deck uses trapezoidal integration at reltol = 1e-3 instead of the project's gear at 1e-4, and the KLU
-solver with rshunt = 1e12. Trapezoidal steps need 2.3 times less CPU for the same result. Over the first 230
-ns at tt (two conversions, 20 comparator decisions), the differential top-plate voltage at each decision
-agreed between the two settings within 6 uV wherever it was below 10 mV, and within 0.2 % of its value above
-that (scratch runs of the adc deck, 294 s against 675 s). The default sparse solver made the ss_cold run ten
-times slower than tt. KLU needs rshunt to find the operating point while the top plates float, and the 1 Tohm
-it puts on every node equals the gmin that ngspice places across every junction. KLU against sparse on the
-same 230 ns agreed within 0.17 mV above 10 mV and within 11 uV below at tt, and within 12 uV at every decision
-at ss_cold, where sparse took 2410 s and KLU 145 s.
+The deck (benches/converter_fixture.inc) integrates with gear at reltol = 1e-3 instead of the project's
+gear at 1e-4, with the KLU solver and rshunt = 1e12. Until this landing it used the trapezoidal rule at
+reltol = 1e-3, which needed 2.3 times less CPU than gear at 1e-4 for the same result: over the first 230 ns
+at tt (two conversions, 20 comparator decisions), the differential top-plate voltage at each decision
+agreed between the two within 6 uV wherever it was below 10 mV, and within 0.2 % of its value above that
+(scratch runs of the adc deck on the schematic, 294 s against 675 s). The trapezoidal rule does not damp
+modes much faster than its step, and even damped by xmu = 0.45 it stopped two runs of the extracted
+converter with "timestep too small" (doc/failures.md), so the deck moved to gear at the same reltol.
+
+Three scratch runs of the adc deck compare the settings (2026-12-25, extracted array, tt, high range,
+first 230 ns, one thread each, beside other runs): gear at 1e-3, the trapezoidal rule damped by xmu = 0.45,
+and the undamped rule. All three took the same decision at all 27 rising edges of the comparator clock
+(two conversions and the reset before them). Against the undamped run, the differential top-plate voltage
+of the gear run agreed within 34 uV at the 19 edges where it was below 10 mV and within 0.25 %
+of its value at the 8 edges above, and the damped run's within 37 uV and 0.35 %. The edges themselves moved
+by up to 38 ps (gear) and 56 ps (damped) of 8.33 ns, which is the timing error at reltol = 1e-3 on the
+delay line's ramps. Gear took 170 CPU-seconds, the damped rule 152 and the undamped rule 147.
+
+The default sparse solver made the ss_cold run ten times slower than tt. KLU needs rshunt to find the
+operating point while the top plates float, and the 1 Tohm it puts on every node equals the gmin that
+ngspice places across every junction. KLU against sparse on the same 230 ns agreed within 0.17 mV above
+10 mV and within 11 uV below at tt, and within 12 uV at every decision at ss_cold, where sparse took 2410 s
+and KLU 145 s (scratch runs on the schematic, trapezoidal rule).
+
+The sampler bench runs on the default sparse solver, because the comparator's SR latch sits at its balance
+point in the operating point, where KLU failed to converge at tt and ff_hot. It took as long as KLU at
+ss_cold (297 s against 282 s, scratch runs).
+
+## Long records
+
+@LONG@

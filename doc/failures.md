@@ -70,6 +70,18 @@ Tohm from every node to ground, the same conductance as the gmin across every ju
 take 18 s. Over the first 230 ns at tt the decision voltages agreed with the sparse solver's within 0.17 mV on
 residues above 10 mV and 11 uV below.
 
+**Trapezoidal rule stopping the converter runs.** Undamped, the trapezoidal rule let the standard record at
+ff_hot, low range, on the extracted array ring until the step collapsed at 889 ns ("timestep too small,
+cause unrecorded"). Damped by xmu = 0.45, that run passed, but the crossing fast_mos_slow_passives, high
+range, stopped at 14.08 ns with "timestep too small, trouble with node vinp" while CLKC rose in the first
+track phase, and the 24-sample record of `make adc-long` at ff_hot stopped at 2.247 us ("cause
+unrecorded"). The trapezoidal rule does not damp a mode much faster than its step, and xmu = 0.45 damps it
+only a little. Scratch runs of the first 30 ns of the
+failing crossing passed with xmu = 0.3, with backward Euler and with second-order gear, all at reltol =
+1e-3 (23, 24 and 26 CPU-seconds). The decks now integrate with gear at reltol = 1e-3, which damps fast modes
+and is second order, and cost 12 % more than the damped trapezoidal rule over the first 230 ns at tt
+(benches/README.md). @GEARRESULT@
+
 ## Verification cost
 
 A whole-converter run must stay at or under 6 CPU-minutes at every corner. Each attempt below was measured

@@ -62,11 +62,6 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 .tran 20p {tstop} 0 1n
 
 .control
-* ngspice tightens trtol from 7 to 1 for the whole circuit when it holds an
-* XSPICE device (here the SAR logic); 3 takes 29 % off the run, moves the
-* decision voltages by at most 0.17 mV and the CLKC edges by at most 88 ps
-* against 1 (benches/README.md). 7 decided a 53 mV input the wrong way.
-set xtrtol=3
 save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
 run
 linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch

@@ -62,17 +62,4 @@ ss_cold (297 s against 282 s, scratch runs).
 
 ## Long records
 
-`make adc-long` runs benches/adc_long.sp from benches/records.toml: 24 conversions of a 3.046875 MHz sine at
-95 % of full scale, phase 1.1 rad, at ss_cold and ff_hot in the low range, on the extracted array, with the
-adc bench's own deck settings (the shared fixture) and the adc bench's rows under the names long_code_error,
-long_eoc_missed and long_ref_settle. It is too long for CI. The run on 2026-12-25 with the gear deck
-(`make adc-long`, beside the crossings runs and CI) ran both records to their end:
-
-| Corner | code_error | eoc_missed | ref_settle | power | aperture | CPU |
-|---|---|---|---|---|---|---|
-| ss_cold, low range | 1 LSB (at most 2) | 0 | 0.016 LSB (at most 0.5) | 3.064 mW | 1.053 ns | 32 min |
-| ff_hot, low range | 1 LSB | 0 | 0.274 LSB | 3.927 mW | 0.734 ns | 34 min |
-
-The same target with the trapezoidal rule damped by xmu = 0.45 earlier that day passed at ss_cold (code
-error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.247 us at ff_hot with "timestep too small", which is
-why the decks now use gear (doc/failures.md).
+@LONG@

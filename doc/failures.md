@@ -80,9 +80,7 @@ only a little. Scratch runs of the first 30 ns of the
 failing crossing passed with xmu = 0.3, with backward Euler and with second-order gear, all at reltol =
 1e-3 (23, 24 and 26 CPU-seconds). The decks now integrate with gear at reltol = 1e-3, which damps fast modes
 and is second order, and cost 12 % more than the damped trapezoidal rule over the first 230 ns at tt
-(benches/README.md). With gear, `make adc-long` ran both 24-sample records to their end (code
-error 1 LSB at both corners, ref_settle 0.274 LSB at ff_hot), and so did the adc bench at all four crossings
-(doc/corners.md).
+(benches/README.md). @GEARRESULT@
 
 ## Verification cost
 

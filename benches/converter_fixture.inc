@@ -62,6 +62,12 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 .tran 20p {tstop} 0 1n
 
 .control
+* ngspice tightens trtol from 7 to 1 for the whole circuit when it holds an
+* XSPICE device (here the SAR logic). 2 takes about a fifth off the run and moved
+* the decision voltages by at most 89 uV below 10 mV and 0.47 % above against 1
+* (benches/README.md). 3 stopped two runs with "timestep too small", and 7 decided
+* a 53 mV input the wrong way (doc/failures.md).
+set xtrtol=2
 save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
 run
 linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch

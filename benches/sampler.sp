@@ -115,7 +115,10 @@ ICVCM VCM 0 dc 0
 * KLU failed to converge at tt or ff_hot with or without rshunt. The default solver
 * converges at every corner and takes as long as KLU (297 s against 282 s at ss_cold).
 * rshunt gives every node 1 Tohm to ground, the gmin across every junction.
-.option rshunt=1e12
+* reltol = 1e-3 in place of the project's 1e-4 halves the run (82 s against 163 s
+* at tt, high range) and moved track_error by 0.0007 LSB, the level shifter and
+* sampling-order delays by at most 2.5 ps (scratch runs, benches/README.md).
+.option rshunt=1e12 reltol=1e-3
 .tran 10p {10*tcycle} 0 0.2n
 
 .control

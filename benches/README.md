@@ -50,6 +50,14 @@ of its value at the 8 edges above, and the damped run's within 37 uV and 0.35 %.
 by up to 38 ps (gear) and 56 ps (damped) of 8.33 ns, which is the timing error at reltol = 1e-3 on the
 delay line's ramps. Gear took 170 CPU-seconds, the damped rule 152 and the undamped rule 147.
 
+ngspice also tightens trtol from 7 to 1 for the whole circuit, because the SAR logic is an XSPICE device.
+The deck sets xtrtol = 2, which took the same 230 ns under gear from 170 to 132 CPU-seconds (22 %).
+Against trtol 1 the decision voltages moved by at most 89 uV below 10 mV and by 0.47 % above, and the CLKC
+edges by at most 43 ps. Every decision kept its sign except the LSB decision of the first conversion, whose
+residue lies within 40 uV of zero under every setting tried (2 uV under trtol 1, -24 uV under trtol 2).
+trtol 3 (29 % off) stopped two CI runs with "timestep too small", and 7 decided a 53 mV input the wrong
+way (doc/failures.md, Attempts 1, 5 and 6).
+
 The default sparse solver made the ss_cold run ten times slower than tt. KLU needs rshunt to find the
 operating point while the top plates float, and the 1 Tohm it puts on every node equals the gmin that
 ngspice places across every junction. KLU against sparse on the same 230 ns agreed within 0.17 mV above
@@ -58,7 +66,11 @@ and KLU 145 s (scratch runs on the schematic, trapezoidal rule).
 
 The sampler bench runs on the default sparse solver, because the comparator's SR latch sits at its balance
 point in the operating point, where KLU failed to converge at tt and ff_hot. It took as long as KLU at
-ss_cold (297 s against 282 s, scratch runs).
+ss_cold (297 s against 282 s, scratch runs). It runs at reltol = 1e-3 in place of the project's 1e-4, which halved
+the tt run, high range (82 CPU-seconds against 163, scratch runs of the sampler deck on 2026-12-25, beside
+other runs). track_error moved from 0.3831 to 0.3824 LSB, the level-shifter and sampling-order delays by
+2.5 and 1.5 ps, the top plates' common-mode shift from 8.27 to 8.05 mV, and every Ron·C figure by less than
+0.001 %. Only tt was compared.
 
 ## Long records
 

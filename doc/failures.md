@@ -119,5 +119,25 @@ ref_settle 0.2565 LSB and 3.843 mW against 0.253 LSB and 1 LSB with the old shif
 CPU-minutes, no faster. The sampler bench's hold-state operating point, which draws 254 uA of test
 current through the reference switches, then failed to converge at slow_cold and slow_mos_fast_passives,
 high range (gmin and source stepping failed, NaN at VREFP), where the old shifter converges in the same
-scratch deck. Rejected; the old level shifter stays. The row adc_cpu_budget stays pending as out of reach
-with its best figure, 17 CPU-minutes at tt.
+scratch deck. Rejected; the old level shifter stays.
+
+**Attempt 5, trtol 3 under gear.** The move to gear (above) brought each adc run of CI to 23.8 to 24.8
+CPU-minutes and the whole .ci/run to 185.6 CPU-minutes (user and sys of `time bash .ci/run` on a clean clone,
+8 cores, with four other runs beside it at first), over its 150. ngspice forces trtol to 1 for the whole
+circuit because the SAR logic is an XSPICE device, and Attempt 1 showed that 7 is unsafe at the decisions.
+`set xtrtol=2` and 3 under gear took the first 230 ns at tt from 170 to 132 and 120 CPU-seconds (scratch
+runs of the adc deck, extracted array, high range). Against trtol 1, the decision voltages moved by at most
+89 and 172 uV below 10 mV and 0.47 and 0.67 % above, and the CLKC edges by 43 and 88 ps. Every decision
+kept its sign but one, the LSB decision of the first conversion, where the residue was 2 uV under trtol 1,
+24 and 40 uV under 2 and 3, and between 2 and 34 uV under the three trapezoidal and gear settings
+before. With trtol 3 the whole CI run (`time bash .ci/run`, clean clone) then stopped two of the six adc runs
+with "timestep too small": ss_cold, high range, at 1.257 us (node vinn) and ff_hot, low range, at 1.414 us
+(node vinp). Rejected and reverted; a deck that converges only where it was tried is the defect that this
+landing mends.
+
+**Attempt 6, trtol 2 under gear, and the sampler bench at reltol 1e-3.** trtol 2 took 22 % off the first
+230 ns (above), with smaller moves of the decisions than trtol 3. Before it was kept, the adc deck with trtol
+2 ran all six sign-off runs, the eight crossing runs and both 24-sample records (`signoff sim
+signoff/arorangesar.toml adc`, `signoff sim benches/crossings.toml adc` and `make adc-long`, from a scratch
+checkout on 2026-12-25): @V2RESULT@ The sampler bench moved to reltol = 1e-3, which halved its tt run
+(benches/README.md). @V2CI@

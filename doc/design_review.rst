@@ -144,7 +144,11 @@ would be exceeded without a failing row.
        and the 24-sample ff_hot record at 2.25 us, so the adc decks now
        integrate with second-order gear at reltol = 1e-3, which damps such
        modes. Its decisions agree with the trapezoidal runs' and it costs
-       12 % more (benches/README.md, doc/failures.md). The ss_cold input
+       12 % more (benches/README.md, doc/failures.md). The step control
+       follows trtol 2 in place of the 1 that the SAR logic's XSPICE device
+       forces: trtol 3 stopped two CI runs with "timestep too small", and
+       trtol 2 ran every sign-off, crossing and long record to its end
+       (doc/failures.md, Attempts 5 and 6). The ss_cold input
        was not reproduced after the switch change; a second record of our
        own runs at both extreme corners.
      - ``make adc-long``: 24 samples of 3.05 MHz at 95 % FS, ss_cold and

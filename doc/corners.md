@@ -19,7 +19,8 @@ The hbt corner changes nothing here, because the macro holds no bipolar device.
 
 `make crossings` runs every bench below at all four crossings and writes its results under build/crossings
 (set CROSSINGS_OUT to write elsewhere). The target needs the drawn array, so it makes `layout` first, and it
-runs every bench before it fails on any miss. It takes about 7 minutes on two cores.
+runs every bench before it fails on any miss. It needs about four CPU-hours, most of them in the eight adc
+runs, which is about two hours on two cores.
 
 The configuration is benches/crossings.toml. It is kept out of signoff/ because CI runs every configuration
 there. It stands alone, of kind models for ihp-sg13g2, with the four crossings as its only corners, the same
@@ -35,14 +36,17 @@ and `signoff lock` passes without the include. The rows differ from the sign-off
 - The rows of the weights bench give a reason that VDD does not enter, because the array has no supply.
 
 Every figure comes from the schematic of the blocks, with estimated wire loads, and from the extracted layout
-of sar_capdac (Magic, capacitance only) wherever the array appears, which is in the weights, loops and startup
-benches. The target never passes `--corner`, because that option replaces each row's own corners, and the t_d
+of sar_capdac (Magic, capacitance only) wherever the array appears, which is in the weights, loops, startup,
+sampler and adc benches. The target never passes `--corner`, because that option replaces each row's own corners, and the t_d
 floor would then be judged at the fast crossings too.
 
 ## Results
 
-Four runs of `signoff sim benches/crossings.toml` on 2026-12-24, with the layout already built. The first
-three came from one `make crossings`, and the sampler run was added when the sampling network had settled:
+Five runs of `signoff sim benches/crossings.toml`, with the layout already built. The first three came from
+one `make crossings` on 2026-12-24, the sampler run was added that day when the sampling network had
+settled, and the adc run on 2026-12-25 with the deck's final integration settings (gear at reltol = 1e-3, trtol 2).
+The sampler run used the sampler deck at the project's reltol = 1e-4, before that deck moved to 1e-3, which
+moved track_error at tt by 0.0007 LSB (benches/README.md):
 
 | Run | Benches | Options |
 |---|---|---|
@@ -50,6 +54,7 @@ three came from one `make crossings`, and the sampler run was added when the sam
 | mismatch | comparator_offset trim | `--samples 5 -j 2` (fixed seeds 1 to 5) |
 | weights | weights | `-j 2` (20 fixed-seed samples, as in dac_dnl) |
 | sampler | sampler | `-j 4`, both ranges |
+| adc | adc | `-j 8`, both ranges, 16 conversions as in sign-off |
 
 Every row was met at every crossing and no block stopped working, so no crossing was added to the sign-off
 rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
@@ -84,6 +89,14 @@ rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_mos_fast_passives | low | track error 0.366 LSB (at most 0.5) | level-shifter delay 0.557 ns, input switches open 0.452 ns after the top plate, MSB Ron·C 0.053 / 0.048 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.811 | met | sampler |
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | high | track error 0.438 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.073 / 0.063 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | low | track error 0.459 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.070 / 0.065 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
+| whole converter (extracted array) | adc | slow_cold | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.017 LSB (at most 0.5) | power 3.060 mW (with the logic's 0.15 mW budget), aperture 1.051 ns, fitted full scale 0.8995 V against VFS 0.8987 V | met | adc |
+| whole converter (extracted array) | adc | slow_cold | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.017 LSB (at most 0.5) | power 3.064 mW (with the logic's 0.15 mW budget), aperture 1.052 ns, fitted full scale 0.4497 V against VFS 0.4497 V | met | adc |
+| whole converter (extracted array) | adc | fast_hot_low_supply | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.146 LSB (at most 0.5) | power 3.153 mW (with the logic's 0.15 mW budget), aperture 0.880 ns, fitted full scale 0.8995 V against VFS 0.8987 V | met | adc |
+| whole converter (extracted array) | adc | fast_hot_low_supply | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.172 LSB (at most 0.5) | power 3.158 mW (with the logic's 0.15 mW budget), aperture 0.880 ns, fitted full scale 0.4526 V against VFS 0.4524 V | met | adc |
+| whole converter (extracted array) | adc | slow_mos_fast_passives | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.019 LSB (at most 0.5) | power 3.056 mW (with the logic's 0.15 mW budget), aperture 1.044 ns, fitted full scale 0.8980 V against VFS 0.8983 V | met | adc |
+| whole converter (extracted array) | adc | slow_mos_fast_passives | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.019 LSB (at most 0.5) | power 3.059 mW (with the logic's 0.15 mW budget), aperture 1.046 ns, fitted full scale 0.4497 V against VFS 0.4498 V | met | adc |
+| whole converter (extracted array) | adc | fast_mos_slow_passives | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.207 LSB (at most 0.5) | power 3.929 mW (with the logic's 0.15 mW budget), aperture 0.743 ns, fitted full scale 0.8989 V against VFS 0.8982 V | met | adc |
+| whole converter (extracted array) | adc | fast_mos_slow_passives | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.239 LSB (at most 0.5) | power 3.933 mW (with the logic's 0.15 mW budget), aperture 0.744 ns, fitted full scale 0.4498 V against VFS 0.4494 V | met | adc |
 
 In the sar_capdac rows the parasitic pair is TOPP / TOPN. The start-up runs also show that no thin-oxide
 node rises above VDD at any crossing.
@@ -95,7 +108,23 @@ than at ff_hot (3.333 ns, `signoff sim signoff/arorangesar.toml delay --corner t
 2026-12-24). The starved stages trip near VDD/2, so the lowest supply with fast MOS gives the shortest delay.
 The rows of this bench hold, but this crossing also gives the DAC and the references the shortest time to
 settle before the comparator fires, while the followers' Rout is near its hot value (196 ohm). ref_settle is
-judged by the adc bench, which was not run here, and this is the crossing where we expect it to be tightest.
+judged by the adc bench, and the adc run here gives 0.146 LSB (high range) and 0.172 LSB (low range), well
+inside the limit and below the figures at fast_mos_slow_passives (0.207 and 0.239 LSB) and at ff_hot in
+sign-off. The shorter t_d at the lowest supply does not make this the tightest crossing for settling; the
+highest VDDH with fast hot MOS does.
+
+**The adc deck at fast_mos_slow_passives.** The first adc run at this crossing, with the deck's trapezoidal
+rule damped by xmu = 0.45, stopped at 14.08 ns in the high range ("timestep too small, trouble with node
+vinp"), while CLKC rose in the first track phase. Scratch runs of the first 30 ns of the same
+deck passed that point with gear, with backward Euler and with xmu = 0.3, so the stop came from the
+integration rule. The decks now integrate with gear at reltol = 1e-3 and trtol 2 (doc/failures.md, benches/README.md), and the
+runs in the table above use them. An earlier run of all eight with gear at trtol 1 met every row as well
+(ref_settle 0.211 and 0.245 LSB here).
+
+**Track error at fast_mos_slow_passives.** In the low range the track error reaches 0.459 LSB, 0.041 LSB
+inside its limit, the smallest margin of any judged row at the crossings. This crossing puts the largest
+MIM units (wcs) behind hot switches. The row holds, but little margin is left for the routed wiring of the
+switches, which is still estimated.
 
 **VFS in the low range at fast_hot_low_supply.** After the 27 C trim, VFS lies 0.64 to 0.67 % higher than at
 fast_mos_slow_passives in every one of the five samples, and the worst sample reaches 1.09 % against 0.50 %.
@@ -119,7 +148,7 @@ units are 16 % smaller while the wiring stays, so the worst DNL rises from 0.134
 
 ## Not run
 
-The sampler and adc benches were not run at the crossings, because the switches and level shifters are being
-changed. Their rows (track_error, code_error, eoc_missed, ref_settle) remain to be run at these crossings once
-that work lands. The comparator offset and VFS trim rows were judged on 5 fixed-seed samples at each crossing,
-against 20 in sign-off. The model, logic and flow rows have no bench yet and have no crossing runs.
+Every bench of the sign-off configuration that exists ran at the four crossings. The comparator offset and
+VFS trim rows were judged on 5 fixed-seed samples at each crossing, against 20 in sign-off. Each adc run is
+one record of 16 conversions, as in sign-off; the 24-sample record of `make adc-long` runs at ss_cold and
+ff_hot only (benches/README.md). The model, logic and flow rows have no bench yet and have no crossing runs.

@@ -80,7 +80,9 @@ only a little. Scratch runs of the first 30 ns of the
 failing crossing passed with xmu = 0.3, with backward Euler and with second-order gear, all at reltol =
 1e-3 (23, 24 and 26 CPU-seconds). The decks now integrate with gear at reltol = 1e-3, which damps fast modes
 and is second order, and cost 12 % more than the damped trapezoidal rule over the first 230 ns at tt
-(benches/README.md). @GEARRESULT@
+(benches/README.md). With gear, `make adc-long` ran both 24-sample records to their end (code
+error 1 LSB at both corners, ref_settle 0.274 LSB at ff_hot), and so did the adc bench at all four crossings
+(doc/corners.md).
 
 ## Verification cost
 
@@ -139,5 +141,9 @@ landing mends.
 230 ns (above), with smaller moves of the decisions than trtol 3. Before it was kept, the adc deck with trtol
 2 ran all six sign-off runs, the eight crossing runs and both 24-sample records (`signoff sim
 signoff/arorangesar.toml adc`, `signoff sim benches/crossings.toml adc` and `make adc-long`, from a scratch
-checkout on 2026-12-25): @V2RESULT@ The sampler bench moved to reltol = 1e-3, which halved its tt run
+checkout on 2026-12-25, the crossings from the project's checkout): every run ended, and every row was met. The six sign-off runs gave code error
+at most 1 LSB, no missed EOC, ref_settle at most 0.242 LSB (ff_hot, low range) and 3.456 mW at tt; the eight
+crossing runs code error 1 LSB and ref_settle at most 0.239 LSB (fast_mos_slow_passives, low range; doc/corners.md);
+the two 24-sample records code error 1 LSB and ref_settle 0.017 and 0.278 LSB (benches/README.md). Each run took
+about 18.5 to 20 CPU-minutes in the sign-off runs, against 24 with trtol 1. Kept. The sampler bench moved to reltol = 1e-3, which halved its tt run
 (benches/README.md). @V2CI@

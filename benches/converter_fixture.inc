@@ -9,7 +9,9 @@
 .param vfs={0.45 + 0.45*range_high}
 .param amplitude={fraction*vfs/4}
 .param vcm_in=0.6
-.param tstop={1.82u + (conversions - 16)*12*tclk}
+* The record starts with the first conversion after reset (sampled at 45 ns), the
+* seventeenth sample closes it (1645 ns), and the last word ends at 1682 ns.
+.param tstop={1.70u + (conversions - 16)*12*tclk}
 .csparam stim_fin_hz={fin}
 .csparam stim_amplitude_v={amplitude}
 .csparam stim_phase_rad={phase}

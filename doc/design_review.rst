@@ -85,7 +85,8 @@ would be exceeded without a failing row.
        layout checks for CI's time.
      - major
      - The tt run is timed and recorded beside the bench. The record starts
-       from the operating point with one conversion of pre-roll, and only the
+       from the operating point and judges the first conversion after reset,
+       the run ends two clocks after the record's last word, and only the
        nodes that the post script reads are saved.
      - ``benches/README.md`` records the measured time of the tt,
        high-range ``adc`` run; CI's own duration.

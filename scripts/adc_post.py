@@ -11,7 +11,6 @@ import numpy as np
 
 CODES = 256
 BITS = 8
-PREROLL = 1
 LOGIC_POWER_MW = 0.15
 
 COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.xnet.trkth)", "v(xadc.clkc)",
@@ -132,10 +131,11 @@ def measure(waves, stimulus):
         raise MeasurementError(f"a record of {length} conversions can't be judged")
     length = int(length)
     conversions, clock_edges, period = decode(waves, stimulus)
-    if len(conversions) < PREROLL + length + 1:
-        raise MeasurementError(f"{len(conversions)} sampling instants, where the record needs {PREROLL + length + 1}")
-    record = conversions[PREROLL:PREROLL + length]
-    window = (record[0]["sample"], conversions[PREROLL + length]["sample"])
+    # The record starts with the first conversion after reset, and the next sample closes it.
+    if len(conversions) < length + 1:
+        raise MeasurementError(f"{len(conversions)} sampling instants, where the record needs {length + 1}")
+    record = conversions[:length]
+    window = (record[0]["sample"], conversions[length]["sample"])
     vfs = stimulus["stim_vfs_v"]
     lsb = vfs / CODES
 

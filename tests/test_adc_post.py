@@ -46,34 +46,34 @@ class KnownRecords(unittest.TestCase):
         self.assertAlmostEqual(figures["vfs_v"], 0.45, delta=1e-6)
 
     def test_worst_code_error_early(self):
-        code, figures, error = run_post("code_early", code_errors={2: 3, 14: -1})
+        code, figures, error = run_post("code_early", code_errors={0: 3, 14: -1})
         self.assertEqual(code, 0, error)
         self.assertEqual(figures["code_error_lsb"], 3)
 
     def test_worst_code_error_late(self):
-        code, figures, error = run_post("code_late", code_errors={2: -1, 14: 3})
+        code, figures, error = run_post("code_late", code_errors={0: -1, 15: 3})
         self.assertEqual(code, 0, error)
         self.assertEqual(figures["code_error_lsb"], 3)
 
-    def test_preroll_is_not_judged(self):
-        code, figures, error = run_post("preroll", code_errors={0: 5}, settle_errors={0: 3})
+    def test_first_conversion_after_reset_is_judged(self):
+        code, figures, error = run_post("after_reset", code_errors={0: 2}, settle_errors={0: 0.3})
         self.assertEqual(code, 0, error)
-        self.assertEqual(figures["code_error_lsb"], 0)
-        self.assertAlmostEqual(figures["ref_settle_lsb"], 0, delta=1e-6)
+        self.assertEqual(figures["code_error_lsb"], 2)
+        self.assertAlmostEqual(figures["ref_settle_lsb"], 0.3, delta=0.01)
 
     def test_worst_settle_first(self):
-        code, figures, error = run_post("settle_first", settle_errors={1: 0.4, 16: -0.2})
+        code, figures, error = run_post("settle_first", settle_errors={0: 0.4, 15: -0.2})
         self.assertEqual(code, 0, error)
         self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
 
     def test_worst_settle_last(self):
-        code, figures, error = run_post("settle_last", settle_errors={1: 0.2, 16: -0.4})
+        code, figures, error = run_post("settle_last", settle_errors={0: 0.2, 15: -0.4})
         self.assertEqual(code, 0, error)
         self.assertAlmostEqual(figures["ref_settle_lsb"], 0.4, delta=0.01)
 
 
     def test_longer_record(self):
-        code, figures, error = run_post("record_24", record=24, code_errors={23: 2, 24: -3})
+        code, figures, error = run_post("record_24", record=24, code_errors={22: 2, 23: -3})
         self.assertEqual(code, 0, error)
         self.assertEqual(figures["code_error_lsb"], 3)
         self.assertEqual(figures["eoc_missed"], 0)
@@ -84,7 +84,7 @@ class BadRecords(unittest.TestCase):
     def test_record_shorter_than_declared_fails(self):
         code, figures, error = run_post("record_short", record=16, declared=24)
         self.assertNotEqual(code, 0)
-        self.assertIn("18 sampling instants, where the record needs 26", error)
+        self.assertIn("17 sampling instants, where the record needs 25", error)
         self.assertNotIn("code_error_lsb", figures)
 
     def test_missing_record_length_fails(self):
@@ -95,14 +95,14 @@ class BadRecords(unittest.TestCase):
     def test_missing_eoc_fails(self):
         code, figures, error = run_post("eoc_missing", missing_eoc=(5, 9))
         self.assertNotEqual(code, 0)
-        self.assertIn("conversion 5 of the record", error)
+        self.assertIn("conversion 6 of the record", error)
         self.assertIn("no EOC pulse", error)
         self.assertNotIn("code_error_lsb", figures)
         self.assertNotIn("eoc_missed", figures)
 
     def test_cut_word_fails(self):
         # The run ends just after the last sample, inside the last word of the record.
-        stop = synthetic_adc.FIRST_EDGE + synthetic_adc.PERIOD * (synthetic_adc.SAMPLE_EDGE + 12 * 16 + 13)
+        stop = synthetic_adc.FIRST_EDGE + synthetic_adc.PERIOD * (synthetic_adc.SAMPLE_EDGE + 12 * 15 + 13)
         code, figures, error = run_post("word_cut", stop=stop)
         self.assertNotEqual(code, 0)
         self.assertIn("conversion 16 of the record", error)

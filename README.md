@@ -73,6 +73,69 @@ of 2 (VREFP - VREFN) at every corner (fs_fit_v against vfs_v), the aperture dela
 ss_cold and 0.74 ns at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP, tt / ss_cold / ff_hot)
 and VREF draws at most 8.2 uA.
 
+## Drawn capacitor array
+
+sar_capdac holds both binary-weighted arrays, P and N, as one array of 2 x 128 cap_cmim units of 2.0 x 2.0 um
+in a 16 x 16 core, with a ring of 68 dummy units and a VSS ring with its substrate tie around it. The columns
+alternate in pairs (P N N P), every bit of each side is point-symmetric about the centre, and the smallest bit
+and the terminating unit of each side form one mirrored pair. Each column's top plates meet on a TopMetal1
+strip over the column, each side's strips on a TopMetal2 bus, and every bit line runs on Metal3 between the
+columns under a grounded Metal4 cover. The array measures 145.6 x 115.8 um. scripts/draw_capdac.py draws it
+with the kit's cmim PCell (`make layout`, build/layout/sar_capdac.gds, never committed), and doc/layout.md
+gives the floor plan, the layer use, the ports and the extracted figures.
+
+![sar_capdac](doc/sar_capdac.png)
+
+From the `signoff run signoff/sar_capdac.toml` of the CI run below (extracted layout, Magic, capacitance
+only), which ended SIGNOFF PASS:
+
+| Check or row | Limit | Figure |
+|---|---|---|
+| DRC, the kit's deck | no marker | no marker |
+| LVS against spice/sar_capdac.spice (written by scripts/gen_capdac.py) | match | match |
+| dac_dnl, 20 fixed-seed samples, tt | at most 0.5 LSB | 0.139 LSB (sample 10) |
+| dac_dnl_extremes (own row), 20 samples at ss_cold and at ff_hot | at most 0.5 LSB | 0.136 LSB (ss_cold), 0.143 LSB (ff_hot) |
+| top_plate_parasitic_p / _n (own rows), worst corner | at most 100 fF | 79.46 / 79.82 fF |
+| top_plate_balance (own row), worst corner | at most 2 % | 0.447 % (ss_cold) |
+| planted fault tests/faults/capdac_central_cover.patch (the ground cover over the central channel's bit lines left out) | caught | caught by top_plate_balance |
+
+The own latch-up and wide-metal rules (scripts/own_rules.py, `make rules`, part of the test command) found no
+marker on the drawn array in the same run: LU.b had no N+ area outside a well to judge (0 areas checked, the
+array holds no N+ active), and the wide-metal rules checked 1 wide Metal1 shape, 518 wide Metal2 to Metal5
+shapes (1 of them wider than 10 um) and no TopMetal2 shape wider than 5 um. signoff's analog configurations
+take no own deck, so these rules run from the Makefile (signoff/pending, own_rules_deck).
+
+## Corners
+
+Beside the three sign-off corners, every block's bench ran once at four crossings of the specification's
+ranges: slow_cold (ss, -40 C, 1.08 V, VDDH 3.0 V, wcs passives), fast_hot_low_supply (ff, 125 C, 1.08 V,
+VDDH 3.0 V, bcs), slow_mos_fast_passives (ss, -40 C, 1.08 V, VDDH 3.0 V, bcs) and fast_mos_slow_passives (ff,
+125 C, 1.32 V, VDDH 3.6 V, wcs). Every row was met at every crossing and no block stopped working. The worst
+figure of each row over both ranges, from `signoff sim benches/crossings.toml` on 2026-12-24 (delay, noise,
+loops, startup, offset, trim, weights, sampler) and 2026-12-25 (adc), on the schematic of the blocks with the
+extracted array wherever the array appears (weights, loops, startup, sampler, adc); doc/corners.md gives each
+block and range, the run options and the findings:
+
+| Row (limit) | slow_cold | fast_hot_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|
+| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 3.946 | 2.905 | 3.917 | 3.353 |
+| decision_time (at most 2.3 ns) | 0.908 | 0.482 | 0.882 | 0.379 |
+| comparator_noise, estimate from .noise (at most 500 uV) | 96.9 | 257.5 | 102.1 | 227.8 |
+| comparator offset sigma, 5 samples (at most 5 mV) | 1.90 | 2.10 | 1.92 | 1.98 |
+| loop_phase_margin (at least 45 deg) | 73.1 | 76.4 | 70.9 | 76.9 |
+| startup_time (at most 20 us) | 4.66 | 4.29 | 4.30 | 4.58 |
+| vfs_trim, 5 samples (at most 3 %) | 0.42 | 1.09 | 0.47 | 0.50 |
+| dac_dnl, 20 samples, extracted (at most 0.5 LSB) | 0.134 | 0.140 | 0.140 | 0.134 |
+| top_plate_balance, extracted (at most 2 %) | 0.455 | 0.462 | 0.461 | 0.467 |
+| track_error (at most 0.5 LSB) | 0.407 | 0.451 | 0.366 | 0.459 |
+| code_error (at most 2 LSB) | 1 | 1 | 1 | 1 |
+| eoc_missed (0) | 0 | 0 | 0 | 0 |
+| ref_settle (at most 0.5 LSB) | 0.017 | 0.172 | 0.019 | 0.239 |
+
+The offset and trim rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the
+track error at fast_mos_slow_passives (0.041 LSB) and t_d at fast_hot_low_supply (0.105 ns above its
+window's floor of 2.8 ns).
+
 ## Pins
 
 | Pin | Direction | Description |

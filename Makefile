@@ -64,13 +64,9 @@ crossings: cosim layout
 	signoff sim benches/crossings.toml adc -j 2 --out $$out/adc || status=1; \
 	exit $$status
 
-# Two runs at a time, the cores of a CI machine. Six whole-converter runs side
-# by side each took about 15 % more CPU than two (benches/README.md).
-JOBS ?= 2
-
 signoff: all
-	signoff run $(ARRAY) -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(ARRAY)
+	signoff run $(CONFIG)
 
 test: all lint unit rules signoff
 

@@ -46,32 +46,19 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 
 ## Results
 
-Each figure is the worst over the run named in its row. "sim" is `signoff sim signoff/arorangesar.toml BENCH
---corner CORNER`, run on 2026-12-24 on the schematic. The whole `signoff run` of CI on a clean clone gave the
-same figures. Rows marked pending stand in signoff/pending with their reason.
+Each figure is the worst over the corners, ranges and samples of its row, from the `signoff run` of both
+configurations in the CI run of @CI_DATE@ on a clean clone (below), and each names its bench. The Circuit column
+says what was simulated: the blocks' schematics with estimated wire loads, with the drawn capacitor array
+extracted (Magic, capacitance only) wherever the bench holds it, or the extracted array alone. Pairs are high
+range / low range. Rows marked pending stand in signoff/pending with their reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| code_error_typ, high range | at most 1 LSB | 0 | | | sim adc, tt, range_high = 1 |
-| code_error, both ranges | at most 2 LSB | 0 / 0 | 1 / 1 | 0 / 0 | sim adc at each corner |
-| eoc_missed, both ranges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | sim adc at each corner |
-| ref_settle, both ranges | at most 0.5 LSB | 0.039 / 0.053 | 0.015 / 0.014 | 0.323 / 0.372 | sim adc at each corner |
-| power, high range | at most 4 mW | 3.46 | | | sim adc, tt (3.31 mW simulated and the SAR logic's 0.15 mW budget) |
-| track_error, both ranges | at most 0.5 LSB | 0.305 | 0.324 | 0.299 | sim sampler at each corner |
-| comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | sim comparator_noise at each corner |
-| vfs_trim, 20 samples, both ranges | at most 3 % | 0.49 | 0.54 | 0.54 | sim trim at each corner |
-| loop_phase_margin, both ranges | at least 45 deg | 73.9 | 73.1 | 75.4 | sim loops at each corner |
-| startup_time, both ranges | at most 20 us | 4.41 | 4.66 | 4.19 | sim startup at each corner |
-| td_window (own row) | 2.8 to 4.3 ns | 3.46 | 3.95 | 3.33 | sim delay at each corner |
-| td_floor_ss_cold (own row) | at least 3.4 ns | | 3.95 | | sim delay, ss_cold |
-| decision_time (own row) | at most 2.3 ns | 0.54 | 0.91 | 0.36 | sim delay at each corner |
-| model_enob_high, model_enob_low, model_sfdr, agreement | | pending | | | the model is not built yet |
-| logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet |
+| Row | Limit | tt | ss_cold | ff_hot | Circuit | Bench |
+|---|---|---|---|---|---|---|
+@RESULTS@
+| model_enob_high, model_enob_low, model_sfdr, agreement | | pending | | | the real-number model is not built yet | |
+| logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet | |
 
-Pairs are high range / low range. Other figures from the same runs: the fitted full scale lies within 0.19 %
-of 2 (VREFP - VREFN) at every corner (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt, 1.05 ns at
-ss_cold and 0.74 ns at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP, tt / ss_cold / ff_hot)
-and VREF draws at most 8.2 uA.
+Other figures from the same runs: @OTHER@
 
 ## Drawn capacitor array
 
@@ -112,7 +99,8 @@ ranges: slow_cold (ss, -40 C, 1.08 V, VDDH 3.0 V, wcs passives), fast_hot_low_su
 VDDH 3.0 V, bcs), slow_mos_fast_passives (ss, -40 C, 1.08 V, VDDH 3.0 V, bcs) and fast_mos_slow_passives (ff,
 125 C, 1.32 V, VDDH 3.6 V, wcs). Every row was met at every crossing and no block stopped working. The worst
 figure of each row over both ranges, from `signoff sim benches/crossings.toml` on 2026-12-24 (delay, noise,
-loops, startup, offset, trim, weights, sampler) and 2026-12-25 (adc), on the schematic of the blocks with the
+loops, startup, offset, trim, weights, sampler) and 2026-12-25 (adc, judged by this landing's post script on
+the 16 conversions after reset), on the schematic of the blocks with the
 extracted array wherever the array appears (weights, loops, startup, sampler, adc); doc/corners.md gives each
 block and range, the run options and the findings:
 
@@ -130,7 +118,7 @@ block and range, the run options and the findings:
 | track_error (at most 0.5 LSB) | 0.407 | 0.451 | 0.366 | 0.459 |
 | code_error (at most 2 LSB) | 1 | 1 | 1 | 1 |
 | eoc_missed (0) | 0 | 0 | 0 | 0 |
-| ref_settle (at most 0.5 LSB) | 0.017 | 0.172 | 0.019 | 0.239 |
+| ref_settle (at most 0.5 LSB) | 0.024 | 0.172 | 0.031 | 0.239 |
 
 The offset and trim rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the
 track error at fast_mos_slow_passives (0.041 LSB) and t_d at fast_hot_low_supply (0.105 ns above its

@@ -58,6 +58,18 @@ residue lies within 40 uV of zero under every setting tried (2 uV under trtol 1,
 trtol 3 (29 % off) stopped two CI runs with "timestep too small", and 7 decided a 53 mV input the wrong
 way (doc/failures.md, Attempts 1, 5 and 6).
 
+The record of 16 conversions starts with the first conversion after reset, sampled at 45 ns, and the
+seventeenth sample closes it at 1645 ns; the run stops at 1.70 us, two clocks after the record's last word.
+Until this landing the first conversion was dropped and the run went to 1.82 us. Scratch runs of the first
+230 ns at tt, high range, counted 27,254 Newton iterations and 6,890 time points, 2,052 of them rejected by
+the truncation error; options that cut these further moved the decisions (doc/failures.md, Attempt 7).
+
+Scratch runs of the same 230 ns took 136 and 141 CPU-seconds with two side by side and 158 to 168 with six
+(2026-12-25), which suggested that running fewer at a time would save CPU. A whole .ci/run with signoff held
+to two runs at a time (`-j 2`) did not bear this out: its six adc runs took 21.3 to 24.0 CPU-minutes for
+1.70 us each, 79 CPU-seconds per simulated microsecond, against 77 in the run before it with every core
+busy, and it took 85 minutes on 8 cores. `make test` therefore lets signoff use every core.
+
 The default sparse solver made the ss_cold run ten times slower than tt. KLU needs rshunt to find the
 operating point while the top plates float, and the 1 Tohm it puts on every node equals the gmin that
 ngspice places across every junction. KLU against sparse on the same 230 ns agreed within 0.17 mV above
@@ -71,6 +83,13 @@ the tt run, high range (82 CPU-seconds against 163, scratch runs of the sampler 
 other runs). track_error moved from 0.3831 to 0.3824 LSB, the level-shifter and sampling-order delays by
 2.5 and 1.5 ps, the top plates' common-mode shift from 8.27 to 8.05 mV, and every Ron·C figure by less than
 0.001 %. Only tt was compared.
+
+The trim bench's 120 runs (20 samples at three corners and two ranges) are the next largest item of the
+budget. Each run sweeps the trim word over its 16 codes at 27 C in one dc sweep, and most of its time goes
+into gmin stepping: started from the last code's solution, Newton reaches NaN at VREF at about every second
+code (`set ngdebug`, scratch run of one sample at ss_cold, 8,449 iterations for 17 solutions). Sweeping in
+steps of 0.1 code with the trim bits ramped between codes fell into gmin stepping as often, and KLU, rshunt,
+abstol, vntol and itl2 changed the count by 15 % at most, so the bench is unchanged.
 
 ## Long records
 

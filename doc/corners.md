@@ -54,7 +54,15 @@ moved track_error at tt by 0.0007 LSB (benches/README.md):
 | mismatch | comparator_offset trim | `--samples 5 -j 2` (fixed seeds 1 to 5) |
 | weights | weights | `-j 2` (20 fixed-seed samples, as in dac_dnl) |
 | sampler | sampler | `-j 4`, both ranges |
-| adc | adc | `-j 8`, both ranges, 16 conversions as in sign-off |
+| adc | adc | `-j 8`, both ranges, 16 conversions as in sign-off, judged again as below |
+
+The adc runs went to 1.82 us and were judged on conversions 2 to 17. The deck now judges the record from the
+first conversion after reset (conversions 1 to 16) and stops at 1.70 us, two clocks after the record's last
+word. Up to 1.70 us the two stop times give nearly the same run: on the tt runs of two CI runs, one with each,
+VREFP and VREFN differed by at most 41 uV and the VDD current by 1.9 uA at any instant. The adc rows below
+are the waveforms of the crossing runs judged again by this post script (scripts/adc_post.py); on
+the old record they gave the same code error and EOC figures and ref_settle 0.017 / 0.017 (slow_cold), 0.146
+/ 0.172, 0.019 / 0.019 and 0.207 / 0.239 LSB (high / low range).
 
 Every row was met at every crossing and no block stopped working, so no crossing was added to the sign-off
 rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
@@ -89,12 +97,12 @@ rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | slow_mos_fast_passives | low | track error 0.366 LSB (at most 0.5) | level-shifter delay 0.557 ns, input switches open 0.452 ns after the top plate, MSB Ron·C 0.053 / 0.048 / 0.050 ns (VREFP / VREFN / VCM), attenuation 0.811 | met | sampler |
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | high | track error 0.438 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.073 / 0.063 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
 | sar_sampler, sar_dacsw, sar_lvlshift, sar_capdac (extracted), loaded by sar_comparator | sampler | fast_mos_slow_passives | low | track error 0.459 LSB (at most 0.5) | level-shifter delay 0.393 ns, input switches open 0.463 ns after the top plate, MSB Ron·C 0.070 / 0.065 / 0.067 ns (VREFP / VREFN / VCM), attenuation 0.835 | met | sampler |
-| whole converter (extracted array) | adc | slow_cold | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.017 LSB (at most 0.5) | power 3.060 mW (with the logic's 0.15 mW budget), aperture 1.051 ns, fitted full scale 0.8995 V against VFS 0.8987 V | met | adc |
-| whole converter (extracted array) | adc | slow_cold | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.017 LSB (at most 0.5) | power 3.064 mW (with the logic's 0.15 mW budget), aperture 1.052 ns, fitted full scale 0.4497 V against VFS 0.4497 V | met | adc |
+| whole converter (extracted array) | adc | slow_cold | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.024 LSB (at most 0.5) | power 3.060 mW (with the logic's 0.15 mW budget), aperture 1.051 ns, fitted full scale 0.8987 V against VFS 0.8987 V | met | adc |
+| whole converter (extracted array) | adc | slow_cold | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.020 LSB (at most 0.5) | power 3.064 mW (with the logic's 0.15 mW budget), aperture 1.052 ns, fitted full scale 0.4497 V against VFS 0.4497 V | met | adc |
 | whole converter (extracted array) | adc | fast_hot_low_supply | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.146 LSB (at most 0.5) | power 3.153 mW (with the logic's 0.15 mW budget), aperture 0.880 ns, fitted full scale 0.8995 V against VFS 0.8987 V | met | adc |
 | whole converter (extracted array) | adc | fast_hot_low_supply | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.172 LSB (at most 0.5) | power 3.158 mW (with the logic's 0.15 mW budget), aperture 0.880 ns, fitted full scale 0.4526 V against VFS 0.4524 V | met | adc |
-| whole converter (extracted array) | adc | slow_mos_fast_passives | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.019 LSB (at most 0.5) | power 3.056 mW (with the logic's 0.15 mW budget), aperture 1.044 ns, fitted full scale 0.8980 V against VFS 0.8983 V | met | adc |
-| whole converter (extracted array) | adc | slow_mos_fast_passives | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.019 LSB (at most 0.5) | power 3.059 mW (with the logic's 0.15 mW budget), aperture 1.046 ns, fitted full scale 0.4497 V against VFS 0.4498 V | met | adc |
+| whole converter (extracted array) | adc | slow_mos_fast_passives | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.031 LSB (at most 0.5) | power 3.056 mW (with the logic's 0.15 mW budget), aperture 1.045 ns, fitted full scale 0.8980 V against VFS 0.8983 V | met | adc |
+| whole converter (extracted array) | adc | slow_mos_fast_passives | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.028 LSB (at most 0.5) | power 3.059 mW (with the logic's 0.15 mW budget), aperture 1.046 ns, fitted full scale 0.4498 V against VFS 0.4498 V | met | adc |
 | whole converter (extracted array) | adc | fast_mos_slow_passives | high | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.207 LSB (at most 0.5) | power 3.929 mW (with the logic's 0.15 mW budget), aperture 0.743 ns, fitted full scale 0.8989 V against VFS 0.8982 V | met | adc |
 | whole converter (extracted array) | adc | fast_mos_slow_passives | low | code error 1 LSB (at most 2), EOC missed 0 (0), ref_settle 0.239 LSB (at most 0.5) | power 3.933 mW (with the logic's 0.15 mW budget), aperture 0.744 ns, fitted full scale 0.4498 V against VFS 0.4494 V | met | adc |
 

@@ -146,4 +146,22 @@ at most 1 LSB, no missed EOC, ref_settle at most 0.242 LSB (ff_hot, low range) a
 crossing runs code error 1 LSB and ref_settle at most 0.239 LSB (fast_mos_slow_passives, low range; doc/corners.md);
 the two 24-sample records code error 1 LSB and ref_settle 0.017 and 0.278 LSB (benches/README.md). Each run took
 about 18.5 to 20 CPU-minutes in the sign-off runs, against 24 with trtol 1. Kept. The sampler bench moved to reltol = 1e-3, which halved its tt run
-(benches/README.md). @V2CI@
+(benches/README.md). The whole .ci/run with both then took 178.8 CPU-minutes
+(user and sys of `time bash .ci/run`, clean clone, 25.6 minutes on 8 cores with nothing else running), of
+which the six adc runs took 139.8 (23.3 each, six side by side), the trim bench 15.3 and the sampler bench
+9.0: still over its 150.
+
+**Attempt 7, step-control options, a shorter run and two runs at a time.** Scratch runs of the first 230 ns
+of the adc deck at tt, high range (extracted array, 2026-12-25) counted 27,254 Newton iterations and 6,890
+time points, 2,052 of them rejected. itl4 = 20 and 50 left every count as it was, so the rejections come
+from the truncation error and not from Newton failing. abstol = 1e-10 changed the iterations by less than
+1 %. chgtol = 1e-13 took 43 % of the iterations off but moved the decision voltages by up to 0.5 mV and the
+CLKC edges by 297 ps, and flipped one decision, and abstol and chgtol together stopped the run at 22.9 ns
+("timestep too small, trouble with node vinp"); none was kept. Three changes were kept that leave every
+simulated decision as it was. The record now starts with the first conversion after reset instead of
+dropping it, and the run stops at 1.70 us, two clocks after the record's last word, instead of 1.82 us,
+which takes 6.6 % off every run. Judged that way, the six adc runs of the CI run above and the eight crossing
+runs met every row (code error at most 1 LSB, ref_settle at most 0.242 LSB; doc/corners.md). And the test
+command runs signoff two runs at a time (`-j 2`), the cores of a CI machine: the same 230 ns took 136 and
+141 CPU-seconds with two runs side by side and 158 to 168 with six, so six at a time add about 16 % to
+every run. @CI7@

@@ -13,6 +13,21 @@ VREF = 1.2
 CODES = range(-8, 8)
 
 
+def gray(step):
+    return step ^ (step >> 1)
+
+
+def signed(word):
+    return word - 16 if word >= 8 else word
+
+
+# The search steps through the codes in Gray order, so that one trim bit flips
+# between steps. Stepped in numeric order, Newton started from the last code's
+# solution reached NaN at VREF at about every second code and each of those
+# points fell into gmin stepping, three times the CPU for the same values.
+ORDER = [signed(gray(step)) for step in range(16)]
+
+
 def fail(message):
     print(f"trim: {message}", file=sys.stderr)
     sys.exit(1)
@@ -42,14 +57,14 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
         "RVREF VREF_SRC VREF 200",
         "IIBIAS VDDH IBIAS 10u",
         "",
-        "* range and trim pins, the active word driven as a tester would from one code",
+        "* range and trim pins, the active word driven as a tester would from one code;",
+        "* step n of the search applies the Gray code of n, bit k = floor((n + 2^k)/2^(k+1)) mod 2",
         f"VRANGE RANGE 0 {NOMINAL_VDD * range_high}",
-        "VCODE CODE 0 0",
-        "BWORD WORD 0 V = floor(v(CODE) + 0.5) + 16*u(-v(CODE) - 0.5)",
-        "BT3 T3 0 V = v(VDD)*(floor(v(WORD)/8 + 0.01) - 2*floor(v(WORD)/16 + 0.01))",
-        "BT2 T2 0 V = v(VDD)*(floor(v(WORD)/4 + 0.01) - 2*floor(v(WORD)/8 + 0.01))",
-        "BT1 T1 0 V = v(VDD)*(floor(v(WORD)/2 + 0.01) - 2*floor(v(WORD)/4 + 0.01))",
-        "BT0 T0 0 V = v(VDD)*(floor(v(WORD) + 0.01) - 2*floor(v(WORD)/2 + 0.01))",
+        "VSTEP STEP 0 0",
+        "BT3 T3 0 V = v(VDD)*(floor((v(STEP) + 8)/16 + 0.01) - 2*floor((v(STEP) + 8)/32 + 0.01))",
+        "BT2 T2 0 V = v(VDD)*(floor((v(STEP) + 4)/8 + 0.01) - 2*floor((v(STEP) + 4)/16 + 0.01))",
+        "BT1 T1 0 V = v(VDD)*(floor((v(STEP) + 2)/4 + 0.01) - 2*floor((v(STEP) + 2)/8 + 0.01))",
+        "BT0 T0 0 V = v(VDD)*(floor((v(STEP) + 1)/2 + 0.01) - 2*floor((v(STEP) + 1)/4 + 0.01))",
         "VIDLE IDLE 0 0",
         "",
         "XBIAS IBIAS IBN0 IBN1 IBN2 IBN3 VDDH 0 ref_bias",
@@ -66,21 +81,22 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
         "",
         "* Search at 27 C and nominal supplies. A sweep starts each code from the",
         "* last solution, which is far quicker than a fresh operating point.",
-        f"dc vcode {CODES[0]} {CODES[-1]} 1",
+        f"dc vstep 0 {len(ORDER) - 1} 1",
         "let vfs = 2*(v(vrefp) - v(vrefn))",
         f"let error = abs(vfs/{target} - 1)",
         "set best_error = 1e9",
     ]
 
-    # strict < keeps the first of equal codes
-    for index, code in enumerate(CODES):
+    # strict < keeps the first of equal codes in the search order
+    for step, code in enumerate(ORDER):
         lines += [
-            f"let point = vfs[{index}]",
-            f"let point_error = error[{index}]",
+            f"let point = vfs[{step}]",
+            f"let point_error = error[{step}]",
             f"echo \"search {code} $&point\"",
             "if point_error < $best_error",
             "  set best_error = \"$&point_error\"",
             f"  set best_code = {code}",
+            f"  set best_step = {step}",
             "end",
         ]
 
@@ -89,7 +105,7 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
     lines += [
         "",
         "echo \"chosen $best_code\"",
-        "alter vcode dc=$best_code",
+        "alter vstep dc=$best_step",
         f"option temp={temp}",
         f"alter vvdd dc={vdd}",
         f"alter vvddh dc={vddh}",

@@ -47,18 +47,41 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 ## Results
 
 Each figure is the worst over the corners, ranges and samples of its row, from the `signoff run` of both
-configurations in the CI run of @CI_DATE@ on a clean clone (below), and each names its bench. The Circuit column
+configurations in the CI run of 2026-12-25 on a clean clone (below), and each names its bench. The Circuit column
 says what was simulated: the blocks' schematics with estimated wire loads, with the drawn capacitor array
 extracted (Magic, capacitance only) wherever the bench holds it, or the extracted array alone. Pairs are high
-range / low range. Rows marked pending stand in signoff/pending with their reason.
+range / low range. Rows marked pending stand in signoff/pending with their reason. signoff's own table says
+"met on the schematic" for every row of the converter, because its blocks are schematics; the sar_capdac
+netlist that its benches load is the extracted one.
 
 | Row | Limit | tt | ss_cold | ff_hot | Circuit | Bench |
 |---|---|---|---|---|---|---|
-@RESULTS@
+| code_error_typ, high range | at most 1 LSB | 0 |  |  | schematic, extracted array | adc |
+| code_error, both ranges | at most 2 LSB | 0 / 0 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
+| eoc_missed, both ranges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
+| ref_settle, both ranges | at most 0.5 LSB | 0.034 / 0.037 | 0.024 / 0.020 | 0.218 / 0.242 | schematic, extracted array | adc |
+| power, high range | at most 4 mW | 3.46 |  |  | schematic, extracted array | adc (with the SAR logic's 0.15 mW budget) |
+| track_error, both ranges | at most 0.5 LSB | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array | sampler |
+| comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | schematic | comparator_noise |
+| comparator_offset (own row), sigma of 20 samples | at most 5 mV | 2.75 | 2.73 | 3.12 | schematic | comparator_offset |
+| vfs_trim, 20 samples, both ranges | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
+| loop_phase_margin, both ranges | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
+| startup_time, both ranges | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load | startup |
+| td_window (own row) | 2.8 to 4.3 ns | 3.457 | 3.946 | 3.333 | schematic | delay |
+| td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.946 |  | schematic | delay |
+| decision_time (own row) | at most 2.3 ns | 0.539 | 0.908 | 0.364 | schematic | delay |
+| dac_dnl, 20 samples | at most 0.5 LSB | 0.139 |  |  | extracted array | weights (sar_capdac) |
+| dac_dnl_extremes (own row), 20 samples | at most 0.5 LSB |  | 0.136 | 0.143 | extracted array | weights (sar_capdac) |
+| top_plate_parasitic_p / _n (own rows) | at most 100 fF | 79.46 / 79.82 | 79.46 / 79.82 | 79.46 / 79.82 | extracted array | weights (sar_capdac) |
+| top_plate_balance (own row) | at most 2 % | 0.444 | 0.447 | 0.444 | extracted array | weights (sar_capdac) |
 | model_enob_high, model_enob_low, model_sfdr, agreement | | pending | | | the real-number model is not built yet | |
 | logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet | |
 
-Other figures from the same runs: @OTHER@
+Other figures from the same runs: the fitted full scale lies within 0.18 % of 2 (VREFP - VREFN) in
+every adc run (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt, 1.05 ns at ss_cold and 0.73 ns
+at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
+bench) and VREF draws at most 8.2 uA (trim bench). The corner crossings below add four more points of the
+specification's ranges.
 
 ## Drawn capacitor array
 

@@ -28,7 +28,7 @@ last two are never run in CI.
 ## Whole-converter run time
 
 The adc deck holds 988 PSP transistors and the extracted array, which makes it by far the longest run. The
-specification's budget of 6 CPU-minutes a run is out of reach (signoff/pending, adc_cpu_budget): six
+specification's budget of 6 CPU-minutes a run is out of reach (signoff/pending, adc_cpu_budget): seven
 recorded attempts in doc/failures.md show why, and the CI run above gives the figures. The bench allows 90
 minutes a run.
 
@@ -67,7 +67,7 @@ the truncation error; options that cut these further moved the decisions (doc/fa
 Scratch runs of the same 230 ns took 136 and 141 CPU-seconds with two side by side and 158 to 168 with six
 (2026-12-25), which suggested that running fewer at a time would save CPU. A whole .ci/run with signoff held
 to two runs at a time (`-j 2`) did not bear this out: its six adc runs took 21.3 to 24.0 CPU-minutes for
-1.70 us each, 79 CPU-seconds per simulated microsecond, against 77 in the run before it with every core
+1.70 us each, 790 CPU-seconds per simulated microsecond, against 768 in the run before it with every core
 busy, and it took 85 minutes on 8 cores. `make test` therefore lets signoff use every core.
 
 The default sparse solver made the ss_cold run ten times slower than tt. KLU needs rshunt to find the
@@ -84,12 +84,15 @@ other runs). track_error moved from 0.3831 to 0.3824 LSB, the level-shifter and 
 2.5 and 1.5 ps, the top plates' common-mode shift from 8.27 to 8.05 mV, and every Ron·C figure by less than
 0.001 %. Only tt was compared.
 
-The trim bench's 120 runs (20 samples at three corners and two ranges) are the next largest item of the
-budget. Each run sweeps the trim word over its 16 codes at 27 C in one dc sweep, and most of its time goes
-into gmin stepping: started from the last code's solution, Newton reaches NaN at VREF at about every second
-code (`set ngdebug`, scratch run of one sample at ss_cold, 8,449 iterations for 17 solutions). Sweeping in
-steps of 0.1 code with the trim bits ramped between codes fell into gmin stepping as often, and KLU, rshunt,
-abstol, vntol and itl2 changed the count by 15 % at most, so the bench is unchanged.
+The trim bench's 120 runs (20 samples at three corners and two ranges) were the next largest item of the
+budget, 14.1 CPU-minutes. Each run sweeps the trim word over its 16 codes at 27 C in one dc sweep. Stepped in
+numeric order, Newton, started from the last code's solution, reached NaN at VREF at about every second code
+(`set ngdebug`, scratch run of one sample at ss_cold, 8,449 iterations for 17 solutions), and each of those
+points fell into gmin stepping; KLU, rshunt, abstol, vntol and itl2 changed the count by 15 % at most. Where
+only one bit flipped, the step converged directly, so the sweep now steps through the codes in Gray order.
+Every one of the 120 runs gave the same VFS at every code, the same chosen code, the same corner VFS and VREF
+current as the numeric sweep of the CI run before, and the 120 runs took 5.9 CPU-minutes (`signoff sim
+signoff/arorangesar.toml trim -j 8`, 2026-12-25).
 
 ## Long records
 

@@ -164,4 +164,7 @@ which takes 6.6 % off every run. Judged that way, the six adc runs of the CI run
 runs met every row (code error at most 1 LSB, ref_settle at most 0.242 LSB; doc/corners.md). And the test
 command runs signoff two runs at a time (`-j 2`), the cores of a CI machine: the same 230 ns took 136 and
 141 CPU-seconds with two runs side by side and 158 to 168 with six, so six at a time add about 16 % to
-every run. @CI7@
+every run. The whole .ci/run with the shorter record and two runs at a time then took
+170.4 CPU-minutes and 85 minutes (clean clone, 8 cores, nothing else running): the six adc runs 134.3 (21.3
+to 24.0 each), the trim bench 14.8 and the sampler bench 8.0. Per simulated microsecond the adc runs cost
+as much as with every core busy (benches/README.md), so signoff uses every core again. @FINAL@

@@ -23,7 +23,38 @@ last two are never run in CI.
 
 ## CI budget
 
-@BUDGET@
+The whole `bash .ci/run` on a clean clone of this landing's last code change (the Gray-order trim search), with
+an empty HOME, on 8 cores with nothing else running (2026-12-25), took 20.5 minutes and 134.3 CPU-minutes
+(user and sys from `/usr/bin/time`), within its 150. Both configurations ended as they must: SIGNOFF PASS for
+sar_capdac and SIGNOFF OPEN for arorangesar, whose only failing rows stand in signoff/pending. The CPU of each
+bench comes from a scratch poller, not part of the project, that read the CPU time of every process under the
+clone from /proc every 2 s; runs shorter than that (most trim and weights runs) fall into the remainder row.
+
+| Configuration | Bench | ngspice runs seen | CPU-minutes |
+|---|---|---|---|
+| arorangesar | adc | 6 | 110.6 |
+| arorangesar | sampler | 6 | 7.1 |
+| arorangesar | trim | 120 | 3.6 |
+| arorangesar | comparator_offset | 60 | 2.7 |
+| arorangesar | startup | 6 | 1.8 |
+| arorangesar | fault follower_gate_cap: loops | 6 | 1.0 |
+| arorangesar | loops | 6 | 1.0 |
+| arorangesar | delay | 3 | 0.3 |
+| arorangesar | comparator_noise | 3 | 0.2 |
+| sar_capdac | weights | 9 | 0.0 |
+| | build, lint, unit tests, own rules, DRC, LVS, extraction and signoff itself | | 0.7 |
+| | not seen by the poller (processes shorter than its 2 s period) | | 5.3 |
+| | **whole .ci/run (user and sys)** | | **134.3** |
+
+The six adc runs took 17.6 to 19.5 CPU-minutes each (tt 18.1 and 18.3, ss_cold 17.6 and 17.7, ff_hot 19.4
+and 19.5). Of the short benches, the sampler runs took 135, 139 and 150 CPU-seconds at tt, ss_cold and ff_hot
+(both ranges together), loops 18, 26 and 17, and startup 19, 72 and 15: the ss_cold runs of sampler and loops
+are near their tt times, and startup's ss_cold run still takes about four times its tt run.
+
+The same deck and benches took 155.7 CPU-minutes in the run before, with the numeric trim sweep (14.1) and
+adc runs of 19.8 CPU-minutes each: the machine's speed moved a run of the same deck by about 8 %, which over
+the whole run is about two thirds of the 15.7 CPU-minutes left to the budget. The earlier runs of this
+landing are in doc/failures.md (Attempts 5 to 7).
 
 ## Whole-converter run time
 

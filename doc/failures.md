@@ -157,14 +157,18 @@ time points, 2,052 of them rejected. itl4 = 20 and 50 left every count as it was
 from the truncation error and not from Newton failing. abstol = 1e-10 changed the iterations by less than
 1 %. chgtol = 1e-13 took 43 % of the iterations off but moved the decision voltages by up to 0.5 mV and the
 CLKC edges by 297 ps, and flipped one decision, and abstol and chgtol together stopped the run at 22.9 ns
-("timestep too small, trouble with node vinp"); none was kept. Three changes were kept that leave every
-simulated decision as it was. The record now starts with the first conversion after reset instead of
+("timestep too small, trouble with node vinp"); none was kept. Then two changes that leave the integration
+settings as they were. The record now starts with the first conversion after reset instead of
 dropping it, and the run stops at 1.70 us, two clocks after the record's last word, instead of 1.82 us,
 which takes 6.6 % off every run. Judged that way, the six adc runs of the CI run above and the eight crossing
 runs met every row (code error at most 1 LSB, ref_settle at most 0.242 LSB; doc/corners.md). And the test
-command runs signoff two runs at a time (`-j 2`), the cores of a CI machine: the same 230 ns took 136 and
-141 CPU-seconds with two runs side by side and 158 to 168 with six, so six at a time add about 16 % to
-every run. The whole .ci/run with the shorter record and two runs at a time then took
+command ran signoff two runs at a time (`-j 2`), the cores of a CI machine, because the same 230 ns took 136
+and 141 CPU-seconds with two runs side by side and 158 to 168 with six. The whole .ci/run with the shorter record and two runs at a time then took
 170.4 CPU-minutes and 85 minutes (clean clone, 8 cores, nothing else running): the six adc runs 134.3 (21.3
 to 24.0 each), the trim bench 14.8 and the sampler bench 8.0. Per simulated microsecond the adc runs cost
-as much as with every core busy (benches/README.md), so signoff uses every core again. @FINAL@
+as much as with every core busy (benches/README.md), so signoff uses every core again. With every core,
+the whole .ci/run took 155.7 CPU-minutes and 22.0 minutes (adc 118.9, 19.8 each; trim 14.1; sampler 9.8), still over its 150. The trim search then moved
+to Gray order, which gave every run the same figures with a third of the CPU (benches/README.md), and the
+whole .ci/run took 134.3 CPU-minutes and 20.5 minutes (clean clone, 8 cores, nothing else running), within
+its 150. A whole-converter run still takes 17.6 to 19.5 CPU-minutes against the 6 of the budget, which stays
+out of reach (signoff/pending, adc_cpu_budget).

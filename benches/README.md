@@ -130,16 +130,18 @@ signoff/arorangesar.toml trim -j 8`, 2026-12-25).
 `make adc-long` runs benches/adc_long.sp from benches/records.toml: 24 conversions of a 3.046875 MHz sine at
 95 % of full scale, phase 1.1 rad, at ss_cold and ff_hot in the low range, on the extracted array, with the
 adc bench's own deck settings (the shared fixture) and the adc bench's rows under the names long_code_error,
-long_eoc_missed and long_ref_settle. It is too long for CI. The run on 2026-12-25 with the final deck (gear at
-reltol = 1e-3, trtol 2; `make adc-long` from a scratch checkout, beside other runs) ran both records to their
-end:
+long_eoc_missed and long_ref_settle. It is too long for CI. The record starts with the first conversion after
+reset, as in the adc bench, and the run stops at 2.50 us. `make adc-long` on 2026-12-25 with this landing's
+deck (gear at reltol = 1e-3, trtol 2, both corners side by side, nothing else running) ran both records to
+their end:
 
 | Corner | code_error | eoc_missed | ref_settle | power | aperture | CPU |
 |---|---|---|---|---|---|---|
-| ss_cold, low range | 1 LSB (at most 2) | 0 | 0.017 LSB (at most 0.5) | 3.064 mW | 1.052 ns | 26.9 min |
-| ff_hot, low range | 1 LSB | 0 | 0.278 LSB | 3.927 mW | 0.732 ns | 29.2 min |
+| ss_cold, low range | 1 LSB (at most 2) | 0 | 0.017 LSB (at most 0.5) | 3.063 mW | 1.052 ns | about 26 min |
+| ff_hot, low range | 1 LSB | 0 | 0.278 LSB | 3.926 mW | 0.732 ns | about 26 min |
 
-Earlier the same day, the same target with gear at trtol 1 also ran both records to their end (code error 1
-LSB at both, ref_settle 0.016 and 0.274 LSB, 32 and 34 CPU-minutes). With the trapezoidal rule damped by xmu =
-0.45 it passed at ss_cold (code error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.247 us at ff_hot with
+Earlier that day, with the record that dropped the first conversion and ran to 2.62 us, the same target gave
+code error 1 LSB at both corners and ref_settle 0.017 and 0.278 LSB with trtol 2 (26.9 and 29.2 CPU-minutes),
+and 0.016 and 0.274 LSB with trtol 1 (32 and 34 CPU-minutes). With the trapezoidal rule damped by xmu = 0.45
+it passed at ss_cold (code error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.247 us at ff_hot with
 "timestep too small", which is why the decks now use gear (doc/failures.md).

@@ -61,10 +61,11 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
         "* step n of the search applies the Gray code of n, bit k = floor((n + 2^k)/2^(k+1)) mod 2",
         f"VRANGE RANGE 0 {NOMINAL_VDD * range_high}",
         "VSTEP STEP 0 0",
-        "BT3 T3 0 V = v(VDD)*(floor((v(STEP) + 8)/16 + 0.01) - 2*floor((v(STEP) + 8)/32 + 0.01))",
-        "BT2 T2 0 V = v(VDD)*(floor((v(STEP) + 4)/8 + 0.01) - 2*floor((v(STEP) + 4)/16 + 0.01))",
-        "BT1 T1 0 V = v(VDD)*(floor((v(STEP) + 2)/4 + 0.01) - 2*floor((v(STEP) + 2)/8 + 0.01))",
-        "BT0 T0 0 V = v(VDD)*(floor((v(STEP) + 1)/2 + 0.01) - 2*floor((v(STEP) + 1)/4 + 0.01))",
+    ] + [
+        f"BT{k} T{k} 0 V = v(VDD)*(floor((v(STEP) + {2**k})/{2**(k + 1)} + 0.01)"
+        f" - 2*floor((v(STEP) + {2**k})/{2**(k + 2)} + 0.01))"
+        for k in (3, 2, 1, 0)
+    ] + [
         "VIDLE IDLE 0 0",
         "",
         "XBIAS IBIAS IBN0 IBN1 IBN2 IBN3 VDDH 0 ref_bias",
@@ -95,7 +96,6 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
             f"echo \"search {code} $&point\"",
             "if point_error < $best_error",
             "  set best_error = \"$&point_error\"",
-            f"  set best_code = {code}",
             f"  set best_step = {step}",
             "end",
         ]
@@ -104,7 +104,7 @@ def deck(header, netlist, range_high, temp, vdd, vddh):
     # ngspice run would draw new mismatch.
     lines += [
         "",
-        "echo \"chosen $best_code\"",
+        "echo \"chosen $best_step\"",
         "alter vstep dc=$best_step",
         f"option temp={temp}",
         f"alter vvdd dc={vdd}",
@@ -165,7 +165,10 @@ def main():
         if len(fields) == 3 and fields[0] == "search":
             search[int(fields[1])] = number(fields[2])
         elif len(fields) == 2 and fields[0] == "chosen":
-            chosen = int(number(fields[1]))
+            step = int(number(fields[1]))
+            if not 0 <= step < len(ORDER):
+                fail(f"ngspice chose search step {step}, outside the search, see {log_path}")
+            chosen = ORDER[step]
         elif len(fields) == 3 and fields[0] == "corner":
             corner = (number(fields[1]), number(fields[2]))
     if sorted(search) != list(CODES):

@@ -40,8 +40,8 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
                record=RECORD, declared=None):
     """Write run.log and adc_waves.txt. code_errors and settle_errors map a conversion number to
     an error in LSB; conversions 0 to record - 1 are the record, the first of them right after
-    reset, and one more conversion closes it. lsb_first sends each word on DOUT in reversed bit order. declared is the
-    record length that the log states, record's own by default."""
+    reset, and one more conversion closes it. lsb_first sends each word on DOUT in reversed bit
+    order. declared is the record length that the log states, record's own by default."""
     conversions = record + 1
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

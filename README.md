@@ -184,8 +184,8 @@ signoff/sar_capdac.toml (the drawn array) and on signoff/arorangesar.toml (the c
     make test
 
 `.ci/run` installs what is missing and then runs this command. On a clean clone with an empty HOME it took
-20.5 minutes on 8 cores and 134.3 CPU-minutes (user and sys, 2026-12-25), under its budget of 150
-CPU-minutes; benches/README.md has the budget of every bench. It ends with SIGNOFF PASS for sar_capdac
+16.7 minutes on 8 cores and 110.6 CPU-minutes on the last code of this landing, and 20.5 minutes and
+134.3 CPU-minutes on the one before it (user and sys, 2026-12-25), under its budget of 150 CPU-minutes; benches/README.md has the budget of every bench. It ends with SIGNOFF PASS for sar_capdac
 and SIGNOFF OPEN for arorangesar, whose failing rows all stand in signoff/pending.
 
 Other targets, none of them in CI:

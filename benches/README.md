@@ -56,6 +56,11 @@ adc runs of 19.8 CPU-minutes each: the machine's speed moved a run of the same d
 the whole run is about two thirds of the 15.7 CPU-minutes left to the budget. The earlier runs of this
 landing are in doc/failures.md (Attempts 5 to 7).
 
+The last code change of this landing only tidied the trim search's deck writer (the same deck sources and
+the same figures in all 120 runs). Its whole .ci/run, on a clean clone with an empty HOME and nothing else
+running, ended green with every figure of the results table unchanged, in 16.7 minutes and 110.6
+CPU-minutes; the table above is from the run before it.
+
 ## Whole-converter run time
 
 The adc deck holds 988 PSP transistors and the extracted array, which makes it by far the longest run. The

@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim capdac layout rules lint unit test adc adc-long signoff crossings clean
+.PHONY: all cosim capdac layout flow rules lint unit test adc adc-long signoff crossings clean
 
-all: cosim capdac layout
+all: cosim capdac layout flow
 
 # SAR logic for ngspice's d_cosim
 # vlnggen names its library after the first .v argument, and a .sv file gives
@@ -21,6 +21,17 @@ build/cosim/sar_logic.so: $(RTL)
 	cd build/cosim && ngspice -- vlnggen --top-module sar_logic_cosim \
 	    $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	mv build/cosim/.so $@
+
+# SAR logic through the kit's stock OpenROAD flow at 120 MHz, its reports and
+# the files derived from them, all under build/flow (scripts/flow.sh)
+FLOW_SOURCES := rtl/sar_logic.sv constraints/sar_logic.sdc scripts/flow.sh scripts/flow_post_cts.tcl \
+    scripts/flow_report.tcl scripts/flow_figures.py
+
+flow: build/flow/flow.stamp
+
+build/flow/flow.stamp: $(FLOW_SOURCES)
+	PYTHON=$(PYTHON) bash scripts/flow.sh
+	touch $@
 
 # Capacitor array netlist, generated and committed
 capdac:

@@ -2,6 +2,7 @@
 * The including deck sets fin, fraction (of full scale), phase and conversions.
 .include $ROOT/spice/sar_sampling_network.spice
 .include $ROOT/spice/arorangesar.spice
+.include $ROOT/benches/logic_timing.inc
 
 * Stimulus
 .param fclk=120e6

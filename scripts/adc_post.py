@@ -11,7 +11,7 @@ import numpy as np
 
 CODES = 256
 BITS = 8
-LOGIC_POWER_MW = 0.15
+LOGIC_POWER = Path(__file__).resolve().parent.parent / "build" / "flow" / "logic_power.txt"
 
 COLUMNS = ("time", "v(clk)", "v(eoc)", "v(dout)", "v(xadc.xnet.trkth)", "v(xadc.clkc)",
            "v(xadc.vrefp)", "v(xadc.vrefn)", "vvdd#branch", "vvddh#branch")
@@ -67,6 +67,26 @@ def read_waves(path):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+def read_logic_power(path):
+    """The routed SAR logic's power at 120 MHz from the flow's typical report, in mW."""
+    if not path.is_file():
+        raise MeasurementError(f"no logic power report at {path}; the flow has not run")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.lstrip().startswith("#") or not line.strip():
+            continue
+        match = re.fullmatch(r"\s*logic_power_mw\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasurementError(f"unreadable line '{line.strip()}' in {path}")
+        try:
+            found.append(float(match[1]))
+        except ValueError:
+            raise MeasurementError(f"unreadable value in '{line.strip()}' in {path}") from None
+    if len(found) != 1 or not math.isfinite(found[0]) or not 0 < found[0] < 10:
+        raise MeasurementError(f"{path} must give one logic_power_mw between 0 and 10 mW")
+    return found[0]
 
 
 def crossings(time, signal, level, rising):
@@ -125,7 +145,7 @@ def fit_codes(codes, ideal):
     return gain, offset, np.abs(codes - nearest), np.abs(codes - predicted)
 
 
-def measure(waves, stimulus):
+def measure(waves, stimulus, logic_mw):
     length = stimulus["stim_conversions"]
     if length != int(length) or length < 3:
         raise MeasurementError(f"a record of {length} conversions can't be judged")
@@ -168,7 +188,9 @@ def measure(waves, stimulus):
     span = time[inside][-1] - time[inside][0]
     charge_vdd = np.trapezoid(waves["vvdd#branch"][inside], time[inside])
     charge_vddh = np.trapezoid(waves["vvddh#branch"][inside], time[inside])
-    analog_mw = -(stimulus["stim_vdd_v"] * charge_vdd + stimulus["stim_vddh_v"] * charge_vddh) / span * 1e3
+    vdd_mw = -stimulus["stim_vdd_v"] * charge_vdd / span * 1e3
+    vddh_mw = -stimulus["stim_vddh_v"] * charge_vddh / span * 1e3
+    analog_mw = vdd_mw + vddh_mw
     settled_reference = value_at(time, reference, np.array([conversion["sample"] for conversion in record]))
 
     return {
@@ -178,9 +200,11 @@ def measure(waves, stimulus):
         "code_residual_lsb": float(np.max(residuals)),
         "eoc_missed": sum(not conversion["eoc"] for conversion in record),
         "ref_settle_lsb": worst_settle / lsb,
-        "power_mw": analog_mw + LOGIC_POWER_MW,
+        "power_mw": analog_mw + logic_mw,
         "power_analog_mw": analog_mw,
-        "power_logic_budget_mw": LOGIC_POWER_MW,
+        "power_vdd_mw": vdd_mw,
+        "power_vddh_mw": vddh_mw,
+        "power_logic_mw": logic_mw,
         "fs_fit_v": vfs / gain,
         "vfs_v": 2 * float(np.mean(settled_reference)),
         "fit_offset_lsb": gain * CODES / 2 + offset - (CODES / 2 - 0.5),
@@ -194,8 +218,8 @@ def report(result):
     for number, conversion in enumerate(result["conversions"], start=1):
         ideal = result["ideal"][conversion["sample"]]
         lines.append(f"{number:10d}  {conversion['sample'] * 1e9:9.3f}  {int(conversion['eoc']):3d}  {conversion['code']:4d}  {ideal:.2f}")
-    names = ("code_error_lsb", "code_residual_lsb", "eoc_missed", "ref_settle_lsb", "power_mw", "power_analog_mw",
-             "power_logic_budget_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb", "aperture_ns", "clock_period_ns")
+    names = ("code_error_lsb", "code_residual_lsb", "eoc_missed", "ref_settle_lsb", "power_mw", "power_analog_mw", "power_vdd_mw", "power_vddh_mw",
+             "power_logic_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb", "aperture_ns", "clock_period_ns")
     lines += [f"{name} = {result[name]:.6g}" for name in names]
     fs_error = (result["fs_fit_v"] / result["vfs_v"] - 1) * 100
     lines.append(f"fs_fit_error_pct = {fs_error:.6g}")
@@ -206,7 +230,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         stimulus = read_stimulus(folder / "run.log")
-        result = measure(read_waves(folder / "adc_waves.txt"), stimulus)
+        logic_mw = read_logic_power(Path(os.environ.get("LOGIC_POWER_REPORT", LOGIC_POWER)))
+        result = measure(read_waves(folder / "adc_waves.txt"), stimulus, logic_mw)
     except MeasurementError as error:
         print(f"adc_post: error: {error}", file=sys.stderr)
         return 1

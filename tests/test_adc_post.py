@@ -14,11 +14,14 @@ CASES = ROOT / "tests" / "cases" / "adc_post"
 POST = ROOT / "scripts" / "adc_post.py"
 
 
-def run_post(name, **case):
+def run_post(name, logic_report="logic_power_mw = 0.15\n", **case):
     folder = CASES / name
     synthetic_adc.write_case(folder, **case)
-    done = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
+    report = folder / "logic_power.txt"
+    if logic_report is not None:
+        report.write_text(logic_report)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), LOGIC_POWER_REPORT=str(report))
+    done = subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done.returncode, figures, done.stderr
 
@@ -33,10 +36,29 @@ class KnownRecords(unittest.TestCase):
         self.assertEqual(figures["eoc_missed"], 0)
         self.assertAlmostEqual(figures["ref_settle_lsb"], 0.25, delta=0.01)
         self.assertAlmostEqual(figures["power_mw"], 1.2 * 1.0 + 3.3 * 0.5 + 0.15, delta=0.01)
+        self.assertAlmostEqual(figures["power_vdd_mw"], 1.2 * 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["power_vddh_mw"], 3.3 * 0.5, delta=0.01)
         self.assertAlmostEqual(figures["aperture_ns"], 0.8, delta=0.02)
         self.assertAlmostEqual(figures["vfs_v"], 0.9, delta=1e-6)
         self.assertAlmostEqual(figures["fs_fit_v"], 0.9, delta=0.02)
         self.assertAlmostEqual(figures["clock_period_ns"], 8.333, delta=0.01)
+
+    def test_logic_power_from_report(self):
+        code, figures, error = run_post("logic_power", logic_report="# typical, 120 MHz\nlogic_power_mw = 0.412\n")
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["power_logic_mw"], 0.412, delta=1e-6)
+        self.assertAlmostEqual(figures["power_mw"], 1.2 * 1.0 + 3.3 * 0.5 + 0.412, delta=0.01)
+
+    def test_missing_logic_power_fails(self):
+        code, figures, error = run_post("logic_power_missing", logic_report=None)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("power_mw", figures)
+        self.assertIn("no logic power report", error)
+
+    def test_garbled_logic_power_fails(self):
+        code, figures, error = run_post("logic_power_garbled", logic_report="logic_power_mw = 0.2 mW\n")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("power_mw", figures)
 
     def test_low_range_lsb(self):
         code, figures, error = run_post("low_range", vfs=0.45, settle_errors={5: 0.25}, code_errors={7: 2})

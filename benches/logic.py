@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Self-checking bench and reset test of the SAR logic, both in Icarus."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = "benches/logic_model.params"
+TIMEOUT_S = 300
+
+BENCHES = {
+    "logic_tb": {
+        "sources": ["rtl/sar_logic.sv", "model/arorangesar_model.sv", "benches/logic_tb.sv"],
+        "plusargs": [f"+params={ROOT / PARAMETERS}", "+noise=0", "+seed=1"],
+        "figures": ("failures", "checks"),
+    },
+    "reset_tb": {
+        "sources": ["rtl/sar_logic.sv", "benches/reset_tb.sv"],
+        "plusargs": [],
+        "figures": ("reset_unknown_outputs", "reset_checks"),
+    },
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_figures(text, names):
+    """The figures (failed count, check count) that a testbench printed at its end."""
+    failed_name, checks_name = names
+    starts = re.compile(rf"^\s*({'|'.join(names)})\b")
+    figures = {}
+    for line in text.splitlines():
+        if not starts.match(line):
+            continue
+        match = re.fullmatch(r"(\w+) = (\d+)", line.strip())
+        if match is None or match[1] not in names:
+            raise BenchError(f"garbled line {line.strip()!r}")
+        if match[1] in figures:
+            raise BenchError(f"{match[1]} printed twice")
+        figures[match[1]] = int(match[2])
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"the simulation ended without its final line ({', '.join(missing)})")
+    if figures[checks_name] == 0:
+        raise BenchError(f"{checks_name} = 0, nothing was checked")
+    if figures[failed_name] > figures[checks_name]:
+        raise BenchError(f"{failed_name} = {figures[failed_name]} exceeds {checks_name} = {figures[checks_name]}")
+    return figures
+
+
+def run(command, folder, log_path, what):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{what} ran for more than {TIMEOUT_S} s")
+    log_path.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{what} exited with {done.returncode}, see {log_path}")
+    return done.stdout
+
+
+def simulate(name, bench, folder):
+    binary = folder / f"{name}.vvp"
+    sources = [str(ROOT / source) for source in bench["sources"]]
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"{source} is missing")
+    run(["iverilog", "-g2012", "-o", str(binary)] + sources, folder, folder / f"{name}.compile.log",
+        f"iverilog of {name}")
+    output = run(["vvp", "-n", str(binary)] + bench["plusargs"], folder, folder / f"{name}.log", f"vvp of {name}")
+    try:
+        return parse_figures(output, bench["figures"])
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}, see {folder / (name + '.log')}")
+
+
+def main():
+    given = os.environ.get("SIGNOFF_DIR")
+    try:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} is not on PATH")
+        folder = Path(given) if given else Path(tempfile.mkdtemp(prefix="logic_"))
+        if not folder.is_dir():
+            raise BenchError(f"{folder} is not a folder")
+        figures = {}
+        for name, bench in BENCHES.items():
+            figures.update(simulate(name, bench, folder))
+    except BenchError as error:
+        print(f"logic: error: {error}", file=sys.stderr)
+        return 1
+
+    # A hand run keeps its folder only when something went wrong.
+    if not given:
+        shutil.rmtree(folder, ignore_errors=True)
+    for name in ("failures", "checks", "reset_unknown_outputs", "reset_checks"):
+        print(f"{name} = {figures[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -168,18 +168,21 @@ window's floor of 2.8 ns).
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the
 specification on the project's benches and on the drawn array's DRC, LVS and extraction, and prints a
 verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, as it does while parts of the design are still missing. The project also needs
-ngspice 45 with Verilator (for d_cosim), KLayout with the IHP SG13G2 kit under PDK_ROOT (for the drawn
-array), Python 3 with NumPy and KLayout's Python module, make, patch and g++. `.ci/run` installs the last
-five when they are missing.
+stands in signoff/pending. The project also needs ngspice 45 with Verilator (for d_cosim), Icarus Verilog 13
+(the real-number model and the logic's benches), OpenROAD-flow-scripts with Yosys and OpenROAD under FLOW_HOME
+(the SAR logic's flow), KLayout with the IHP SG13G2 kit under PDK_ROOT (the drawn array), Python 3 with NumPy
+and KLayout's Python module, make, patch and g++. `.ci/run` installs the last five when they are missing. The
+datasheet's plots (scripts/datasheet_plots.py) also need matplotlib, which CI does not use.
 
 Run the converter at typical, high range (it builds the SAR logic for d_cosim and draws the array first):
 
     make adc
 
-Run the tests, which build everything, lint the RTL, test the measurement and rule code, run the own
+Run the tests, which build everything (the d_cosim library, the array's netlist check and layout, and the
+SAR logic's OpenROAD flow into build/flow), lint the RTL, test the measurement and rule code, run the own
 latch-up and wide-metal rules on the drawn array, and then run `signoff run` whole on
-signoff/sar_capdac.toml (the drawn array) and on signoff/arorangesar.toml (the converter):
+signoff/sar_capdac.toml (the drawn array) and on signoff/arorangesar.toml (the converter, the model, the
+logic and the flow):
 
     make test
 
@@ -193,6 +196,7 @@ Other targets, none of them in CI:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the array into build/layout/sar_capdac.gds (never committed) |
+| `make flow` | the SAR logic through the stock OpenROAD flow at 120 MHz (scripts/flow.sh), with its reports, logic_delays.inc and logic_power.txt under build/flow (also part of `make all`) |
 | `make rules` | the own LU.b and wide-metal rules on the drawn array (also part of `make test`) |
 | `make adc-long` | a 24-sample record of a 3.046875 MHz sine at 95 % of full scale, ss_cold and ff_hot, low range, extracted array (benches/README.md) |
 | `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (doc/corners.md) |
@@ -203,17 +207,17 @@ Other targets, none of them in CI:
 |---|---|
 | spice/ | One hand-written block a file, and spice/arorangesar.spice, the top level. sar_capdac.spice is written by scripts/gen_capdac.py |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the trim search |
-| scripts/ | The adc and weights benches' measurements, the capacitor array's netlist generator (gen_capdac.py) and layout script (draw_capdac.py), and the own rules (own_rules.py) |
-| tests/ | Tests of the measurement and rule code, the rules' GDS cases in tests/cases/, and planted faults in tests/faults/ |
+| model/ | arorangesar_model.sv, the real-number model of the converter around rtl/sar_logic.sv |
+| constraints/ | sar_logic.sdc, the SAR logic's timing constraints at 120 MHz |
+| benches/ | ngspice decks, the trim search, the model, agree, logic and flow benches and their testbenches |
+| scripts/ | The adc and weights benches' measurements, the spectrum measurement, the model's block runs, the flow script and its report reader, the capacitor array's netlist generator (gen_capdac.py) and layout script (draw_capdac.py), the own rules (own_rules.py) and the datasheet's plots |
+| tests/ | Tests of the measurement, report and rule code, their cases in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The configurations of the converter and of the drawn array, the locked limits and the pending list |
-| doc/ | Design review, design failures, the array's layout (layout.md, sar_capdac.png) and the corner crossings (corners.md) |
+| doc/ | Datasheet, design review, design failures, the array's layout (layout.md, sar_capdac.png), the corner crossings (corners.md) and the datasheet's plots (plots/) |
 
-## Not built yet
+## Open items
 
-The real-number model and its agreement run, the logic's self-checking bench and reset test, the OpenROAD
-flow of the SAR logic and the datasheet are still to come. Each stands in signoff/pending. The flow must
-constrain the clock-to-output delay of trk, trk_top, hi and lo and the arrival of cmp, and the ngspice
-bridges will then carry the routed delay of each corner. The adc post script adds the plan's 0.15 mW budget
-for the SAR logic to power_mw until it can read the flow's power report at 120 MHz, and from then on it must
-fail when that report is missing. Only the capacitor array is drawn; the other blocks have no layout yet.
+signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
+configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, and
+the gate overshoot in the switch decode. Only the capacitor array is drawn. The other blocks are schematics
+with estimated wire loads.

@@ -15,6 +15,10 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | startup | arorangesar, crossings | deck | bias, ladder and followers, supplies ramped in 1 us | settle_us, lv_peak_v |
 | trim | arorangesar, crossings | command, benches/trim.py, 20 fixed-seed samples | bias, ladder and followers | vfs_error_pct, trim_code, vref_ua |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
+| model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
+| agree | arorangesar | command, benches/agree.py | the same block runs, the adc deck at the corner (extracted array) and the model with noise off on the same 16-sample record | code_diff_lsb, the codes of both |
+| logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params) and benches/reset_tb.sv (the logic alone) in Icarus | failures, checks, reset_unknown_outputs |
+| flow | arorangesar | command, benches/flow.py, no corners | reads the reports that `make flow` (scripts/flow.sh) writes under build/flow | setup_slack_ns, hold_slack_ns, route_violations |
 | weights | sar_capdac, crossings | deck benches/weights.sp (.ac), post script scripts/weights_post.py, 20 fixed-seed samples | extracted sar_capdac alone, capacitance only | dnl_lsb, cpar_p_ff, cpar_n_ff, cpar_diff_pct, per-bit weights |
 
 The configurations are signoff/arorangesar.toml and signoff/sar_capdac.toml (both run whole in CI),

@@ -1,8 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs
-(no layout exists yet). Runs named "scratch" are plain ngspice decks outside the project; the others are
-`signoff sim` runs of the named bench.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs of
+the blocks, with the drawn array extracted wherever a bench holds it after it was drawn. Runs named "scratch"
+are plain ngspice decks outside the project; the others are `signoff sim` runs of the named bench.
 
 ## References
 
@@ -83,6 +83,24 @@ and is second order, and cost 12 % more than the damped trapezoidal rule over th
 (benches/README.md). With gear, `make adc-long` ran both 24-sample records to their end (code
 error 1 LSB at both corners, ref_settle 0.274 LSB at ff_hot), and so did the adc bench at all four crossings
 (doc/corners.md).
+
+## Model and logic
+
+**A planted comparator fault that no row would catch.** The comparator's integration capacitors drawn a
+tenth of their area (1.26 um square) were the first candidate for the circuit fault that moves a model
+figure. `comparator_noise` on a patched copy gave 300 uV at ff_hot and 165 uV at tt, against 241 and 140 uV,
+because the input pair's own drain capacitance then sets most of the integration. At 300 uV the model's ENOB
+in the low range stays near 7.8 bits, so neither the noise row (500 uV) nor a model row would fail. The
+planted fault is a slipped decimal point in the length of the ladder's upper centre resistor instead
+(tests/faults/ladder_centre_length.patch). It moves the model's full scale from 0.90 to 0.62 V at ff_hot, and
+the -0.5 dBFS sine clips to 2.7 bits.
+
+**Clock to output of the DAC controls over 0.8 ns.** The first routed SAR logic missed the 0.8 ns clock to
+output of trk and trk_top at the slow corner by 0.15 ns and hi[2] by 0.10 ns (register, inverter, port
+buffer: 0.44 ns of clock tree, 0.30, 0.07 and 0.13 ns). Without port buffers (DONT_BUFFER_PORTS), with buf_8
+in the clock tree and a denser core (tree 0.36 ns), the same path arrives at 0.75 ns with the 5 % derate and
+setup slack is +46 ps at the slow corner (`make flow`, build/flow/reports). A tree of buf_16 alone gained
+16 ps more for 0.43 mW in place of 0.34 mW, and was not kept.
 
 ## Verification cost
 

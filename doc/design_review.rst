@@ -202,9 +202,14 @@ would be exceeded without a failing row.
        3.59 V at tt and 3.89 V at ff_hot (XMCP3), above the 3.3 V rating.
        This was so before the decode was shared.
      - minor
-     - Not fixed yet. Listed in signoff/pending with its figure.
+     - Not fixed yet. Listed in signoff/pending with its figure. A scratch
+       run of one conversion of the macro with routed logic delays measured
+       the largest gate-to-channel voltage of every sg13_hv device: 3.68 V
+       at tt, at the input PMOS of the smallest switch cells, whose gate
+       is kicked to -0.38 V by the Miller capacitance of its driver as sn
+       falls, and 3.91 V at ff_hot.
      - A maximum of \|VGS\| and \|VGD\| over the sg13_hv devices, still
-       to be printed by the sampler bench.
+       to be printed by a bench.
    * - 17
      - The loops and startup benches kept the schematic's DAC wire loads on
        top of the extracted array, about 21 fF too much on the b6 lines and

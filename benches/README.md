@@ -134,6 +134,33 @@ Every one of the 120 runs gave the same VFS at every code, the same chosen code,
 current as the numeric sweep of the CI run before, and the 120 runs took 5.9 CPU-minutes (`signoff sim
 signoff/arorangesar.toml trim -j 8`, 2026-12-25).
 
+## Model and agreement
+
+The model bench makes four block runs at its corner before it runs the model. benches/model_capacitances.sp
+drives each line of the extracted array at 1 V ac and reads the current into each top plate, which gives
+every line's capacitance to both plates, each plate's whole capacitance and the coupling between the plates.
+benches/comparator_offset.sp and benches/comparator_noise.sp are the decks of the offset and noise benches,
+run here without mismatch, so the offset is the comparator's systematic one. benches/model_references.sp runs
+the whole macro for one conversion of a dc input near code 235, with the supplies, clock, reset and
+integration settings of the adc bench. It gives the clock's first edge, the aperture delay and t_d, VREFP,
+VREFN and the mean of VCM before sampling, and the settling residue of VREFP - VREFN at the decision after
+the MSB step. scripts/model_blocks.py writes these into model.params in the run folder, and the model reads
+every one of them or stops.
+
+The model (model/arorangesar_model.sv) holds the same rtl/sar_logic.sv. It samples both inputs at the
+aperture delay after the edge that ends tracking, adds kT/C noise on each top plate, and finds the top-plate
+voltages at every decision by charge conservation on the extracted capacitances. The references carry the
+settling residue, scaled by the units of the bits that moved at the last edge, and the comparator decides
+with its offset and a fresh Gaussian draw of the noise estimate. benches/model_tb.sv drives a sine from the
+input common mode and writes the sampling instants and the DOUT words, and scripts/spectrum.py turns 1024 of
+them into ENOB and SFDR. The model takes about 9 CPU-seconds in Icarus, and a model run about one CPU-minute
+in all, most of it in the one-conversion run of the macro.
+
+The agree bench makes the same block runs, runs the adc bench's deck (benches/adc.sp through the shared
+fixture) at its corner, decodes it with scripts/adc_post.py, and runs the model with noise off on the same
+sine, clock and reset. It prints both codes of every sample and the largest difference. The sampling
+instants of model and transistors agreed within 4 ps at tt in the first run.
+
 ## Long records
 
 `make adc-long` runs benches/adc_long.sp from benches/records.toml: 24 conversions of a 3.046875 MHz sine at

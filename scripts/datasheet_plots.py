@@ -59,13 +59,19 @@ def record_codes(runs, output):
     codes = np.array([conversion["code"] for conversion in result["conversions"]])
     ideal = np.array([result["ideal"][conversion["sample"]] for conversion in result["conversions"]])
 
+    # the agree bench's model run of the same record, noise off
+    model_record = run_folder(runs, "agree", "tt_range_high_1") / "model" / "model_record.txt"
+    model_codes, model_instants = spectrum.read_record(model_record, expected=len(codes))
+
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     axes[0].plot(instants, ideal, color="0.6", linewidth=1, label="ideal at the sampling instant")
-    axes[0].plot(instants, codes, "o", markersize=4, label="transistors, extracted array")
+    axes[0].plot(instants, codes, "o", markersize=5, label="transistors, extracted array")
+    axes[0].plot(model_instants, model_codes, "x", markersize=5, color="tab:red", label="model, noise off")
     axes[0].set_ylabel("code")
     axes[0].legend(fontsize=8)
     axes[0].grid(alpha=0.3)
     axes[1].stem(instants, codes - ideal, basefmt=" ")
+    axes[1].plot(model_instants, np.array(model_codes) - ideal, "x", color="tab:red")
     axes[1].set_ylabel("code - ideal")
     axes[1].set_xlabel("sampling instant (ns)")
     axes[1].grid(alpha=0.3)

@@ -11,7 +11,11 @@ The converter stands at transistor level with the SAR logic running in ngspice t
 Verilator. Its core, the two capacitor arrays, is drawn as one common-centroid array of MIM units with a
 ring of dummies (doc/layout.md), clean under the kit's DRC deck and LVS, and every bench that holds the
 array simulates it as extracted (Magic, capacitance only). The other blocks are schematics with estimated
-wire loads. Each row below says which.
+wire loads. The SAR logic goes through the kit's stock OpenROAD flow at 120 MHz, and the converter's benches
+carry its routed clock-to-output delays and power. A real-number model in SystemVerilog around the same
+logic takes its parameters from block runs at each corner, gives ENOB and SFDR over 1024 samples, and
+agrees with the transistors within 1 LSB on the adc bench's record. doc/datasheet.md is written for the SoC
+team that integrates the macro.
 
 ## Block diagram
 
@@ -46,27 +50,32 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 
 ## Results
 
-Each figure is the worst over the corners, ranges and samples of its row, from the `signoff run` of both
-configurations in the CI run of 2026-12-25 on a clean clone (below), and each names its bench. The Circuit column
-says what was simulated: the blocks' schematics with estimated wire loads, with the drawn capacitor array
-extracted (Magic, capacitance only) wherever the bench holds it, or the extracted array alone. Pairs are high
-range / low range. Rows marked pending stand in signoff/pending with their reason. signoff's own table says
-"met on the schematic" for every row of the converter, because its blocks are schematics; the sar_capdac
-netlist that its benches load is the extracted one.
+Each figure is the worst over the samples of its row, from the `signoff run` of both configurations in the
+CI run of 2026-12-25 on a clean clone of this landing (below), and each names its bench. Pairs are high
+range / low range. The Circuit column says what was simulated: the blocks' schematics with estimated wire
+loads and the drawn capacitor array extracted (Magic, capacitance only) wherever the bench holds it, the
+extracted array alone, the real-number model, the RTL, or the routed SAR logic. Every converter run carries
+the routed logic's clock-to-output delays of its corner, and the power row adds the routed logic's power at
+120 MHz from the flow's typical report. signoff's own table says "met on the schematic" for every row of the
+converter, because its blocks are schematics; the sar_capdac netlist that its benches load is the extracted
+one, and the model rows are the model's. Both configurations ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Circuit | Bench |
 |---|---|---|---|---|---|---|
-| code_error_typ, high range | at most 1 LSB | 0 |  |  | schematic, extracted array | adc |
-| code_error, both ranges | at most 2 LSB | 0 / 0 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
-| eoc_missed, both ranges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
-| ref_settle, both ranges | at most 0.5 LSB | 0.034 / 0.037 | 0.024 / 0.020 | 0.218 / 0.242 | schematic, extracted array | adc |
-| power, high range | at most 4 mW | 3.46 |  |  | schematic, extracted array | adc (with the SAR logic's 0.15 mW budget) |
-| track_error, both ranges | at most 0.5 LSB | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array | sampler |
+| code_error_typ, high range | at most 1 LSB | 1 |  |  | schematic, extracted array | adc |
+| code_error | at most 2 LSB | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
+| eoc_missed | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
+| ref_settle | at most 0.5 LSB | 0.040 / 0.052 | 0.028 / 0.022 | 0.238 / 0.259 | schematic, extracted array | adc |
+| power, high range | at most 4 mW | 3.65 |  |  | schematic, extracted array, routed logic | adc |
+| track_error | at most 0.5 LSB | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array | sampler |
+| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.87 / 7.79 | 7.87 / 7.84 | 7.85 / 7.68 | model | model |
+| model_sfdr (stretch) | at least 55 dB | 64.5 / 66.8 | 65.7 / 65.9 | 66.3 / 65.7 | model | model |
+| agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | agree |
 | comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | schematic | comparator_noise |
 | comparator_offset (own row), sigma of 20 samples | at most 5 mV | 2.75 | 2.73 | 3.12 | schematic | comparator_offset |
-| vfs_trim, 20 samples, both ranges | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
-| loop_phase_margin, both ranges | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
-| startup_time, both ranges | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load | startup |
+| vfs_trim, 20 samples | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
+| loop_phase_margin | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
+| startup_time | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load | startup |
 | td_window (own row) | 2.8 to 4.3 ns | 3.457 | 3.946 | 3.333 | schematic | delay |
 | td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.946 |  | schematic | delay |
 | decision_time (own row) | at most 2.3 ns | 0.539 | 0.908 | 0.364 | schematic | delay |
@@ -74,13 +83,19 @@ netlist that its benches load is the extracted one.
 | dac_dnl_extremes (own row), 20 samples | at most 0.5 LSB |  | 0.136 | 0.143 | extracted array | weights (sar_capdac) |
 | top_plate_parasitic_p / _n (own rows) | at most 100 fF | 79.46 / 79.82 | 79.46 / 79.82 | 79.46 / 79.82 | extracted array | weights (sar_capdac) |
 | top_plate_balance (own row) | at most 2 % | 0.444 | 0.447 | 0.444 | extracted array | weights (sar_capdac) |
-| model_enob_high, model_enob_low, model_sfdr, agreement | | pending | | | the real-number model is not built yet | |
-| logic_failures, logic_reset, flow rows | | pending | | | the logic bench, reset test and flow are not built yet | |
+| logic_failures | 0 | 0 |  |  | RTL in the model | logic |
+| logic_reset | 0 | 0 |  |  | RTL | logic |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.0463 |  |  | routed logic | flow |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1117 |  |  | routed logic | flow |
+| flow_violations | 0 | 0 |  |  | routed logic | flow |
 
 Other figures from the same runs: the fitted full scale lies within 0.18 % of 2 (VREFP - VREFN) in
-every adc run (fs_fit_v against vfs_v), the aperture delay is 0.82 ns at tt, 1.05 ns at ss_cold and 0.73 ns
+every adc run (fs_fit_v against vfs_v), the aperture delay is 1.05 ns at tt, 1.52 ns at ss_cold and 0.96 ns
 at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
-bench) and VREF draws at most 8.2 uA (trim bench). The corner crossings below add four more points of the
+bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.079 mW from VDD
+and 3.228 mW from VDDH, and the routed logic 0.341 mW from VDD (adc bench, flow). The routed logic's
+clock-to-output delays are 0.70 to 0.72 ns at the slow Liberty, 0.46 to 0.47 ns at the typical and 0.32 to
+0.33 ns at the fast (build/flow/logic_delays.inc). The corner crossings below add four more points of the
 specification's ranges.
 
 ## Drawn capacitor array
@@ -143,7 +158,9 @@ block and range, the run options and the findings:
 | eoc_missed (0) | 0 | 0 | 0 | 0 |
 | ref_settle (at most 0.5 LSB) | 0.024 | 0.172 | 0.031 | 0.239 |
 
-The offset and trim rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the
+The crossing runs were made before the SAR logic was routed, with 0.1 ns bridges in place of the routed
+clock-to-output delays (0.32 to 0.72 ns), and the adc bench has not been run at the crossings since. The
+offset and trim rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the
 track error at fast_mos_slow_passives (0.041 LSB) and t_d at fast_hot_low_supply (0.105 ns above its
 window's floor of 2.8 ns).
 
@@ -186,10 +203,12 @@ logic and the flow):
 
     make test
 
-`.ci/run` installs what is missing and then runs this command. On a clean clone with an empty HOME it took
-16.7 minutes on 8 cores and 110.6 CPU-minutes on the last code of this landing, and 20.5 minutes and
-134.3 CPU-minutes on the one before it (user and sys, 2026-12-25), under its budget of 150 CPU-minutes; benches/README.md has the budget of every bench. It ends with SIGNOFF PASS for sar_capdac
-and SIGNOFF OPEN for arorangesar, whose failing rows all stand in signoff/pending.
+`.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for both
+configurations. On a clean clone of this landing with an empty HOME, on 8 cores with nothing else running
+(2026-12-25), it took 50.2 minutes and 246.7 CPU-minutes (user and sys), far over its budget of 150
+CPU-minutes: nine whole-converter runs (six of the adc bench, three of the agree bench) took 20 to 24
+CPU-minutes each, 204 in all. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the
+budget of every bench. On a machine with 2 cores the run would take more than two hours, over the 120 minutes at which CI stops.
 
 Other targets, none of them in CI:
 

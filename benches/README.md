@@ -27,43 +27,47 @@ last two are never run in CI.
 
 ## CI budget
 
-The whole `bash .ci/run` on a clean clone of this landing's last code change (the Gray-order trim search), with
-an empty HOME, on 8 cores with nothing else running (2026-12-25), took 20.5 minutes and 134.3 CPU-minutes
-(user and sys from `/usr/bin/time`), within its 150. Both configurations ended as they must: SIGNOFF PASS for
-sar_capdac and SIGNOFF OPEN for arorangesar, whose only failing rows stand in signoff/pending. The CPU of each
-bench comes from a scratch poller, not part of the project, that read the CPU time of every process under the
-clone from /proc every 2 s; runs shorter than that (most trim and weights runs) fall into the remainder row.
+The whole `bash .ci/run` on a clean clone of this landing, with an empty HOME, on 8 cores with nothing else
+running (2026-12-25), took 50.2 minutes and 246.7 CPU-minutes (user and sys from `/usr/bin/time`), far over
+its 150 (signoff/pending, ci_cpu_budget). Both configurations ended SIGNOFF PASS. The CPU of each bench comes
+from a scratch poller, not part of the project, that read the CPU time of every process under the clone from
+/proc every 2 s; runs shorter than that (most trim, weights and Icarus runs) fall into the remainder row.
 
-| Configuration | Bench | ngspice runs seen | CPU-minutes |
+| Configuration | Bench | Processes seen | CPU-minutes |
 |---|---|---|---|
-| arorangesar | adc | 6 | 110.6 |
-| arorangesar | sampler | 6 | 7.1 |
-| arorangesar | trim | 120 | 3.6 |
-| arorangesar | comparator_offset | 60 | 2.7 |
-| arorangesar | startup | 6 | 1.8 |
-| arorangesar | fault follower_gate_cap: loops | 6 | 1.0 |
-| arorangesar | loops | 6 | 1.0 |
+| arorangesar | adc | 6 | 138.8 |
+| arorangesar | agree | 13 | 65.5 |
+| arorangesar | sampler | 6 | 8.7 |
+| arorangesar | model | 25 | 6.9 |
+| arorangesar | trim | 120 | 6.0 |
+| arorangesar | comparator_offset | 60 | 3.3 |
+| arorangesar | fault ladder_centre_length: model | 12 | 3.3 |
+| arorangesar | startup | 6 | 1.9 |
+| arorangesar | loops | 6 | 1.2 |
+| arorangesar | fault follower_gate_cap: loops | 6 | 1.1 |
+| arorangesar | comparator_noise | 3 | 0.4 |
 | arorangesar | delay | 3 | 0.3 |
-| arorangesar | comparator_noise | 3 | 0.2 |
-| sar_capdac | weights | 9 | 0.0 |
-| | build, lint, unit tests, own rules, DRC, LVS, extraction and signoff itself | | 0.7 |
-| | not seen by the poller (processes shorter than its 2 s period) | | 5.3 |
-| | **whole .ci/run (user and sys)** | | **134.3** |
+| arorangesar | logic, and its fault sar_logic_inverted_lo | 2 | 0.0 |
+| sar_capdac | weights, and its fault capdac_central_cover | 12 | 0.0 |
+| | the SAR logic's OpenROAD flow (`make flow`, 87 CPU-seconds when run alone) | 57 | 0.8 |
+| | build, lint, unit tests, own rules, DRC, LVS, extraction and signoff itself | | 1.7 |
+| | not seen by the poller (processes shorter than its 2 s period) | | 6.7 |
+| | **whole .ci/run (user and sys)** | | **246.7** |
 
-The six adc runs took 17.6 to 19.5 CPU-minutes each (tt 18.1 and 18.3, ss_cold 17.6 and 17.7, ff_hot 19.4
-and 19.5). Of the short benches, the sampler runs took 135, 139 and 150 CPU-seconds at tt, ss_cold and ff_hot
-(both ranges together), loops 18, 26 and 17, and startup 19, 72 and 15: the ss_cold runs of sampler and loops
-are near their tt times, and startup's ss_cold run still takes about four times its tt run.
+The six adc runs took 22.3 to 24.3 CPU-minutes each (tt 23.2 and 22.8, ss_cold 22.3 and 22.3, ff_hot 24.3
+and 23.9, high and low range), and the three transistor runs of the agree bench 20.2 to 21.8, with about one
+CPU-minute of block runs beside each. Each model run took about 0.8 CPU-minutes, most of it in its
+one-conversion run of the macro. Of the short benches, the sampler runs took 82 to 101 CPU-seconds a run,
+loops 8 to 15 and startup 8 to 38.
 
-The same deck and benches took 155.7 CPU-minutes in the run before, with the numeric trim sweep (14.1) and
-adc runs of 19.8 CPU-minutes each: the machine's speed moved a run of the same deck by about 8 %, which over
-the whole run is about two thirds of the 15.7 CPU-minutes left to the budget. The earlier runs of this
-landing are in doc/failures.md (Attempts 5 to 7).
-
-The last code change of this landing only tidied the trim search's deck writer (the same deck sources and
-the same figures in all 120 runs). Its whole .ci/run, on a clean clone with an empty HOME and nothing else
-running, ended green with every figure of the results table unchanged, in 16.7 minutes and 110.6
-CPU-minutes; the table above is from the run before it.
+The adc deck of the landing before, with 0.1 ns bridges in place of the routed logic delays, took 17.6 to
+19.5 CPU-minutes a run in one CI run and about 14 on average in the next (from that run's total, less the
+other benches), on the same machine. The speed of a run of the same deck moves that much from one run to
+the next, and this run had nine whole-converter runs side by side on eight cores where those had six.
+Whether the routed delays change a run's work was not measured apart. Nine whole-converter runs of 14
+CPU-minutes, the fastest seen, already take 126 of the 150 CPU-minutes, and the short benches, the model
+and the faults about 35 more, so the budget cannot be met while one whole-converter run takes more than
+about 12 CPU-minutes (adc_cpu_budget, doc/failures.md).
 
 ## Whole-converter run time
 
@@ -176,7 +180,8 @@ their end:
 | ss_cold, low range | 1 LSB (at most 2) | 0 | 0.017 LSB (at most 0.5) | 3.063 mW | 1.052 ns | about 26 min |
 | ff_hot, low range | 1 LSB | 0 | 0.278 LSB | 3.926 mW | 0.732 ns | about 26 min |
 
-Earlier that day, with the record that dropped the first conversion and ran to 2.62 us, the same target gave
+These records predate the routed logic delays and were made with the 0.1 ns bridges, and they have not been
+run again since. Earlier that day, with the record that dropped the first conversion and ran to 2.62 us, the same target gave
 code error 1 LSB at both corners and ref_settle 0.017 and 0.278 LSB with trtol 2 (26.9 and 29.2 CPU-minutes),
 and 0.016 and 0.274 LSB with trtol 1 (32 and 34 CPU-minutes). With the trapezoidal rule damped by xmu = 0.45
 it passed at ss_cold (code error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.247 us at ff_hot with

@@ -15,6 +15,11 @@ following four crossings, outside CI. "Passives" sets the kit's res, cap and hbt
 
 The hbt corner changes nothing here, because the macro holds no bipolar device.
 
+The crossing runs below were made before the SAR logic was routed, while the logic's outputs reached the
+level shifters through 0.1 ns bridges. The converter now carries the routed clock-to-output delays (0.32 to
+0.72 ns, benches/logic_timing.inc), so the adc figures of the crossings are those of that earlier
+deck and have not been run again.
+
 ## Running the crossings
 
 `make crossings` runs every bench below at all four crossings and writes its results under build/crossings

@@ -1,0 +1,79 @@
+"""Tests of the routed logic delays that the converter decks take (benches/logic_timing.inc)."""
+
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TIMING = ROOT / "benches" / "logic_timing.inc"
+GROUPS = ("trk", "trktop", "hi", "lo")
+
+
+def run_deck(root, vdd):
+    """A deck that includes the timing file the way the converter decks do, and prints its choice."""
+    text = TIMING.read_text().replace("$ROOT", str(root))
+    (root / "logic_timing.inc").write_text(text)
+    lines = ["logic timing choice", f".param vdd={vdd}", f".include {root / 'logic_timing.inc'}"]
+    lines += [f".csparam chosen_{group} = {{logic_{group}_delay}}" for group in GROUPS]
+    lines += ["V1 a 0 1", "R1 a 0 1k", ".control", "op"]
+    lines += [f"echo \"chosen_{group} = $&chosen_{group}\"" for group in GROUPS]
+    lines += [".endc", ".end"]
+    deck = root / "choice.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, capture_output=True, text=True)
+    chosen = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].startswith("chosen_") and fields[1] == "=":
+            chosen[fields[0][len("chosen_"):]] = float(fields[2])
+    return done.returncode, chosen
+
+
+def write_delays(root, slow, typ, fast):
+    folder = root / "build" / "flow"
+    folder.mkdir(parents=True)
+    lines = ["* test delays"]
+    for index, group in enumerate(GROUPS):
+        # each group its own values, so that a swapped group shows
+        step = index * 1e-12
+        lines += [f".param logic_{group}_slow={slow + step}", f".param logic_{group}_typ={typ + step}",
+                  f".param logic_{group}_fast={fast + step}"]
+    (folder / "logic_delays.inc").write_text("\n".join(lines) + "\n")
+
+
+class RoutedDelays(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def assert_chosen(self, chosen, value):
+        self.assertEqual(sorted(chosen), sorted(GROUPS))
+        for index, group in enumerate(GROUPS):
+            self.assertAlmostEqual(chosen[group], value + index * 1e-12, delta=1e-15)
+
+    def test_each_supply_takes_its_liberty(self):
+        write_delays(self.root, slow=0.7e-9, typ=0.47e-9, fast=0.33e-9)
+        for vdd, expected in ((1.08, 0.7e-9), (1.2, 0.47e-9), (1.32, 0.47e-9)):
+            code, chosen = run_deck(self.root, vdd)
+            self.assertEqual(code, 0)
+            self.assert_chosen(chosen, expected)
+
+    def test_high_supply_takes_the_longer_of_typical_and_fast(self):
+        write_delays(self.root, slow=0.7e-9, typ=0.30e-9, fast=0.40e-9)
+        code, chosen = run_deck(self.root, 1.32)
+        self.assertEqual(code, 0)
+        self.assert_chosen(chosen, 0.40e-9)
+
+    def test_missing_flow_report_fails(self):
+        code, chosen = run_deck(self.root, 1.2)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(chosen, {})
+
+
+if __name__ == "__main__":
+    unittest.main()

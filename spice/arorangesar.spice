@@ -21,12 +21,14 @@ XCMPBUFN CMPN OUTN VDD VSS sg13g2_buf_1
 
 * SAR logic in d_cosim
 * Each output to the level shifters carries the routed clock-to-output delay of
-* its group from the flow (benches/logic_timing.inc), shared out as 0.1 ns in
-* the input bridge, 0.1 ns in the cosim output, the rest in a buffer and 50 ps to
-* the middle of the output bridge's ramp. With 1 ps in the bridge and the cosim
-* one crossing run stopped with "timestep too small" 0.4 ns after a comparator
-* decision, where 0.1 ns in each had run every record to its end. The kit buffers
-* behind the bridges give the drive, and their own delay adds to the routed one.
+* its group from the flow (benches/logic_timing.inc), less the 50 ps to the middle
+* of the output bridge's ramp. The input bridge and the cosim output carry 1 ps,
+* set here because XSPICE defaults to 1 ns. The kit buffers behind the bridges
+* give the drive, and their own delay adds to the routed one.
+* Hazard: this deck stopped one crossing run (fast_hot_low_supply, high range)
+* with "timestep too small" 0.4 ns after a comparator decision, and with 0.1 ns
+* in the input bridge and the cosim it stopped the tt run of the low range the
+* same way. The cause is not found yet (signoff/pending, logic_bridge_timestep).
 ATOLOGIC [CLKB RST_N CMP] [CLK_D RST_N_D CMP_D] to_logic
 AFROMLOGIC [CLK_D RST_N_D CMP_D] [TRK_Q TRKT_Q HI6_Q HI5_Q HI4_Q HI3_Q HI2_Q HI1_Q HI0_Q
 + LO6_Q LO5_Q LO4_Q LO3_Q LO2_Q LO1_Q LO0_Q EOC_D DOUT_D] null sar_logic
@@ -50,12 +52,12 @@ ATOANALOG [TRK_D TRKT_D HI6_D HI5_D HI4_D HI3_D HI2_D HI1_D HI0_D
 + LO6_D LO5_D LO4_D LO3_D LO2_D LO1_D LO0_D EOC_D DOUT_D]
 + [TRK_A TRKT_A HI6_A HI5_A HI4_A HI3_A HI2_A HI1_A HI0_A
 + LO6_A LO5_A LO4_A LO3_A LO2_A LO1_A LO0_A EOC_A DOUT_A] to_analog
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic.so" delay=0.1n
-.model routed_trk d_buffer(rise_delay={logic_trk_delay - 250p} fall_delay={logic_trk_delay - 250p})
-.model routed_trktop d_buffer(rise_delay={logic_trktop_delay - 250p} fall_delay={logic_trktop_delay - 250p})
-.model routed_hi d_buffer(rise_delay={logic_hi_delay - 250p} fall_delay={logic_hi_delay - 250p})
-.model routed_lo d_buffer(rise_delay={logic_lo_delay - 250p} fall_delay={logic_lo_delay - 250p})
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic.so" delay=1p
+.model routed_trk d_buffer(rise_delay={logic_trk_delay - 50p} fall_delay={logic_trk_delay - 50p})
+.model routed_trktop d_buffer(rise_delay={logic_trktop_delay - 50p} fall_delay={logic_trktop_delay - 50p})
+.model routed_hi d_buffer(rise_delay={logic_hi_delay - 50p} fall_delay={logic_hi_delay - 50p})
+.model routed_lo d_buffer(rise_delay={logic_lo_delay - 50p} fall_delay={logic_lo_delay - 50p})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.1n t_fall=0.1n)
 

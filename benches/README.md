@@ -155,7 +155,10 @@ The model (model/arorangesar_model.sv) holds the same rtl/sar_logic.sv. It sampl
 aperture delay after the edge that ends tracking, adds kT/C noise on each top plate, and finds the top-plate
 voltages at every decision by charge conservation on the extracted capacitances. The references carry the
 settling residue, scaled by the units of the bits that moved at the last edge, and the comparator decides
-with its offset and a fresh Gaussian draw of the noise estimate. benches/model_tb.sv drives a sine from the
+with its offset and a fresh Gaussian draw of the noise estimate. The top plates hold the extracted array
+alone, without the comparator's input and the sampling switches, so the model passes about 0.91 of the
+input to its comparator where the sampler bench measures 0.81 to 0.84, and its comparator offset and noise
+count about 10 % less against the input than the circuit's. benches/model_tb.sv drives a sine from the
 input common mode and writes the sampling instants and the DOUT words, and scripts/spectrum.py turns 1024 of
 them into ENOB and SFDR. The model takes about 9 CPU-seconds in Icarus, and a model run about one CPU-minute
 in all, most of it in the one-conversion run of the macro.

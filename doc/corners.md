@@ -15,10 +15,11 @@ following four crossings, outside CI. "Passives" sets the kit's res, cap and hbt
 
 The hbt corner changes nothing here, because the macro holds no bipolar device.
 
-The crossing runs below were made before the SAR logic was routed, while the logic's outputs reached the
-level shifters through 0.1 ns bridges. The converter now carries the routed clock-to-output delays (0.32 to
-0.72 ns, benches/logic_timing.inc), so the adc figures of the crossings are those of that earlier
-deck and have not been run again.
+The crossing runs in the tables below were made before the SAR logic was routed, while the logic's outputs
+reached the level shifters through 0.1 ns bridges. The converter now carries the routed clock-to-output
+delays (0.32 to 0.72 ns, benches/logic_timing.inc), and its adc runs at the crossings with them are in the
+section "With the routed logic delays" at the end. The other benches do not hold the logic and are
+unchanged.
 
 ## Running the crossings
 
@@ -165,3 +166,36 @@ Every bench of the sign-off configuration that exists ran at the four crossings.
 VFS trim rows were judged on 5 fixed-seed samples at each crossing, against 20 in sign-off. Each adc run is
 one record of 16 conversions, as in sign-off; the 24-sample record of `make adc-long` runs at ss_cold and
 ff_hot only (benches/README.md). The model, logic and flow rows have no bench yet and have no crossing runs.
+
+## With the routed logic delays
+
+The deck picks the routed delays of the Liberty whose supply is the deck's VDD: the slow Liberty (ss, 1.08 V,
+125 C) at 1.08 V, the typical at 1.2 V, and the longer of typical and fast at 1.32 V. At the sign-off corners
+this is the pairing of ss_cold, tt and ff_hot. At fast_hot_low_supply it puts the slow Liberty's 0.69 to
+0.72 ns of logic delay on fast MOS at 125 C, where t_d is at its shortest (2.905 ns), so the DAC switches
+0.47 ns later than with the old bridges and settles for that much less before the comparator fires.
+
+`signoff sim benches/crossings.toml adc` on 2026-12-25, extracted array, both ranges:
+
+| Crossing | Range | code error (at most 2 LSB) | EOC missed (0) | ref_settle (at most 0.5 LSB) | aperture | power | Verdict |
+|---|---|---|---|---|---|---|---|
+| slow_cold | high / low | 1 / 1 | 0 / 0 | 0.028 / 0.022 | 1.521 ns | 3.252 / 3.256 mW | met |
+| fast_hot_low_supply | high / low | 1 / 1 | 0 / 0 | **0.567 / 0.548** | 1.348 ns | 3.344 / 3.350 mW | **missed** |
+| slow_mos_fast_passives | high / low | 1 / 1 | 0 / 0 | 0.032 / 0.030 | 1.516 ns | 3.247 / 3.251 mW | met |
+| fast_mos_slow_passives | high / low | 1 / 1 | 0 / 0 | 0.230 / 0.245 | 0.968 ns | 4.121 / 4.125 mW | met |
+
+Three crossings ran with the deck as it stands, whose input bridge and cosim output carry 1 ps. That deck
+stopped at fast_hot_low_supply, high range, with "timestep too small" and gave 0.555 LSB in the low range
+there (signoff/pending, logic_bridge_timestep). The rows of fast_hot_low_supply come from a variant with
+0.1 ns in the bridge and the cosim and the same routed delay in all, which ran there to its end but stopped
+the tt run of the low range in CI (doc/failures.md).
+
+ref_settle misses its limit at fast_hot_low_supply in both ranges, by 0.067 and 0.048 LSB, and this stands in
+signoff/pending (crossing_ref_settle). The slow Liberty is the logic of a slow die, paired here with the
+fast MOS of the rest of the macro, which one die cannot be. With the longer of the typical and fast
+Liberty's delays instead, the pairing of ff_hot, the same crossing gave 0.252 LSB in the low range (a
+scratch run of the crossing from a copy of the project with only benches/logic_timing.inc changed). No
+Liberty of the kit's cells is characterised at ff, 1.08 V and 125 C, so the logic's real delay there is not
+known from the flow. A mend would give the DAC more time at this crossing, for example a longer t_d floor on
+fast MOS at low VDD, or the logic's delay picked by the die's process.
+

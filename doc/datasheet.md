@@ -92,7 +92,9 @@ The agreement row runs in the high range only. The model's ENOB carries the comp
 its noise estimate, kT/C noise on the top plates, the extracted capacitances of every bit, the references'
 static error and their settling residue at each decision, all from block runs at the same corner
 (benches/README.md). It leaves out the sampling switches' charge injection and the input's tracking error,
-which the sampler bench holds under 0.42 LSB.
+which the sampler bench holds under 0.42 LSB. Its top plates hold the extracted array alone, so about 0.91
+of the input reaches its comparator where the circuit passes 0.81 to 0.84, and the comparator's offset and
+noise weigh about 10 % less in the model than referred to the circuit's input.
 
 The corners are tt (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold (ss, -40 C, 1.08 V, 3.0 V, slow passives) and
 ff_hot (ff, 125 C, 1.32 V, 3.6 V, fast passives). doc/corners.md adds four crossings of these ranges.
@@ -117,10 +119,11 @@ and IBIAS takes its 10 uA from the SoC.
 
 The converter's offset is not trimmed and is reported as it is. It comes mostly from the comparator's input
 pair, whose untrimmed input offset has a sigma of 2.73 to 3.12 mV over 20 mismatch samples at the three
-corners (comparator_offset bench, schematic). About 0.91 of the input difference reaches the comparator,
-the share of the extracted bit capacitance in each top plate's whole capacitance (model bench), so the
-converter's input-referred offset has a sigma of about 3.0 to 3.4 mV: about 1 LSB in the high range (3.5 mV)
-and 2 LSB in the low range (1.76 mV). The sampling switches' mismatch is not part of any mismatch run. Without
+corners (comparator_offset bench, schematic). Only 0.81 to 0.84 of the input difference reaches the
+comparator's inputs, because the top plates also hold the comparator's input, the sampling switches and
+their wiring (the attenuation that the sampler bench prints, schematic with the extracted array). The
+converter's input-referred offset therefore has a sigma of about 3.3 to 3.9 mV: about 1.1 LSB in the high
+range (3.5 mV) and 2.2 LSB in the low range (1.76 mV). The sampling switches' mismatch is not part of any mismatch run. Without
 mismatch, the offset that the fit removes from the adc records is below 0.07 LSB at every corner. An SoC
 that needs a smaller offset can measure it at start-up with the inputs shorted and subtract it.
 

@@ -102,6 +102,19 @@ in the clock tree and a denser core (tree 0.36 ns), the same path arrives at 0.7
 setup slack is +46 ps at the slow corner (`make flow`, build/flow/reports). A tree of buf_16 alone gained
 16 ps more for 0.43 mW in place of 0.34 mW, and was not kept.
 
+**Timestep too small with the routed logic delays.** The routed delays reach the deck through one XSPICE
+buffer for each output, behind an input bridge and a cosim output of 1 ps each. With that deck the adc bench
+ran to its end at all three corners and both ranges in CI, but at the crossing fast_hot_low_supply, high
+range, the run stopped at 1.280 us with "timestep too small ... cause unrecorded", 0.4 ns after a comparator
+decision (`signoff sim benches/crossings.toml adc`). The deck before the routed delays had 0.1 ns in the
+bridge and the cosim and no buffers, and had run every record to its end. With 0.1 ns in each and the
+buffers carrying the rest of each routed delay, the crossing ran to its end (ref_settle 0.567 LSB, doc/corners.md),
+but the CI run of that deck stopped the tt run of the low range at 1.673 us the same way, again about 0.4 ns
+after a decision, with a step of 1.25e-21 s. Both stops fall where the comparator's output crosses into
+the input bridge, and the step suggests two breakpoints that nearly coincide, but the cause was not found in
+this landing. The deck is back at 1 ps, which ran every sign-off run of CI to its end, and the stop stands
+in signoff/pending (logic_bridge_timestep).
+
 ## Verification cost
 
 A whole-converter run must stay at or under 6 CPU-minutes at every corner. Each attempt below was measured

@@ -158,9 +158,12 @@ block and range, the run options and the findings:
 | eoc_missed (0) | 0 | 0 | 0 | 0 |
 | ref_settle (at most 0.5 LSB) | 0.024 | 0.172 | 0.031 | 0.239 |
 
-The crossing runs were made before the SAR logic was routed, with 0.1 ns bridges in place of the routed
-clock-to-output delays (0.32 to 0.72 ns), and the adc bench has not been run at the crossings since. The
-offset and trim rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the
+The crossing runs in this table were made before the SAR logic was routed, with 0.1 ns bridges in place
+of the routed clock-to-output delays (0.32 to 0.72 ns). Run again with the routed delays, the adc bench met
+every row at three crossings, but at fast_hot_low_supply, where the deck pairs the slow Liberty's delays
+with the shortest t_d, ref_settle reached 0.555 LSB in the low range and the high-range run stopped with
+"timestep too small" (doc/corners.md, signoff/pending). The offset and trim rows ran 5 of sign-off's 20
+samples at each crossing. The narrowest margins are the
 track error at fast_mos_slow_passives (0.041 LSB) and t_d at fast_hot_low_supply (0.105 ns above its
 window's floor of 2.8 ns).
 
@@ -237,6 +240,8 @@ Other targets, none of them in CI:
 ## Open items
 
 signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
-configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, and
-the gate overshoot in the switch decode. Only the capacitor array is drawn. The other blocks are schematics
+configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
+gate overshoot in the switch decode, the reference settling at the crossing fast_hot_low_supply with the
+slow Liberty's logic delays (0.555 LSB), and a "timestep too small" stop of the converter deck at that
+crossing since the routed delays went in. Only the capacitor array is drawn. The other blocks are schematics
 with estimated wire loads.

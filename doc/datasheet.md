@@ -184,6 +184,8 @@ scripts/datasheet_plots.py draws the first three from a `signoff run` of signoff
 Every figure above, unless its row says otherwise, comes from `bash .ci/run` on a clean clone of this
 landing on 2026-12-25, which ran `signoff run` on signoff/sar_capdac.toml and signoff/arorangesar.toml,
 both ending SIGNOFF PASS. The benches are described in benches/README.md, the drawn array in doc/layout.md,
-and four more corner crossings in doc/corners.md (run before the logic was routed). The blocks other than the
+and four more corner crossings in doc/corners.md. At one of them, fast_hot_low_supply (ff, 125 C, VDD 1.08 V),
+the references settle to 0.555 LSB before a decision in the low range, over the 0.5 LSB limit, when the
+logic is given the slow Liberty's delays, and to 0.252 LSB with the typical Liberty's delays. The blocks other than the
 capacitor array are schematics with estimated wire loads, and their layout is not drawn yet. The noise
 figures are estimates from .noise, because ngspice's devices are silent in transient.

@@ -207,10 +207,11 @@ logic and the flow):
     make test
 
 `.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for both
-configurations. On a clean clone of this landing with an empty HOME, on 8 cores with nothing else running
-(2026-12-25), it took 50.2 minutes and 246.7 CPU-minutes (user and sys), far over its budget of 150
-CPU-minutes: nine whole-converter runs (six of the adc bench, three of the agree bench) took 20 to 24
-CPU-minutes each, 204 in all. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the
+configurations. On a clean clone of this landing's last code with an empty HOME, on 8 cores with nothing
+else running (2026-12-25), it took 48.4 minutes and 243.2 CPU-minutes (user and sys), far over its budget of
+150 CPU-minutes: nine whole-converter runs (six of the adc bench, three of the agree bench) took 20.6 to
+23.5 CPU-minutes each, 203 in all. The CI run before it, of the same decks, took 50.2 minutes and 246.7
+CPU-minutes and gave every figure of the results table, which the last run repeated exactly. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the
 budget of every bench. On a machine with 2 cores the run would take more than two hours, over the 120 minutes at which CI stops.
 
 Other targets, none of them in CI:

@@ -27,9 +27,11 @@ last two are never run in CI.
 
 ## CI budget
 
-The whole `bash .ci/run` on a clean clone of this landing, with an empty HOME, on 8 cores with nothing else
-running (2026-12-25), took 50.2 minutes and 246.7 CPU-minutes (user and sys from `/usr/bin/time`), far over
-its 150 (signoff/pending, ci_cpu_budget). Both configurations ended SIGNOFF PASS. The CPU of each bench comes
+The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores with
+nothing else running (2026-12-25), took 48.4 minutes and 243.2 CPU-minutes (user and sys from
+`/usr/bin/time`), far over its 150 (signoff/pending, ci_cpu_budget). The table is from the CI run before it,
+of the same decks, which took 50.2 minutes and 246.7 CPU-minutes; in the last run the adc bench took 133.7
+CPU-minutes (20.6 to 23.5 a run) and the agree bench 69.1 (21.6 to 22.5 a transistor run). Both configurations ended SIGNOFF PASS. The CPU of each bench comes
 from a scratch poller, not part of the project, that read the CPU time of every process under the clone from
 /proc every 2 s; runs shorter than that (most trim, weights and Icarus runs) fall into the remainder row.
 

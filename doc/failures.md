@@ -207,7 +207,7 @@ out of reach (signoff/pending, adc_cpu_budget).
 **The whole CI run with the agree bench.** The agree bench runs the adc bench's record on transistors at
 each corner, three more whole-converter runs beside the adc bench's six, as the specification asks. The
 whole .ci/run of this landing (clean clone, empty HOME, 8 cores, nothing else running) then took 246.7
-CPU-minutes and 50.2 minutes, against its 150: the nine whole-converter runs took 20.2 to 24.3 CPU-minutes
+CPU-minutes and 50.2 minutes, and 243.2 and 48.4 on its last code, against its 150: the nine whole-converter runs took 20.2 to 24.3 CPU-minutes
 each, 204 in all (benches/README.md). The attempts above on the run itself are the attempts on this figure
 too. With nine such runs the budget needs each at or under about 12 CPU-minutes, which Attempt 3 shows a
 transistor-level deck of this converter cannot reach, so the whole run stays over its budget

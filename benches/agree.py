@@ -37,15 +37,9 @@ def main():
         transistor_instants = [conversion["sample"] * 1e9 for conversion in result["conversions"]]
 
         # The same sine, clock and reset as the adc deck
-        model_stimulus = {
-            "fin_hz": stimulus["stim_fin_hz"],
-            "amplitude_v": stimulus["stim_amplitude_v"],
-            "phase_rad": stimulus["stim_phase_rad"],
-            "vcm_in_v": 0.6,
-            "clock_start_ns": parameters["clock_start_ns"],
-            "reset_ns": 5.1,
-            "conversions": conversions,
-        }
+        model_stimulus = model_blocks.sine_stimulus(stimulus["stim_fin_hz"], stimulus["stim_amplitude_v"],
+                                                    stimulus["stim_phase_rad"], parameters["clock_start_ns"],
+                                                    conversions)
         record = model_blocks.run_model(parameters_path, settings["folder"] / "model", model_stimulus, noise=False)
         model_codes, model_instants = spectrum.read_record(record, expected=conversions)
         difference, where = spectrum.largest_code_difference(transistor_codes, model_codes)

@@ -27,15 +27,8 @@ def main():
 
         # -0.5 dBFS of the nominal full scale, split over both inputs
         vfs = 0.9 if settings["range_high"] else 0.45
-        stimulus = {
-            "fin_hz": CYCLES / SAMPLES * SAMPLE_RATE_HZ,
-            "amplitude_v": vfs / 4 * 10 ** (LEVEL_DBFS / 20),
-            "phase_rad": 0.3,
-            "vcm_in_v": 0.6,
-            "clock_start_ns": parameters["clock_start_ns"],
-            "reset_ns": 5.1,
-            "conversions": SAMPLES,
-        }
+        stimulus = model_blocks.sine_stimulus(CYCLES / SAMPLES * SAMPLE_RATE_HZ, vfs / 4 * 10 ** (LEVEL_DBFS / 20),
+                                              0.3, parameters["clock_start_ns"], SAMPLES)
         record = model_blocks.run_model(parameters_path, folder / "model", stimulus, noise=True, seed=SEED)
         codes, _ = spectrum.read_record(record, expected=SAMPLES)
         figures = spectrum.coherent_figures(codes, CYCLES)

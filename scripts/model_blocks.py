@@ -135,6 +135,20 @@ def write_parameters(parameters, path, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
+def sine_stimulus(fin_hz, amplitude_v, phase_rad, clock_start_ns, conversions):
+    """The model testbench's input, clock and reset, as the converter decks drive the macro."""
+    return {
+        "fin_hz": fin_hz,
+        "amplitude_v": amplitude_v,
+        "phase_rad": phase_rad,
+        "vcm_in_v": 0.6,
+        "clock_start_ns": clock_start_ns,
+        # RST_N rises at 5.1 ns in the decks (5 to 5.2 ns through a kit buffer)
+        "reset_ns": 5.1,
+        "conversions": conversions,
+    }
+
+
 def run_model(parameters_path, folder, stimulus, noise, seed=1):
     """Compile and run the model's sine testbench; returns the record's path."""
     folder.mkdir(parents=True, exist_ok=True)

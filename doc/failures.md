@@ -212,3 +212,25 @@ each, 204 in all (benches/README.md). The attempts above on the run itself are t
 too. With nine such runs the budget needs each at or under about 12 CPU-minutes, which Attempt 3 shows a
 transistor-level deck of this converter cannot reach, so the whole run stays over its budget
 (signoff/pending, ci_cpu_budget).
+
+Three more attempts went at the whole run's figure once the agree bench was in. Each was measured on the
+first 230 ns of the adc deck at tt, high range, extracted array (scratch runs of 2026-12-25, one thread each,
+with up to eight other runs on the machine), against the deck as it stands, which took 148 CPU-seconds and
+27,682 Newton iterations there.
+
+**Attempt 8, where the CPU goes.** A profile of the first 60 ns (`perf record` on the scratch deck) put 62 %
+of the CPU in the PSP model's evaluation and load, 15 % in the maths library that the model calls (pow, log,
+exp), 18 % in ngspice itself (matrix, integration, bookkeeping) and 0.03 % in the SAR logic. The cost of a run
+is the number of PSP evaluations, the transistor count times the Newton iterations, as Attempt 3 assumed.
+
+**Attempt 9, trtol 7 with the step held to 50 ps.** Attempt 1 failed because a 0.5 ns step straddled a CLKC
+edge. With tmax = 50 ps under trtol 7 the same 230 ns took 125 CPU-seconds (16 % less) and 22,534
+iterations, but the decision on a residue of -2.7 mV came out at +3.0 mV, a flipped bit. Rejected.
+
+**Attempt 10, the level shifters' share.** In a scratch copy the 16 level shifters (320 of the 988
+transistors) were replaced by behavioural sources, an ideal stand-in that the product never uses, to bound
+what any leaner shifter could save. The 230 ns took 92 CPU-seconds (38 % less) and 25,747 iterations. At
+that rate the nine whole-converter runs of the CI run would take about 127 CPU-minutes and the whole run
+about 165, still over its 150, so no redesign of the level shifters alone can meet the budget, and the
+attempts above leave no option of the integration that does. The whole run stays over its budget with its
+best figure of 243.2 CPU-minutes (signoff/pending, ci_cpu_budget).

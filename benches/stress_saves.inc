@@ -1,0 +1,67 @@
+* Terminal nodes of every sg13_hv device of the macro, for benches/stress.sp.
+* Written by: python3 scripts/stress_post.py --saves RUN/stress_listing.txt
+* 708 devices, 379 nodes
+.save v(ibias) v(vdd) v(vddh) v(vinn) v(vinp) v(xadc.ibn0)
+.save v(xadc.ibn1) v(xadc.ibn2) v(xadc.ibn3) v(xadc.topn) v(xadc.topp) v(xadc.vcm)
+.save v(xadc.vrefn) v(xadc.vrefp) v(xadc.vsetcm) v(xadc.vsetn) v(xadc.vsetp) v(xadc.xbias.p0)
+.save v(xadc.xbias.p1) v(xadc.xbias.p2) v(xadc.xbias.p3) v(xadc.xbias.pc) v(xadc.xbias.pd) v(xadc.xbias.pg)
+.save v(xadc.xnet.bn0) v(xadc.xnet.bn1) v(xadc.xnet.bn2) v(xadc.xnet.bn3) v(xadc.xnet.bn4) v(xadc.xnet.bn5)
+.save v(xadc.xnet.bn6) v(xadc.xnet.bnd) v(xadc.xnet.bp0) v(xadc.xnet.bp1) v(xadc.xnet.bp2) v(xadc.xnet.bp3)
+.save v(xadc.xnet.bp4) v(xadc.xnet.bp5) v(xadc.xnet.bp6) v(xadc.xnet.bpd) v(xadc.xnet.hi0h) v(xadc.xnet.hi0hb)
+.save v(xadc.xnet.hi1h) v(xadc.xnet.hi1hb) v(xadc.xnet.hi2h) v(xadc.xnet.hi2hb) v(xadc.xnet.hi3h) v(xadc.xnet.hi3hb)
+.save v(xadc.xnet.hi4h) v(xadc.xnet.hi4hb) v(xadc.xnet.hi5h) v(xadc.xnet.hi5hb) v(xadc.xnet.hi6h) v(xadc.xnet.hi6hb)
+.save v(xadc.xnet.lo0h) v(xadc.xnet.lo0hb) v(xadc.xnet.lo1h) v(xadc.xnet.lo1hb) v(xadc.xnet.lo2h) v(xadc.xnet.lo2hb)
+.save v(xadc.xnet.lo3h) v(xadc.xnet.lo3hb) v(xadc.xnet.lo4h) v(xadc.xnet.lo4hb) v(xadc.xnet.lo5h) v(xadc.xnet.lo5hb)
+.save v(xadc.xnet.lo6h) v(xadc.xnet.lo6hb) v(xadc.xnet.trkh) v(xadc.xnet.trkhb) v(xadc.xnet.trkth) v(xadc.xnet.trkthb)
+.save v(xadc.xnet.xlshi0.s1) v(xadc.xnet.xlshi0.s2) v(xadc.xnet.xlshi0.x1) v(xadc.xnet.xlshi0.x2) v(xadc.xnet.xlshi0.y1) v(xadc.xnet.xlshi0.y2)
+.save v(xadc.xnet.xlshi0.z1) v(xadc.xnet.xlshi0.z2) v(xadc.xnet.xlshi1.s1) v(xadc.xnet.xlshi1.s2) v(xadc.xnet.xlshi1.x1) v(xadc.xnet.xlshi1.x2)
+.save v(xadc.xnet.xlshi1.y1) v(xadc.xnet.xlshi1.y2) v(xadc.xnet.xlshi1.z1) v(xadc.xnet.xlshi1.z2) v(xadc.xnet.xlshi2.s1) v(xadc.xnet.xlshi2.s2)
+.save v(xadc.xnet.xlshi2.x1) v(xadc.xnet.xlshi2.x2) v(xadc.xnet.xlshi2.y1) v(xadc.xnet.xlshi2.y2) v(xadc.xnet.xlshi2.z1) v(xadc.xnet.xlshi2.z2)
+.save v(xadc.xnet.xlshi3.s1) v(xadc.xnet.xlshi3.s2) v(xadc.xnet.xlshi3.x1) v(xadc.xnet.xlshi3.x2) v(xadc.xnet.xlshi3.y1) v(xadc.xnet.xlshi3.y2)
+.save v(xadc.xnet.xlshi3.z1) v(xadc.xnet.xlshi3.z2) v(xadc.xnet.xlshi4.s1) v(xadc.xnet.xlshi4.s2) v(xadc.xnet.xlshi4.x1) v(xadc.xnet.xlshi4.x2)
+.save v(xadc.xnet.xlshi4.y1) v(xadc.xnet.xlshi4.y2) v(xadc.xnet.xlshi4.z1) v(xadc.xnet.xlshi4.z2) v(xadc.xnet.xlshi5.s1) v(xadc.xnet.xlshi5.s2)
+.save v(xadc.xnet.xlshi5.x1) v(xadc.xnet.xlshi5.x2) v(xadc.xnet.xlshi5.y1) v(xadc.xnet.xlshi5.y2) v(xadc.xnet.xlshi5.z1) v(xadc.xnet.xlshi5.z2)
+.save v(xadc.xnet.xlshi6.s1) v(xadc.xnet.xlshi6.s2) v(xadc.xnet.xlshi6.x1) v(xadc.xnet.xlshi6.x2) v(xadc.xnet.xlshi6.y1) v(xadc.xnet.xlshi6.y2)
+.save v(xadc.xnet.xlshi6.z1) v(xadc.xnet.xlshi6.z2) v(xadc.xnet.xlslo0.s1) v(xadc.xnet.xlslo0.s2) v(xadc.xnet.xlslo0.x1) v(xadc.xnet.xlslo0.x2)
+.save v(xadc.xnet.xlslo0.y1) v(xadc.xnet.xlslo0.y2) v(xadc.xnet.xlslo0.z1) v(xadc.xnet.xlslo0.z2) v(xadc.xnet.xlslo1.s1) v(xadc.xnet.xlslo1.s2)
+.save v(xadc.xnet.xlslo1.x1) v(xadc.xnet.xlslo1.x2) v(xadc.xnet.xlslo1.y1) v(xadc.xnet.xlslo1.y2) v(xadc.xnet.xlslo1.z1) v(xadc.xnet.xlslo1.z2)
+.save v(xadc.xnet.xlslo2.s1) v(xadc.xnet.xlslo2.s2) v(xadc.xnet.xlslo2.x1) v(xadc.xnet.xlslo2.x2) v(xadc.xnet.xlslo2.y1) v(xadc.xnet.xlslo2.y2)
+.save v(xadc.xnet.xlslo2.z1) v(xadc.xnet.xlslo2.z2) v(xadc.xnet.xlslo3.s1) v(xadc.xnet.xlslo3.s2) v(xadc.xnet.xlslo3.x1) v(xadc.xnet.xlslo3.x2)
+.save v(xadc.xnet.xlslo3.y1) v(xadc.xnet.xlslo3.y2) v(xadc.xnet.xlslo3.z1) v(xadc.xnet.xlslo3.z2) v(xadc.xnet.xlslo4.s1) v(xadc.xnet.xlslo4.s2)
+.save v(xadc.xnet.xlslo4.x1) v(xadc.xnet.xlslo4.x2) v(xadc.xnet.xlslo4.y1) v(xadc.xnet.xlslo4.y2) v(xadc.xnet.xlslo4.z1) v(xadc.xnet.xlslo4.z2)
+.save v(xadc.xnet.xlslo5.s1) v(xadc.xnet.xlslo5.s2) v(xadc.xnet.xlslo5.x1) v(xadc.xnet.xlslo5.x2) v(xadc.xnet.xlslo5.y1) v(xadc.xnet.xlslo5.y2)
+.save v(xadc.xnet.xlslo5.z1) v(xadc.xnet.xlslo5.z2) v(xadc.xnet.xlslo6.s1) v(xadc.xnet.xlslo6.s2) v(xadc.xnet.xlslo6.x1) v(xadc.xnet.xlslo6.x2)
+.save v(xadc.xnet.xlslo6.y1) v(xadc.xnet.xlslo6.y2) v(xadc.xnet.xlslo6.z1) v(xadc.xnet.xlslo6.z2) v(xadc.xnet.xlstrk.s1) v(xadc.xnet.xlstrk.s2)
+.save v(xadc.xnet.xlstrk.x1) v(xadc.xnet.xlstrk.x2) v(xadc.xnet.xlstrk.y1) v(xadc.xnet.xlstrk.y2) v(xadc.xnet.xlstrk.z1) v(xadc.xnet.xlstrk.z2)
+.save v(xadc.xnet.xlstrkt.s1) v(xadc.xnet.xlstrkt.s2) v(xadc.xnet.xlstrkt.x1) v(xadc.xnet.xlstrkt.x2) v(xadc.xnet.xlstrkt.y1) v(xadc.xnet.xlstrkt.y2)
+.save v(xadc.xnet.xlstrkt.z1) v(xadc.xnet.xlstrkt.z2) v(xadc.xnet.xsampn.g) v(xadc.xnet.xsampn.gb) v(xadc.xnet.xsampp.g) v(xadc.xnet.xsampp.gb)
+.save v(xadc.xnet.xsw0.a) v(xadc.xnet.xsw0.gc) v(xadc.xnet.xsw0.gc1) v(xadc.xnet.xsw0.gc2) v(xadc.xnet.xsw0.gc3) v(xadc.xnet.xsw0.gc4)
+.save v(xadc.xnet.xsw0.gn) v(xadc.xnet.xsw0.gn1) v(xadc.xnet.xsw0.gn2) v(xadc.xnet.xsw0.gp) v(xadc.xnet.xsw0.gp1) v(xadc.xnet.xsw0.gp2)
+.save v(xadc.xnet.xsw0.hib) v(xadc.xnet.xsw0.lob) v(xadc.xnet.xsw0.sn) v(xadc.xnet.xsw0.sp) v(xadc.xnet.xsw0.tref) v(xadc.xnet.xsw1.a)
+.save v(xadc.xnet.xsw1.gc) v(xadc.xnet.xsw1.gc1) v(xadc.xnet.xsw1.gc2) v(xadc.xnet.xsw1.gc3) v(xadc.xnet.xsw1.gc4) v(xadc.xnet.xsw1.gn)
+.save v(xadc.xnet.xsw1.gn1) v(xadc.xnet.xsw1.gn2) v(xadc.xnet.xsw1.gp) v(xadc.xnet.xsw1.gp1) v(xadc.xnet.xsw1.gp2) v(xadc.xnet.xsw1.hib)
+.save v(xadc.xnet.xsw1.lob) v(xadc.xnet.xsw1.sn) v(xadc.xnet.xsw1.sp) v(xadc.xnet.xsw1.tref) v(xadc.xnet.xsw2.a) v(xadc.xnet.xsw2.gc)
+.save v(xadc.xnet.xsw2.gc1) v(xadc.xnet.xsw2.gc2) v(xadc.xnet.xsw2.gc3) v(xadc.xnet.xsw2.gc4) v(xadc.xnet.xsw2.gn) v(xadc.xnet.xsw2.gn1)
+.save v(xadc.xnet.xsw2.gn2) v(xadc.xnet.xsw2.gp) v(xadc.xnet.xsw2.gp1) v(xadc.xnet.xsw2.gp2) v(xadc.xnet.xsw2.hib) v(xadc.xnet.xsw2.lob)
+.save v(xadc.xnet.xsw2.sn) v(xadc.xnet.xsw2.sp) v(xadc.xnet.xsw2.tref) v(xadc.xnet.xsw3.a) v(xadc.xnet.xsw3.gc) v(xadc.xnet.xsw3.gc1)
+.save v(xadc.xnet.xsw3.gc2) v(xadc.xnet.xsw3.gc3) v(xadc.xnet.xsw3.gc4) v(xadc.xnet.xsw3.gn) v(xadc.xnet.xsw3.gn1) v(xadc.xnet.xsw3.gn2)
+.save v(xadc.xnet.xsw3.gp) v(xadc.xnet.xsw3.gp1) v(xadc.xnet.xsw3.gp2) v(xadc.xnet.xsw3.hib) v(xadc.xnet.xsw3.lob) v(xadc.xnet.xsw3.sn)
+.save v(xadc.xnet.xsw3.sp) v(xadc.xnet.xsw3.tref) v(xadc.xnet.xsw4.a) v(xadc.xnet.xsw4.gc) v(xadc.xnet.xsw4.gc1) v(xadc.xnet.xsw4.gc2)
+.save v(xadc.xnet.xsw4.gc3) v(xadc.xnet.xsw4.gc4) v(xadc.xnet.xsw4.gn) v(xadc.xnet.xsw4.gn1) v(xadc.xnet.xsw4.gn2) v(xadc.xnet.xsw4.gp)
+.save v(xadc.xnet.xsw4.gp1) v(xadc.xnet.xsw4.gp2) v(xadc.xnet.xsw4.hib) v(xadc.xnet.xsw4.lob) v(xadc.xnet.xsw4.sn) v(xadc.xnet.xsw4.sp)
+.save v(xadc.xnet.xsw4.tref) v(xadc.xnet.xsw5.a) v(xadc.xnet.xsw5.gc) v(xadc.xnet.xsw5.gc1) v(xadc.xnet.xsw5.gc2) v(xadc.xnet.xsw5.gc3)
+.save v(xadc.xnet.xsw5.gc4) v(xadc.xnet.xsw5.gn) v(xadc.xnet.xsw5.gn1) v(xadc.xnet.xsw5.gn2) v(xadc.xnet.xsw5.gp) v(xadc.xnet.xsw5.gp1)
+.save v(xadc.xnet.xsw5.gp2) v(xadc.xnet.xsw5.hib) v(xadc.xnet.xsw5.lob) v(xadc.xnet.xsw5.sn) v(xadc.xnet.xsw5.sp) v(xadc.xnet.xsw5.tref)
+.save v(xadc.xnet.xsw6.a) v(xadc.xnet.xsw6.gc) v(xadc.xnet.xsw6.gc1) v(xadc.xnet.xsw6.gc2) v(xadc.xnet.xsw6.gc3) v(xadc.xnet.xsw6.gc4)
+.save v(xadc.xnet.xsw6.gn) v(xadc.xnet.xsw6.gn1) v(xadc.xnet.xsw6.gn2) v(xadc.xnet.xsw6.gp) v(xadc.xnet.xsw6.gp1) v(xadc.xnet.xsw6.gp2)
+.save v(xadc.xnet.xsw6.hib) v(xadc.xnet.xsw6.lob) v(xadc.xnet.xsw6.sn) v(xadc.xnet.xsw6.sp) v(xadc.xnet.xsw6.tref) v(xadc.xnet.xswd.a)
+.save v(xadc.xnet.xswd.gc) v(xadc.xnet.xswd.gc1) v(xadc.xnet.xswd.gc2) v(xadc.xnet.xswd.gc3) v(xadc.xnet.xswd.gc4) v(xadc.xnet.xswd.gn)
+.save v(xadc.xnet.xswd.gn1) v(xadc.xnet.xswd.gn2) v(xadc.xnet.xswd.gp) v(xadc.xnet.xswd.gp1) v(xadc.xnet.xswd.gp2) v(xadc.xnet.xswd.hib)
+.save v(xadc.xnet.xswd.lob) v(xadc.xnet.xswd.sn) v(xadc.xnet.xswd.sp) v(xadc.xnet.xswd.tref) v(xadc.xrefcm.cn) v(xadc.xrefcm.cp)
+.save v(xadc.xrefcm.f1) v(xadc.xrefcm.f2) v(xadc.xrefcm.fb) v(xadc.xrefcm.g) v(xadc.xrefcm.nb) v(xadc.xrefcm.pb)
+.save v(xadc.xrefcm.ro) v(xadc.xrefcm.t) v(xadc.xrefcm.xl) v(xadc.xrefcm.y1) v(xadc.xrefcm.y2) v(xadc.xrefn.cn)
+.save v(xadc.xrefn.cp) v(xadc.xrefn.f1) v(xadc.xrefn.f2) v(xadc.xrefn.fb) v(xadc.xrefn.g) v(xadc.xrefn.nb)
+.save v(xadc.xrefn.pb) v(xadc.xrefn.ro) v(xadc.xrefn.t) v(xadc.xrefn.xl) v(xadc.xrefn.y1) v(xadc.xrefn.y2)
+.save v(xadc.xrefp.cn) v(xadc.xrefp.cp) v(xadc.xrefp.f1) v(xadc.xrefp.f2) v(xadc.xrefp.fb) v(xadc.xrefp.g)
+.save v(xadc.xrefp.nb) v(xadc.xrefp.pb) v(xadc.xrefp.ro) v(xadc.xrefp.t) v(xadc.xrefp.xl) v(xadc.xrefp.y1)
+.save v(xadc.xrefp.y2)

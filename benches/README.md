@@ -14,6 +14,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | loops | arorangesar, crossings | deck | bias, ladder and the three followers on the extracted DAC load | phase_margin_deg, erramp_gain_db, rout_*_ohm |
 | startup | arorangesar, crossings | deck | bias, ladder and followers, supplies ramped in 1 us | settle_us, lv_peak_v |
 | trim | arorangesar, crossings | command, benches/trim.py, 20 fixed-seed samples | bias, ladder and followers | vfs_error_pct, trim_code, vref_ua |
+| stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, with the worst devices by name |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
 | model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
 | agree | arorangesar | command, benches/agree.py | the same block runs, the adc deck at the corner (extracted array) and the model with noise off on the same 16-sample record | code_diff_lsb, the codes of both |

@@ -192,3 +192,18 @@ code error 1 LSB at both corners and ref_settle 0.017 and 0.278 LSB with trtol 2
 and 0.016 and 0.274 LSB with trtol 1 (32 and 34 CPU-minutes). With the trapezoidal rule damped by xmu = 0.45
 it passed at ss_cold (code error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.247 us at ff_hot with
 "timestep too small", which is why the decks now use gear (doc/failures.md).
+
+## Gate stress
+
+benches/stress.sp converts two samples of the whole macro after reset, at +45 % and then -45 % of full scale,
+so the MSB is decided once each way, and runs on until the second conversion has closed the input switches
+again (230 ns). The references start settled from the operating point. The deck writes its flattened netlist
+(`listing expand`) and the terminal nodes of every sg13_hv device (benches/stress_saves.inc) to its run
+folder, and scripts/stress_post.py takes each device's drain, gate, source and bulk from the former. It fails
+when a terminal was not saved (regenerate the include with `python3 scripts/stress_post.py --saves
+RUN/stress_listing.txt > benches/stress_saves.inc`), when the run holds fewer than two samples, or when the
+MSB was not decided both ways. It prints, with device names and times, the largest |VGS|, |VGD| and |VGB|
+and the largest overshoot beyond the rails, max over devices and time of max(|VGS|, |VGD|) - VDDH. |VGB| is
+printed for comparison only: a PMOS in its well on VDDH with its gate at 0 V has 3.3 V gate to bulk in its
+normal on state, which the inverted channel shields from the oxide. One run took 127 to 156 s on one thread
+(2026-12-25, this landing's circuit, development runs in build/dev).

@@ -3,22 +3,25 @@
 + VREFP VCM VREFN TOPP TOPN VDD VDDH VSS
 
 * Level shifters to VDDH
+* OUT's rising edge of the HI and LO shifters starts every DAC step, so they get a 10u
+* pull-up and 1.5 times the pull-downs, which brings the MSB switch gate 0.18 ns earlier
+* at fast_hot_low_supply. TRK and TRKT keep the default sizes, which set the sampling edge.
 XLSTRK TRK TRKH TRKHB VDD VDDH VSS sar_lvlshift
 XLSTRKT TRKT TRKTH TRKTHB VDD VDDH VSS sar_lvlshift
-XLSHI6 HI6 HI6H HI6HB VDD VDDH VSS sar_lvlshift
-XLSHI5 HI5 HI5H HI5HB VDD VDDH VSS sar_lvlshift
-XLSHI4 HI4 HI4H HI4HB VDD VDDH VSS sar_lvlshift
-XLSHI3 HI3 HI3H HI3HB VDD VDDH VSS sar_lvlshift
-XLSHI2 HI2 HI2H HI2HB VDD VDDH VSS sar_lvlshift
-XLSHI1 HI1 HI1H HI1HB VDD VDDH VSS sar_lvlshift
-XLSHI0 HI0 HI0H HI0HB VDD VDDH VSS sar_lvlshift
-XLSLO6 LO6 LO6H LO6HB VDD VDDH VSS sar_lvlshift
-XLSLO5 LO5 LO5H LO5HB VDD VDDH VSS sar_lvlshift
-XLSLO4 LO4 LO4H LO4HB VDD VDDH VSS sar_lvlshift
-XLSLO3 LO3 LO3H LO3HB VDD VDDH VSS sar_lvlshift
-XLSLO2 LO2 LO2H LO2HB VDD VDDH VSS sar_lvlshift
-XLSLO1 LO1 LO1H LO1HB VDD VDDH VSS sar_lvlshift
-XLSLO0 LO0 LO0H LO0HB VDD VDDH VSS sar_lvlshift
+XLSHI6 HI6 HI6H HI6HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI5 HI5 HI5H HI5HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI4 HI4 HI4H HI4HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI3 HI3 HI3H HI3HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI2 HI2 HI2H HI2HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI1 HI1 HI1H HI1HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSHI0 HI0 HI0H HI0HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO6 LO6 LO6H LO6HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO5 LO5 LO5H LO5HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO4 LO4 LO4H LO4HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO3 LO3 LO3H LO3HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO2 LO2 LO2H LO2HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO1 LO1 LO1H LO1HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
+XLSLO0 LO0 LO0H LO0HB VDD VDDH VSS sar_lvlshift params: wout=10u wdown=18u
 
 * Top-plate switches
 XSAMPP TOPP VCM TRKTH TRKTHB VDDH VSS sar_sampler

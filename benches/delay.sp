@@ -16,6 +16,8 @@ VVDDH VDDH 0 {vddh}
 VCLK CLKA 0 pulse(0 {vdd} 1n 200p 200p {tclk/2 - 200p} {tclk})
 XCLKBUF CLK CLKA VDD 0 sg13g2_buf_4
 XWCLK CLK 0 cparasitic c=20f
+* the SAR logic's clock port, as in spice/arorangesar.spice
+XWCLKLOGIC CLK 0 cparasitic c=100f
 
 * 10 uA bias from a bench source on VDDH, in place of the ref_bias mirror
 IBIAS VDDH IBN 10u

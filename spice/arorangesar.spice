@@ -92,5 +92,8 @@ XWVCM VCM VSS cparasitic c=150f
 XWVINP VINP VSS cparasitic c=50f
 XWVINN VINN VSS cparasitic c=50f
 XWCLK CLKB VSS cparasitic c=20f
+* The logic's clock port drives the eight leaf buffers of its tree (no root buffer,
+* scripts/flow_post_cts.tcl), 0.09 to 0.10 pF with its wire in the routed block
+XWCLKLOGIC CLKB VSS cparasitic c=100f
 XWCLKC CLKC VSS cparasitic c=20f
 .ends arorangesar

@@ -47,6 +47,7 @@ export TNS_END_PERCENT = 100
 # the default buf_4, with the denser core above, cut the tree's latency at the
 # slow corner from 0.44 to 0.36 ns, which the DAC controls' 0.8 ns clock to
 # output needs. buf_16 alone gained 16 ps more for a quarter more power.
+# scripts/flow_post_cts.tcl then removes the tree's root, which leaves 0.17 ns.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16

@@ -20,7 +20,7 @@ set_load 0.020 [all_outputs]
 
 # cmp comes from the comparator's SR latch, which fires on CLKC, the clock
 # delayed by sar_delay. Latest: t_d plus the decision time at the slow corner,
-# 3.95 + 0.91 ns, rounded up to 5.0 ns. Earliest: the floor of the t_d window,
+# 3.98 + 0.91 ns, rounded up to 5.0 ns. Earliest: the floor of the t_d window,
 # 2.8 ns, with no decision time.
 set_input_delay -clock clk -max 5.0 [get_ports cmp]
 set_input_delay -clock clk -min 2.8 [get_ports cmp]

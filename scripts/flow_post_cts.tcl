@@ -25,6 +25,8 @@ foreach pin [$root_output getITerms] {
 }
 odb::dbInst_destroy $root
 odb::dbNet_destroy $root_output
+
+# Repair with the propagated clock
 source $::env(SAR_LOGIC_SDC)
 # A load set after the parasitics is timed wrongly until they are estimated again
 estimate_parasitics -placement

@@ -1,13 +1,8 @@
 arorangesar gate stress of the sg13_hv devices, two conversions, MSB decided each way
 
-* The whole macro, as in model_references.sp, converts two samples of a dc input
-* after reset: the first at +45 % of full scale (MSB high, sampled at 45 ns), the
-* second at -45 % (MSB low, sampled at 145 ns). The input steps at 70 ns, while the
-* input switches are open, and the run ends at 230 ns, after the second conversion
-* has put every bit back to VCM and closed the input switches again (212 ns). The
-* references start settled from the operating point. Every terminal node of the
-* sg13_hv devices is saved (benches/stress_saves.inc), and scripts/stress_post.py
-* prints the largest |VGS| and |VGD| of each device over the whole run.
+* The input steps at 70 ns while the input switches are open, and the run ends at
+* 230 ns, once the second conversion has closed them again. The listing written
+* below gives the post script each device's terminals.
 .include $ROOT/spice/sar_sampling_network.spice
 .include $ROOT/spice/arorangesar.spice
 .include $ROOT/benches/logic_timing.inc
@@ -49,12 +44,11 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
 * The same integration settings as the adc bench
-.option method=gear reltol=1e-3 klu rshunt=1e12
+.option method=gear reltol=1e-3 klu rshunt=1e12 cshunt=1e-17
 .tran 20p 230n 0 1n
 
 .control
 set xtrtol=2
-* the flattened netlist, from which the post script takes each device's terminals
 listing expand > stress_listing.txt
 run
 set filetype=binary

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Gate stress of the sg13_hv devices in a stress bench run.
-
-The deck writes the flattened netlist (ngspice `listing expand`) to stress_listing.txt
-and every terminal node of the sg13_hv devices to the binary raw file stress.raw. For
-each device this prints the largest |VGS| and |VGD| over the run, and as figures the
-worst of them over all devices with the overshoot beyond the rails, the largest
-max(|VGS|, |VGD|) - VDDH at any instant, which is 0 where no device exceeds VDDH.
+"""Largest |VGS| and |VGD| of the sg13_hv devices in a stress bench run.
 
     python3 scripts/stress_post.py                     after a run, in $SIGNOFF_DIR
     python3 scripts/stress_post.py --saves LISTING     prints benches/stress_saves.inc

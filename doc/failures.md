@@ -110,10 +110,18 @@ decision (`signoff sim benches/crossings.toml adc`). The deck before the routed 
 bridge and the cosim and no buffers, and had run every record to its end. With 0.1 ns in each and the
 buffers carrying the rest of each routed delay, the crossing ran to its end (ref_settle 0.567 LSB, doc/corners.md),
 but the CI run of that deck stopped the tt run of the low range at 1.673 us the same way, again about 0.4 ns
-after a decision, with a step of 1.25e-21 s. Both stops fall where the comparator's output crosses into
-the input bridge, and the step suggests two breakpoints that nearly coincide, but the cause was not found in
-this landing. The deck is back at 1 ps, which ran every sign-off run of CI to its end, and the stop stands
-in signoff/pending (logic_bridge_timestep).
+after a decision, with a step of 1.25e-21 s. The deck went back to 1 ps, and scratch runs of both failing records then found the cause's shape. A run of
+the crossing that saved every node up to 10 ps before the stop showed CLKC half way up its edge and the
+comparator's evaluation starting, with no XSPICE event near, so the earlier reading of a decision 0.4 ns
+before was wrong. The step of 1.25e-21 s is an eighth of ngspice's smallest step (1e-20 s), the cut after a failed solve. Newton
+failed at every step down to it, and no node or instance was named. Both records stopped at exactly the same
+time when run again (1.28038 and 1.67269 us). The option minbreak = 1e-14 and itl4 = 50 changed nothing,
+and trtol 1 ran the crossing past the stop for 34 % more CPU. A minimum capacitance of 10 aF from every
+node to ground (cshunt = 1e-17) ran the crossing past its stop and the tt record of the 0.1 ns deck to its
+end at no extra cost (27,715 against 27,682 iterations over the first 230 ns at tt), with every decision
+voltage within 52 uV and every CLKC edge within 11.5 ps of the deck without it. The converter decks now
+carry it. Which element failed to converge was not found, so the mend rests on these two records and on
+every sign-off run since.
 
 ## Verification cost
 

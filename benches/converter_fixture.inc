@@ -62,9 +62,9 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 * gives every node 1 Tohm to ground, which moves a held top plate by less than
 * 0.01 LSB in a conversion.
 * cshunt puts 10 aF from every node to ground, far below any real node's wiring.
-* Without it two records stopped with "timestep too small, cause unrecorded" as a
-* comparator evaluation began, and with it both ran to their end; the decisions
-* moved by at most 52 uV (doc/failures.md).
+* Two records that stopped with "timestep too small, cause unrecorded" without it
+* ran to their end with it, and the decisions moved by at most 52 uV. It does not
+* cure every such stop (doc/failures.md).
 .option method=gear reltol=1e-3 klu rshunt=1e12 cshunt=1e-17
 .tran 20p {tstop} 0 1n
 

@@ -198,18 +198,20 @@ would be exceeded without a failing row.
        on the extracted array.
    * - 16
      - Inside the switch decode, edges couple through the long-channel
-       drivers and the series stacks, so some sg13_hv gates see up to
-       3.59 V at tt and 3.89 V at ff_hot (XMCP3), above the 3.3 V rating.
-       This was so before the decode was shared.
+       drivers and the series stacks, so some sg13_hv gates are kicked
+       beyond their rails. The stress bench found max(\|VGS\|, \|VGD\|)
+       0.367, 0.357 and 0.362 V beyond the rails at tt, ss_cold and ff_hot
+       (XMPN1 of the smallest switch cells, gp lifted to 3.67 V as hib
+       rises). Earlier scratch figures of 3.68 and 3.91 V were gate to bulk,
+       which the inverted channel shields from the oxide.
      - minor
-     - Not fixed yet. Listed in signoff/pending with its figure. A scratch
-       run of one conversion of the macro with routed logic delays measured
-       the largest gate-to-channel voltage of every sg13_hv device: 3.68 V
-       at tt, at the input PMOS of the smallest switch cells, whose gate
-       is kicked to -0.38 V by the Miller capacitance of its driver as sn
-       falls, and 3.91 V at ff_hot.
-     - A maximum of \|VGS\| and \|VGD\| over the sg13_hv devices, still
-       to be printed by a bench.
+     - Not fixed. Three attempts (stack order, narrower pull-ups, charge
+       dummies in the level shifter) cut the kick to 0.18 to 0.30 V at the
+       cost of the decode's slow edges or of settling time, and none was
+       kept (doc/failures.md). The row stays in signoff/pending with its
+       figure.
+     - The stress bench, rows gate_overshoot (0.1 V beyond the rails) and
+       gate_rating (3.3 V, printed only).
    * - 17
      - The loops and startup benches kept the schematic's DAC wire loads on
        top of the extracted array, about 21 fF too much on the b6 lines and

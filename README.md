@@ -136,16 +136,16 @@ Beside the three sign-off corners, every block's bench ran once at four crossing
 ranges: slow_cold (ss, -40 C, 1.08 V, VDDH 3.0 V, wcs passives), fast_hot_low_supply (ff, 125 C, 1.08 V,
 VDDH 3.0 V, bcs), slow_mos_fast_passives (ss, -40 C, 1.08 V, VDDH 3.0 V, bcs) and fast_mos_slow_passives (ff,
 125 C, 1.32 V, VDDH 3.6 V, wcs). Every row was met at every crossing and no block stopped working. The worst
-figure of each row over both ranges, from `signoff sim benches/crossings.toml` on 2026-12-24 (delay, noise,
-loops, startup, offset, trim, weights, sampler) and 2026-12-25 (adc, judged by this landing's post script on
-the 16 conversions after reset), on the schematic of the blocks with the
-extracted array wherever the array appears (weights, loops, startup, sampler, adc); doc/corners.md gives each
-block and range, the run options and the findings:
+figure of each row over both ranges comes from `signoff sim benches/crossings.toml`, on the schematic of the
+blocks with the extracted array wherever the array appears (weights, loops, startup, sampler, adc). The delay,
+sampler and adc rows are from runs of 2026-12-25 on this landing's circuit, with the routed logic delays in
+the adc deck, and the others from runs of 2026-12-24, whose blocks this landing did not change. doc/corners.md
+gives each block and range, the run options and the findings:
 
 | Row (limit) | slow_cold | fast_hot_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|
-| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 3.946 | 2.905 | 3.917 | 3.353 |
-| decision_time (at most 2.3 ns) | 0.908 | 0.482 | 0.882 | 0.379 |
+| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 3.975 | 2.915 | 3.941 | 3.367 |
+| decision_time (at most 2.3 ns) | 0.909 | 0.482 | 0.882 | 0.379 |
 | comparator_noise, estimate from .noise (at most 500 uV) | 96.9 | 257.5 | 102.1 | 227.8 |
 | comparator offset sigma, 5 samples (at most 5 mV) | 1.90 | 2.10 | 1.92 | 1.98 |
 | loop_phase_margin (at least 45 deg) | 73.1 | 76.4 | 70.9 | 76.9 |
@@ -153,19 +153,17 @@ block and range, the run options and the findings:
 | vfs_trim, 5 samples (at most 3 %) | 0.42 | 1.09 | 0.47 | 0.50 |
 | dac_dnl, 20 samples, extracted (at most 0.5 LSB) | 0.134 | 0.140 | 0.140 | 0.134 |
 | top_plate_balance, extracted (at most 2 %) | 0.455 | 0.462 | 0.461 | 0.467 |
-| track_error (at most 0.5 LSB) | 0.407 | 0.451 | 0.366 | 0.459 |
+| track_error (at most 0.5 LSB) | 0.408 | 0.450 | 0.364 | 0.458 |
 | code_error (at most 2 LSB) | 1 | 1 | 1 | 1 |
 | eoc_missed (0) | 0 | 0 | 0 | 0 |
-| ref_settle (at most 0.5 LSB) | 0.024 | 0.172 | 0.031 | 0.239 |
+| ref_settle (at most 0.5 LSB) | 0.024 | 0.263 | 0.031 | 0.240 |
 
-The crossing runs in this table were made before the SAR logic was routed, with 0.1 ns bridges in place
-of the routed clock-to-output delays (0.32 to 0.72 ns). Run again with the routed delays, the adc bench met
-every row at three crossings, but at fast_hot_low_supply, where the deck pairs the slow Liberty's delays
-with the shortest t_d, ref_settle reached 0.555 LSB in the low range and the high-range run stopped with
-"timestep too small" (doc/corners.md, signoff/pending). The offset and trim rows ran 5 of sign-off's 20
-samples at each crossing. The narrowest margins are the
-track error at fast_mos_slow_passives (0.041 LSB) and t_d at fast_hot_low_supply (0.105 ns above its
-window's floor of 2.8 ns).
+fast_hot_low_supply is the crossing where the deck pairs the slow Liberty's logic delays with the shortest
+t_d. With the first routed logic its ref_settle reached 0.555 LSB, and it was met once the logic's clock tree
+lost its root buffer and the HI and LO level shifters were made faster (doc/failures.md). The offset and trim
+rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the track error at
+fast_mos_slow_passives (0.042 LSB) and t_d at fast_hot_low_supply (0.115 ns above its window's floor of
+2.8 ns).
 
 ## Pins
 
@@ -241,8 +239,7 @@ Other targets, none of them in CI:
 ## Open items
 
 signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
-configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
-gate overshoot in the switch decode, the reference settling at the crossing fast_hot_low_supply with the
-slow Liberty's logic delays (0.555 LSB), and a "timestep too small" stop of the converter deck at that
-crossing since the routed delays went in. Only the capacitor array is drawn. The other blocks are schematics
-with estimated wire loads.
+configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, and
+the gate kicks beyond the rails in the switch decode (gate_overshoot, 0.28 to 0.35 V against 0.1 V). The
+last three are out of reach after the recorded attempts in doc/failures.md, and stand as unmet with their
+best figures. Only the capacitor array is drawn. The other blocks are schematics with estimated wire loads.

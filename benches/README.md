@@ -105,6 +105,12 @@ residue lies within 40 uV of zero under every setting tried (2 uV under trtol 1,
 trtol 3 (29 % off) stopped two CI runs with "timestep too small", and 7 decided a 53 mV input the wrong
 way (doc/failures.md, Attempts 1, 5 and 6).
 
+The converter decks also put 10 aF from every node to ground (cshunt = 1e-17). Two records, the crossing
+fast_hot_low_supply in the high range and a tt record of the low range with 0.1 ns bridges, had stopped with
+"timestep too small, cause unrecorded" as a comparator evaluation began, and both ran to their end with it,
+but the 24-sample record at ss_cold then stopped the same way (doc/failures.md, signoff/pending). Over the first 230 ns at tt it took 27,715 Newton iterations against 27,682 and moved the
+decision voltages by at most 52 uV and the CLKC edges by 11.5 ps (scratch runs, 2026-12-25).
+
 The record of 16 conversions starts with the first conversion after reset, sampled at 45 ns, and the
 seventeenth sample closes it at 1645 ns; the run stops at 1.70 us, two clocks after the record's last word.
 Until this landing the first conversion was dropped and the run went to 1.82 us. Scratch runs of the first

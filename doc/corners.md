@@ -171,31 +171,33 @@ ff_hot only (benches/README.md). The model, logic and flow rows have no bench ye
 
 The deck picks the routed delays of the Liberty whose supply is the deck's VDD: the slow Liberty (ss, 1.08 V,
 125 C) at 1.08 V, the typical at 1.2 V, and the longer of typical and fast at 1.32 V. At the sign-off corners
-this is the pairing of ss_cold, tt and ff_hot. At fast_hot_low_supply it puts the slow Liberty's 0.69 to
-0.72 ns of logic delay on fast MOS at 125 C, where t_d is at its shortest (2.905 ns), so the DAC switches
-0.47 ns later than with the old bridges and settles for that much less before the comparator fires.
+this is the pairing of ss_cold, tt and ff_hot. At fast_hot_low_supply it puts the slow Liberty's logic delay
+on fast MOS at 125 C, where t_d is at its shortest, so the DAC has the least time to settle there.
 
-`signoff sim benches/crossings.toml adc` on 2026-12-25, extracted array, both ranges:
+With the first routed logic (0.69 to 0.72 ns at the slow Liberty), ref_settle missed its limit at that
+crossing, 0.555 LSB in the low range, and the high-range run stopped with "timestep too small". With 10 aF
+on every node (cshunt) the high-range run went to its end and gave 0.572 LSB. Two changes then took about 0.3 ns
+off the path from CLK to the MSB switch gate (doc/failures.md): the logic's clock tree lost its root buffer,
+which brought the slow Liberty's clock to output to 0.57 to 0.65 ns, and the HI and LO level shifters got a
+stronger output stage. `signoff sim benches/crossings.toml adc` on 2026-12-25 with both, extracted array,
+both ranges:
 
 | Crossing | Range | code error (at most 2 LSB) | EOC missed (0) | ref_settle (at most 0.5 LSB) | aperture | power | Verdict |
 |---|---|---|---|---|---|---|---|
-| slow_cold | high / low | 1 / 1 | 0 / 0 | 0.028 / 0.022 | 1.521 ns | 3.252 / 3.256 mW | met |
-| fast_hot_low_supply | high / low | 1 / 1 | 0 / 0 | **0.567 / 0.548** | 1.348 ns | 3.344 / 3.350 mW | **missed** |
-| slow_mos_fast_passives | high / low | 1 / 1 | 0 / 0 | 0.032 / 0.030 | 1.516 ns | 3.247 / 3.251 mW | met |
-| fast_mos_slow_passives | high / low | 1 / 1 | 0 / 0 | 0.230 / 0.245 | 0.968 ns | 4.121 / 4.125 mW | met |
+| slow_cold | high / low | 1 / 0 | 0 / 0 | 0.024 / 0.020 | 1.600 ns | 3.269 / 3.273 mW | met |
+| fast_hot_low_supply | high / low | 1 / 1 | 0 / 0 | 0.263 / 0.261 | 1.349 ns | 3.367 / 3.373 mW | met |
+| slow_mos_fast_passives | high / low | 1 / 0 | 0 / 0 | 0.031 / 0.028 | 1.551 ns | 3.262 / 3.266 mW | met |
+| fast_mos_slow_passives | high / low | 1 / 1 | 0 / 0 | 0.209 / 0.240 | 0.980 ns | 4.175 / 4.179 mW | met |
 
-Three crossings ran with the deck as it stands, whose input bridge and cosim output carry 1 ps. That deck
-stopped at fast_hot_low_supply, high range, with "timestep too small" and gave 0.555 LSB in the low range
-there (signoff/pending, logic_bridge_timestep). The rows of fast_hot_low_supply come from a variant with
-0.1 ns in the bridge and the cosim and the same routed delay in all, which ran there to its end but stopped
-the tt run of the low range in CI (doc/failures.md).
+The delay and sampler benches ran again at the four crossings with the same changes, because the clock
+tree's leaves now load CLKB and the level shifters drive the switch decode (`signoff sim
+benches/crossings.toml delay sampler`, 2026-12-25):
 
-ref_settle misses its limit at fast_hot_low_supply in both ranges, by 0.067 and 0.048 LSB, and this stands in
-signoff/pending (crossing_ref_settle). The slow Liberty is the logic of a slow die, paired here with the
-fast MOS of the rest of the macro, which one die cannot be. With the longer of the typical and fast
-Liberty's delays instead, the pairing of ff_hot, the same crossing gave 0.252 LSB in the low range (a
-scratch run of the crossing from a copy of the project with only benches/logic_timing.inc changed). No
-Liberty of the kit's cells is characterised at ff, 1.08 V and 125 C, so the logic's real delay there is not
-known from the flow. A mend would give the DAC more time at this crossing, for example a longer t_d floor on
-fast MOS at low VDD, or the logic's delay picked by the die's process.
+| Row (limit) | slow_cold | fast_hot_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
+|---|---|---|---|---|
+| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 3.975 | 2.915 | 3.941 | 3.367 |
+| decision_time (at most 2.3 ns) | 0.909 | 0.482 | 0.882 | 0.379 |
+| track_error, high / low range (at most 0.5 LSB) | 0.397 / 0.408 | 0.435 / 0.450 | 0.349 / 0.364 | 0.439 / 0.458 |
 
+Every row was met at every crossing. The other benches of the table above were not run again, because
+neither change touches the comparator, the references or the array.

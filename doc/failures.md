@@ -84,6 +84,31 @@ and is second order, and cost 12 % more than the damped trapezoidal rule over th
 error 1 LSB at both corners, ref_settle 0.274 LSB at ff_hot), and so did the adc bench at all four crossings
 (doc/corners.md).
 
+**Gates kicked beyond the rails.** The stress bench's first runs (`signoff sim signoff/arorangesar.toml
+stress`, high range) found max(|VGS|, |VGD|) of an sg13_hv device 0.367, 0.357 and 0.362 V beyond its rails at
+tt, ss_cold and ff_hot, against the own row's 0.1 V. The worst is XMPN1 of the smallest switch cells at the
+end of a conversion: as HIH falls, hib rises at the PMOS next to gp, and that PMOS's channel charge lifts gp
+to 3.67 V while tref still holds XMPN1's gate low. The figures of 3.68 V at tt and 3.91 V at ff_hot that
+an earlier scratch run reported were gate to bulk of the input PMOS XMIPP, which the inverted channel
+shields from the oxide. Three attempts, none kept:
+
+- hib and lob at the supply end of the gp and gn stacks and tref at the output gave 0.282, 0.295 and
+  0.260 V, but gp and gn rose 49 to 78 ps later, because the stacks' inner nodes are no longer
+  precharged, while the references' settling at the crossing fast_hot_low_supply still missed its row
+  (above). The sampler bench was unchanged, and the adc bench at ff_hot, low range, gave code error
+  1 LSB and ref_settle 0.266 LSB against 0.259.
+- On top of that, XMSP and XMQP with a fifth to a quarter of their channel area at the same L/W gave 0.196 V
+  at tt and 0.182 V at ss_cold, but the ff_hot run stopped at 214 ns with "timestep too small" at node vinp,
+  and the faster sn took away the slow edges that the input switch relies on: the sampling order fell from
+  438 to 299 ps and sn's rise at the return to tracking from 734 to 376 ps.
+- On top of both, half-size thin-oxide dummies on the level shifters' x1 and x2 nodes, driven from the
+  opposite input, cut the shifters' own kick from 0.195 to 0.133 V, but the macro's worst rose to 0.218 V at
+  ss_cold, because the shifted edges moved the kick on tref, and the shifter's delay rose by 6 to 12 ps.
+
+Each cut in the kick came from a faster or differently ordered edge in the decode, whose slow edges set the
+break-before-make and the input switch's charge, or cost the settling time that the references need, so
+the row stays missed with its figure (signoff/pending, gate_overshoot).
+
 ## Model and logic
 
 **A planted comparator fault that no row would catch.** The comparator's integration capacitors drawn a
@@ -101,6 +126,29 @@ buffer: 0.44 ns of clock tree, 0.30, 0.07 and 0.13 ns). Without port buffers (DO
 in the clock tree and a denser core (tree 0.36 ns), the same path arrives at 0.75 ns with the 5 % derate and
 setup slack is +46 ps at the slow corner (`make flow`, build/flow/reports). A tree of buf_16 alone gained
 16 ps more for 0.43 mW in place of 0.34 mW, and was not kept.
+
+**Reference settling at fast_hot_low_supply.** This crossing pairs the slow Liberty's routed delays with the
+shortest t_d (2.905 ns), and ref_settle reached 0.555 LSB in the low range and 0.572 LSB in the high range,
+against 0.5. The worst decision is the one after bit 5 switches: its step lifts VREFN by 18.6 mV, and the
+follower, recovering with a time constant of about 0.4 ns, was still 0.76 to 0.45 LSB away when CLKC fired
+1.53 ns after the switch gate (scratch run of the crossing deck's first 200 ns, and `signoff sim
+benches/crossings.toml adc --corner fast_hot_low_supply`). Every 0.1 ns taken off the path from CLK to the
+switch gate takes about a fifth off that error. Two changes each met the row alone, and both are kept.
+
+- The clock tree's root buf_8 only repeated the macro's own CLKB buffer, which also drives sar_delay.
+  scripts/flow_post_cts.tcl now removes it and connects the eight leaf buffers to the clock port, and the
+  netlist and the delay bench carry their 0.1 pF on CLKB. At the slow corner the tree's latency fell from
+  0.36 to 0.17 ns and the clock to output from 0.72 to 0.65 ns (trk) and from 0.70 to 0.60 ns (hi), with
+  setup slack +0.12 ns, hold slack +0.12 ns and no route violations (`make flow`), and the logic's power
+  from 0.341 to 0.315 mW. t_d at ss_cold became 3.98 ns. Alone, this gave 0.387 LSB at the crossing, low range.
+- The HI and LO level shifters' OUT rose 0.41 ns after their input at this crossing, because a 3 um pull-up
+  drives the MSB decode. Their output pull-up is now 10 um and their pull-downs 18 um with 36 um cascodes,
+  while TRK and TRKT keep the old sizes so that the sampling edge does not move. The MSB switch gate rises
+  0.18 ns earlier and falls 0.1 ns later, for 36 uW more on VDDH at tt. Alone, this gave 0.383 LSB.
+
+With both, the crossing gave 0.262 LSB in the low range and 0.264 LSB in the high range, with a code error
+of 1 LSB in each, and the tt run of the high range met every row at 3.68 mW (development runs before the
+cshunt change below; the crossing runs of this landing are in doc/corners.md).
 
 **Timestep too small with the routed logic delays.** The routed delays reach the deck through one XSPICE
 buffer for each output, behind an input bridge and a cosim output of 1 ps each. With that deck the adc bench
@@ -120,8 +168,13 @@ and trtol 1 ran the crossing past the stop for 34 % more CPU. A minimum capacita
 node to ground (cshunt = 1e-17) ran the crossing past its stop and the tt record of the 0.1 ns deck to its
 end at no extra cost (27,715 against 27,682 iterations over the first 230 ns at tt), with every decision
 voltage within 52 uV and every CLKC edge within 11.5 ps of the deck without it. The converter decks now
-carry it. Which element failed to converge was not found, so the mend rests on these two records and on
-every sign-off run since.
+carry it. It is not a cure: the 24-sample record of `make adc-long` at ss_cold, low range, then stopped the
+same way at 2.251 us, 7.0 ns after a rising CLK edge and away from any CLKC edge (build/records_new,
+2026-12-25). Which element fails to converge is still not known. The stops fit a device that applies voltage
+limiting at every Newton iteration, which ngspice counts as non-convergence without naming a node, for
+example a junction of a stack node kicked beyond its rail (gate_overshoot), but this was not shown. Five
+attempts are recorded here (0.1 ns bridges, minbreak, itl4, trtol 1 and cshunt), and the stop stands in
+signoff/pending (converter_timestep_stop).
 
 ## Verification cost
 

@@ -58,44 +58,47 @@ extracted array alone, the real-number model, the RTL, or the routed SAR logic. 
 the routed logic's clock-to-output delays of its corner, and the power row adds the routed logic's power at
 120 MHz from the flow's typical report. signoff's own table says "met on the schematic" for every row of the
 converter, because its blocks are schematics; the sar_capdac netlist that its benches load is the extracted
-one, and the model rows are the model's. Both configurations ended SIGNOFF PASS.
+one, and the model rows are the model's. sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN,
+whose only failing row, gate_overshoot, stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Circuit | Bench |
 |---|---|---|---|---|---|---|
 | code_error_typ, high range | at most 1 LSB | 1 |  |  | schematic, extracted array | adc |
-| code_error | at most 2 LSB | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
+| code_error | at most 2 LSB | 1 / 1 | 1 / 0 | 1 / 1 | schematic, extracted array | adc |
 | eoc_missed | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
-| ref_settle | at most 0.5 LSB | 0.040 / 0.052 | 0.028 / 0.022 | 0.238 / 0.259 | schematic, extracted array | adc |
-| power, high range | at most 4 mW | 3.65 |  |  | schematic, extracted array, routed logic | adc |
+| ref_settle | at most 0.5 LSB | 0.032 / 0.039 | 0.024 / 0.020 | 0.211 / 0.242 | schematic, extracted array | adc |
+| power, high range | at most 4 mW | 3.68 |  |  | schematic, extracted array, routed logic | adc |
 | track_error | at most 0.5 LSB | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array | sampler |
-| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.87 / 7.79 | 7.87 / 7.84 | 7.85 / 7.68 | model | model |
-| model_sfdr (stretch) | at least 55 dB | 64.5 / 66.8 | 65.7 / 65.9 | 66.3 / 65.7 | model | model |
+| gate_overshoot (own row), high range | at most 0.1 V beyond the rails | 0.298 | 0.345 | 0.280 | schematic, extracted array | stress |
+| gate_rating (own row, stretch), high range | at most 3.3 V | 3.598 | 3.345 | 3.880 | schematic, extracted array | stress |
+| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model | model |
+| model_sfdr (stretch) | at least 55 dB | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model | model |
 | agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | agree |
 | comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | schematic | comparator_noise |
 | comparator_offset (own row), sigma of 20 samples | at most 5 mV | 2.75 | 2.73 | 3.12 | schematic | comparator_offset |
 | vfs_trim, 20 samples | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
 | loop_phase_margin | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
 | startup_time | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load | startup |
-| td_window (own row) | 2.8 to 4.3 ns | 3.457 | 3.946 | 3.333 | schematic | delay |
-| td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.946 |  | schematic | delay |
-| decision_time (own row) | at most 2.3 ns | 0.539 | 0.908 | 0.364 | schematic | delay |
+| td_window (own row) | 2.8 to 4.3 ns | 3.463 | 3.975 | 3.345 | schematic | delay |
+| td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.975 |  | schematic | delay |
+| decision_time (own row) | at most 2.3 ns | 0.539 | 0.909 | 0.364 | schematic | delay |
 | dac_dnl, 20 samples | at most 0.5 LSB | 0.139 |  |  | extracted array | weights (sar_capdac) |
 | dac_dnl_extremes (own row), 20 samples | at most 0.5 LSB |  | 0.136 | 0.143 | extracted array | weights (sar_capdac) |
 | top_plate_parasitic_p / _n (own rows) | at most 100 fF | 79.46 / 79.82 | 79.46 / 79.82 | 79.46 / 79.82 | extracted array | weights (sar_capdac) |
 | top_plate_balance (own row) | at most 2 % | 0.444 | 0.447 | 0.444 | extracted array | weights (sar_capdac) |
 | logic_failures | 0 | 0 |  |  | RTL in the model | logic |
 | logic_reset | 0 | 0 |  |  | RTL | logic |
-| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.0463 |  |  | routed logic | flow |
-| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1117 |  |  | routed logic | flow |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.1216 |  |  | routed logic | flow |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1151 |  |  | routed logic | flow |
 | flow_violations | 0 | 0 |  |  | routed logic | flow |
 
 Other figures from the same runs: the fitted full scale lies within 0.18 % of 2 (VREFP - VREFN) in
-every adc run (fs_fit_v against vfs_v), the aperture delay is 1.05 ns at tt, 1.52 ns at ss_cold and 0.96 ns
+every adc run (fs_fit_v against vfs_v), the aperture delay is 1.08 ns at tt, 1.60 ns at ss_cold and 0.97 ns
 at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
-bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.079 mW from VDD
-and 3.228 mW from VDDH, and the routed logic 0.341 mW from VDD (adc bench, flow). The routed logic's
-clock-to-output delays are 0.70 to 0.72 ns at the slow Liberty, 0.46 to 0.47 ns at the typical and 0.32 to
-0.33 ns at the fast (build/flow/logic_delays.inc). The corner crossings below add four more points of the
+bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.098 mW from VDD
+and 3.264 mW from VDDH, and the routed logic 0.315 mW from VDD (adc bench, flow). The routed logic's
+clock-to-output delays are 0.57 to 0.65 ns at the slow Liberty, 0.39 to 0.43 ns at the typical and 0.27 to
+0.29 ns at the fast (build/flow/logic_delays.inc). The corner crossings below add four more points of the
 specification's ranges.
 
 ## Drawn capacitor array
@@ -204,13 +207,13 @@ logic and the flow):
 
     make test
 
-`.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for both
-configurations. On a clean clone of this landing's last code with an empty HOME, on 8 cores with nothing
-else running (2026-12-25), it took 48.4 minutes and 243.2 CPU-minutes (user and sys), far over its budget of
-150 CPU-minutes: nine whole-converter runs (six of the adc bench, three of the agree bench) took 20.6 to
-23.5 CPU-minutes each, 203 in all. The CI run before it, of the same decks, took 50.2 minutes and 246.7
-CPU-minutes and gave every figure of the results table, which the last run repeated exactly. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the
-budget of every bench. On a machine with 2 cores the run would take more than two hours, over the 120 minutes at which CI stops.
+`.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for sar_capdac and
+SIGNOFF OPEN for arorangesar, whose only failing row (gate_overshoot) stands in signoff/pending. On a clean
+clone of this landing's last code with an empty HOME, on 8 cores (2026-12-25), it took 45.5 minutes and
+217.1 CPU-minutes (user and sys), over its budget of 150 CPU-minutes: nine whole-converter runs (six of the
+adc bench, three of the agree bench) took 17.9 to 21.0 CPU-minutes each, 174 in all. This stands in
+signoff/pending (ci_cpu_budget), and benches/README.md has the budget of every bench. On a machine with 2
+cores the run would take close to two hours, near the 120 minutes at which CI stops.
 
 Other targets, none of them in CI:
 
@@ -239,7 +242,9 @@ Other targets, none of them in CI:
 ## Open items
 
 signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
-configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, and
-the gate kicks beyond the rails in the switch decode (gate_overshoot, 0.28 to 0.35 V against 0.1 V). The
-last three are out of reach after the recorded attempts in doc/failures.md, and stand as unmet with their
-best figures. Only the capacitor array is drawn. The other blocks are schematics with estimated wire loads.
+configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
+gate kicks beyond the rails in the switch decode (gate_overshoot, 0.28 to 0.35 V against 0.1 V), and a
+"timestep too small" stop of the converter deck whose cause was not found, which the 24-sample record at
+ss_cold hit while every sign-off run ended. The run-time rows and gate_overshoot are out of reach after the
+recorded attempts in doc/failures.md and stand as unmet with their best figures; the timestep stop is not
+mended after five recorded attempts. Only the capacitor array is drawn. The other blocks are schematics with estimated wire loads.

@@ -28,49 +28,48 @@ last two are never run in CI.
 
 ## CI budget
 
-The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores with
-nothing else running (2026-12-25), took 48.4 minutes and 243.2 CPU-minutes (user and sys from
-`/usr/bin/time`), far over its 150 (signoff/pending, ci_cpu_budget). The table is from the CI run before it,
-of the same decks, which took 50.2 minutes and 246.7 CPU-minutes; in the last run the adc bench took 133.7
-CPU-minutes (20.6 to 23.5 a run) and the agree bench 69.1 (21.6 to 22.5 a transistor run). Both configurations ended SIGNOFF PASS. The CPU of each bench comes
-from a scratch poller, not part of the project, that read the CPU time of every process under the clone from
-/proc every 2 s; runs shorter than that (most trim, weights and Icarus runs) fall into the remainder row.
+The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores
+(2026-12-25), took 45.5 minutes and 217.1 CPU-minutes (user and sys from `/usr/bin/time`), over its 150
+(signoff/pending, ci_cpu_budget). For 37 of its 45 minutes one more ngspice run, of `make adc-long` and then
+of a scratch deck, ran beside it on the same machine. sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF
+OPEN, its only failing row gate_overshoot, which stands in signoff/pending. The CPU of each bench comes from a
+scratch poller, not part of the project, that read the CPU time of every process under the clone from /proc
+every 2 s; runs shorter than that (most trim, weights and Icarus runs) fall into the remainder row.
 
 | Configuration | Bench | Processes seen | CPU-minutes |
 |---|---|---|---|
-| arorangesar | adc | 6 | 138.8 |
-| arorangesar | agree | 13 | 65.5 |
-| arorangesar | sampler | 6 | 8.7 |
-| arorangesar | model | 25 | 6.9 |
-| arorangesar | trim | 120 | 6.0 |
-| arorangesar | comparator_offset | 60 | 3.3 |
-| arorangesar | fault ladder_centre_length: model | 12 | 3.3 |
-| arorangesar | startup | 6 | 1.9 |
-| arorangesar | loops | 6 | 1.2 |
+| arorangesar | adc | 6 | 113.2 |
+| arorangesar | agree | 15 | 61.1 |
+| arorangesar | stress | 3 | 7.5 |
+| arorangesar | sampler | 6 | 6.8 |
+| arorangesar | model | 25 | 5.9 |
+| arorangesar | trim | 120 | 3.5 |
+| arorangesar | fault ladder_centre_length: model | 13 | 3.0 |
+| arorangesar | comparator_offset | 60 | 2.8 |
+| arorangesar | startup | 6 | 1.6 |
+| arorangesar | loops | 6 | 1.1 |
 | arorangesar | fault follower_gate_cap: loops | 6 | 1.1 |
-| arorangesar | comparator_noise | 3 | 0.4 |
 | arorangesar | delay | 3 | 0.3 |
-| arorangesar | logic, and its fault sar_logic_inverted_lo | 2 | 0.0 |
-| sar_capdac | weights, and its fault capdac_central_cover | 12 | 0.0 |
-| | the SAR logic's OpenROAD flow (`make flow`, 87 CPU-seconds when run alone) | 57 | 0.8 |
-| | build, lint, unit tests, own rules, DRC, LVS, extraction and signoff itself | | 1.7 |
-| | not seen by the poller (processes shorter than its 2 s period) | | 6.7 |
-| | **whole .ci/run (user and sys)** | | **246.7** |
+| arorangesar | comparator_noise | 3 | 0.2 |
+| arorangesar | logic, and its fault sar_logic_inverted_lo | 1 | 0.0 |
+| sar_capdac | weights, and its fault capdac_central_cover | 10 | 0.0 |
+| | the SAR logic's OpenROAD flow (`make flow`) | 44 | 0.5 |
+| | build, lint, unit tests, own rules, DRC, LVS, extraction and signoff itself | 197 | 1.5 |
+| | not seen by the poller (processes shorter than its 2 s period) | | 6.8 |
+| | **whole .ci/run (user and sys)** | | **217.1** |
 
-The six adc runs took 22.3 to 24.3 CPU-minutes each (tt 23.2 and 22.8, ss_cold 22.3 and 22.3, ff_hot 24.3
-and 23.9, high and low range), and the three transistor runs of the agree bench 20.2 to 21.8, with about one
-CPU-minute of block runs beside each. Each model run took about 0.8 CPU-minutes, most of it in its
-one-conversion run of the macro. Of the short benches, the sampler runs took 82 to 101 CPU-seconds a run,
-loops 8 to 15 and startup 8 to 38.
+The six adc runs took 17.9 to 20.2 CPU-minutes each (tt 18.5 and 18.3, ss_cold 17.9 and 18.1, ff_hot 20.2
+and 20.2, high and low range), and the three transistor runs of the agree bench 18.7 to 21.0, with about
+0.7 CPU-minutes of block runs beside each. Each model run took about 0.7 CPU-minutes, most of it in its
+one-conversion run of the macro, and each stress run 2.5.
 
-The adc deck of the landing before, with 0.1 ns bridges in place of the routed logic delays, took 17.6 to
-19.5 CPU-minutes a run in one CI run and about 14 on average in the next (from that run's total, less the
-other benches), on the same machine. The speed of a run of the same deck moves that much from one run to
-the next, and this run had nine whole-converter runs side by side on eight cores where those had six.
-Whether the routed delays change a run's work was not measured apart. Nine whole-converter runs of 14
-CPU-minutes, the fastest seen, already take 126 of the 150 CPU-minutes, and the short benches, the model
-and the faults about 35 more, so the budget cannot be met while one whole-converter run takes more than
-about 12 CPU-minutes (adc_cpu_budget, doc/failures.md).
+The two CI runs of the landing before, on the circuit before this landing's faster DAC path and without
+cshunt, took 243.2 and 246.7 CPU-minutes, with 20.2 to 24.3 CPU-minutes a whole-converter run. How much of
+the difference comes from the circuit and how much from the machine was not measured apart. The speed of a
+run of the same deck moves by 10 to 20 % from one CI run to the next on this machine (the runs recorded in
+doc/failures.md). Nine whole-converter runs of the fastest seen here, 17.9 CPU-minutes, already take 161
+CPU-minutes, more than the 150, so the budget cannot be met while one whole-converter run takes more than about 12
+(adc_cpu_budget, ci_cpu_budget, doc/failures.md).
 
 ## Whole-converter run time
 
@@ -191,6 +190,12 @@ their end:
 |---|---|---|---|---|---|---|
 | ss_cold, low range | 1 LSB (at most 2) | 0 | 0.017 LSB (at most 0.5) | 3.063 mW | 1.052 ns | about 26 min |
 | ff_hot, low range | 1 LSB | 0 | 0.278 LSB | 3.926 mW | 0.732 ns | about 26 min |
+
+`make adc-long` ran again on 2026-12-25 with the faster DAC path of this landing (the logic's clock tree
+without its root, the wider HI and LO level shifters) and 10 aF on every node (cshunt), beside the crossing
+runs. The ff_hot record ran to its end with code error 1 LSB, no missed EOC, ref_settle 0.274 LSB and
+4.168 mW. The ss_cold record stopped at 2.251 us with "timestep too small, cause unrecorded", so it has no
+figures (build/records_new; doc/failures.md, signoff/pending, converter_timestep_stop).
 
 These records predate the routed logic delays and were made with the 0.1 ns bridges, and they have not been
 run again since. Earlier that day, with the record that dropped the first conversion and ran to 2.62 us, the same target gave

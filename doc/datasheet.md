@@ -57,10 +57,10 @@ DOUT    ==== previous word =========================X b7 X b6 X b5 ... X b0 X 0
 |---|---|---|
 | Conversion rate | 10 MS/s at 120 MHz | design |
 | Latency, sampling edge to the last bit on DOUT | 16 clocks (133 ns) | design (rtl/sar_logic.sv) |
-| Aperture delay t_ap, CLK to the top plates opening | 1.05 ns (tt), 1.52 ns (ss_cold), 0.96 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
-| Comparator clock delay t_d | 3.46 ns (tt), 3.95 ns (ss_cold), 3.33 ns (ff_hot) | schematic, delay bench |
+| Aperture delay t_ap, CLK to the top plates opening | 1.08 ns (tt), 1.60 ns (ss_cold), 0.97 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
+| Comparator clock delay t_d | 3.46 ns (tt), 3.98 ns (ss_cold), 3.35 ns (ff_hot) | schematic, delay bench |
 | Comparator decision time at 0.88 mV | 0.54 ns (tt), 0.91 ns (ss_cold), 0.36 ns (ff_hot) | schematic, delay bench |
-| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO | at most 0.72 ns (slow), 0.47 ns (typical), 0.33 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
+| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO | at most 0.65 ns (slow), 0.43 ns (typical), 0.29 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
 
 Reset is asserted asynchronously: with RST_N low, TRK is high, every capacitor sits on VCM, and EOC and DOUT
 are low, with the clock running or stopped. The logic leaves reset on the second rising CLK edge after RST_N
@@ -74,11 +74,11 @@ Pairs are high range / low range, and each figure is the worst over the samples 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Code error, 16 samples of 1.875 MHz at 87 % of full scale, offset and gain removed (LSB) | at most 2, and 1 at tt, high range | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array, adc bench |
+| Code error, 16 samples of 1.875 MHz at 87 % of full scale, offset and gain removed (LSB) | at most 2, and 1 at tt, high range | 1 / 1 | 1 / 0 | 1 / 1 | schematic, extracted array, adc bench |
 | Conversions without EOC in that record | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array, adc bench |
-| VREFP - VREFN before each decision, against its settled value (LSB) | at most 0.5 | 0.040 / 0.052 | 0.028 / 0.022 | 0.238 / 0.259 | schematic, extracted array, adc bench |
-| ENOB, 1024 samples of 302.734375 kHz at -0.5 dBFS (bits) | at least 7.2 / 6.8 | 7.87 / 7.79 | 7.87 / 7.84 | 7.85 / 7.68 | model, model bench |
-| SFDR on that record (dB) | at least 55 (stretch) | 64.5 / 66.8 | 65.7 / 65.9 | 66.3 / 65.7 | model, model bench |
+| VREFP - VREFN before each decision, against its settled value (LSB) | at most 0.5 | 0.032 / 0.039 | 0.024 / 0.020 | 0.211 / 0.242 | schematic, extracted array, adc bench |
+| ENOB, 1024 samples of 302.734375 kHz at -0.5 dBFS (bits) | at least 7.2 / 6.8 | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model, model bench |
+| SFDR on that record (dB) | at least 55 (stretch) | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model, model bench |
 | Model against transistors, noise off, every sample of the 16-sample record (LSB) | at most 1 | 1 / - | 1 / - | 1 / - | model and schematic with the extracted array, agree bench |
 | Track error of the sampled input (LSB) | at most 0.5 | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array, sampler bench |
 | Comparator input noise, estimate from .noise (uV rms) | at most 500 | 140 | 97 | 241 | schematic, comparator_noise bench |
@@ -101,16 +101,16 @@ ff_hot (ff, 125 C, 1.32 V, 3.6 V, fast passives). doc/corners.md adds four cross
 
 ## Power
 
-At tt, 10 MS/s and a sine in the high range, the macro draws 3.65 mW, against the specification's 4 mW:
+At tt, 10 MS/s and a sine in the high range, the macro draws 3.68 mW, against the specification's 4 mW:
 
 | Rail | Part | Power | Source |
 |---|---|---|---|
-| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.228 mW | schematic, extracted array, adc bench |
-| VDD, 1.2 V | comparator, delay line, clock and output buffers | 0.079 mW | schematic, adc bench |
-| VDD, 1.2 V | SAR logic, routed, at 120 MHz | 0.341 mW | routed logic, typical Liberty, OpenROAD flow (inputs switching: cmp 0.5 and rst_n 0 transitions a clock) |
-| | total | 3.65 mW | |
+| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.264 mW | schematic, extracted array, adc bench |
+| VDD, 1.2 V | comparator, delay line, clock and output buffers | 0.098 mW | schematic, adc bench |
+| VDD, 1.2 V | SAR logic, routed, at 120 MHz | 0.315 mW | routed logic, typical Liberty, OpenROAD flow (inputs switching: cmp 0.5 and rst_n 0 transitions a clock) |
+| | total | 3.68 mW | |
 
-The same adc runs give 3.25 mW at ss_cold and 4.11 mW at ff_hot (high range, with the logic's typical
+The same adc runs give 3.27 mW at ss_cold and 4.16 mW at ff_hot (high range, with the logic's typical
 power), which the specification does not bound. The three replica followers draw most of it: each main
 follower carries 300 uA from VDDH whether or not the converter runs. VREF draws at most 8.2 uA (trim bench)
 and IBIAS takes its 10 uA from the SoC.
@@ -182,10 +182,11 @@ scripts/datasheet_plots.py draws the first three from a `signoff run` of signoff
 ## Sources
 
 Every figure above, unless its row says otherwise, comes from `bash .ci/run` on a clean clone of this
-landing on 2026-12-25, which ran `signoff run` on signoff/sar_capdac.toml and signoff/arorangesar.toml,
-both ending SIGNOFF PASS. The benches are described in benches/README.md, the drawn array in doc/layout.md,
-and four more corner crossings in doc/corners.md. At one of them, fast_hot_low_supply (ff, 125 C, VDD 1.08 V),
-the references settle to 0.555 LSB before a decision in the low range, over the 0.5 LSB limit, when the
-logic is given the slow Liberty's delays, and to 0.252 LSB with the typical Liberty's delays. The blocks other than the
+landing on 2026-12-25, which ran `signoff run` on signoff/sar_capdac.toml (SIGNOFF PASS) and
+signoff/arorangesar.toml (SIGNOFF OPEN, its only failing row gate_overshoot in signoff/pending). The benches are described in benches/README.md, the drawn array in doc/layout.md,
+and four more corner crossings in doc/corners.md, where every row was met. The stress bench finds edges in
+the switch decode that kick sg13_hv gates 0.28 to 0.35 V beyond their rails,
+over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (one of the long
+records did); both stand open in signoff/pending. The blocks other than the
 capacitor array are schematics with estimated wire loads, and their layout is not drawn yet. The noise
 figures are estimates from .noise, because ngspice's devices are silent in transient.

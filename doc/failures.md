@@ -107,7 +107,8 @@ shields from the oxide. Three attempts, none kept:
 
 Each cut in the kick came from a faster or differently ordered edge in the decode, whose slow edges set the
 break-before-make and the input switch's charge, or cost the settling time that the references need, so
-the row stays missed with its figure (signoff/pending, gate_overshoot).
+the row stays missed with its figure (signoff/pending, gate_overshoot, and doc/attempts). With the faster HI
+and LO level shifters (the reference settling entry below) the kicks are 0.298, 0.345 and 0.280 V (CI run of 2026-12-25).
 
 ## Model and logic
 
@@ -169,10 +170,11 @@ node to ground (cshunt = 1e-17) ran the crossing past its stop and the tt record
 end at no extra cost (27,715 against 27,682 iterations over the first 230 ns at tt), with every decision
 voltage within 52 uV and every CLKC edge within 11.5 ps of the deck without it. The converter decks now
 carry it. It is not a cure: the 24-sample record of `make adc-long` at ss_cold, low range, then stopped the
-same way at 2.251 us, 7.0 ns after a rising CLK edge and away from any CLKC edge (build/records_new,
-2026-12-25). Which element fails to converge is still not known. The stops fit a device that applies voltage
-limiting at every Newton iteration, which ngspice counts as non-convergence without naming a node, for
-example a junction of a stack node kicked beyond its rail (gate_overshoot), but this was not shown. Five
+same way at 2.251 us (build/records_new, 2026-12-25), and a scratch run of that record that saved every node
+up to 10 ps before the stop again found CLKC half way up its edge. All three stops come as the comparator's
+tail switch turns on and its reset devices turn off. Which element fails to converge is still not known.
+The stops fit a device that applies voltage limiting at every Newton iteration, which ngspice counts as
+non-convergence without naming a node, but this was not shown. Five
 attempts are recorded here (0.1 ns bridges, minbreak, itl4, trtol 1 and cshunt), and the stop stands in
 signoff/pending (converter_timestep_stop).
 
@@ -293,5 +295,6 @@ transistors) were replaced by behavioural sources, an ideal stand-in that the pr
 what any leaner shifter could save. The 230 ns took 92 CPU-seconds (38 % less) and 25,747 iterations. At
 that rate the nine whole-converter runs of the CI run would take about 127 CPU-minutes and the whole run
 about 165, still over its 150, so no redesign of the level shifters alone can meet the budget, and the
-attempts above leave no option of the integration that does. The whole run stays over its budget with its
-best figure of 243.2 CPU-minutes (signoff/pending, ci_cpu_budget).
+attempts above leave no option of the integration that does. The whole run stays over its budget. Its best
+figure, 217.1 CPU-minutes, comes from the CI run of this landing's last code (benches/README.md), with the
+faster DAC path and the stress bench in (signoff/pending, ci_cpu_budget).

@@ -51,21 +51,7 @@ CEOC EOC 0 50f
 XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
-* Gear (second order) at reltol = 1e-3 instead of the project's gear at 1e-4.
-* The trapezoidal rule at the same reltol was 12 % cheaper, but it does not damp
-* modes much faster than its step: undamped it let the ff_hot record on the
-* extracted array ring until the step collapsed (889 ns), and damped by
-* xmu = 0.45 it still stopped the fast_mos_slow_passives crossing (14 ns, node
-* vinp) and the 24-sample record at ff_hot (2.25 us) with "timestep too small".
-* KLU, because the default solver's pivoting makes the ss_cold run ten times slower.
-* KLU finds the operating point singular while the top plates float, so rshunt
-* gives every node 1 Tohm to ground, which moves a held top plate by less than
-* 0.01 LSB in a conversion.
-* cshunt puts 10 aF from every node to ground, far below any real node's wiring.
-* Two records that stopped with "timestep too small, cause unrecorded" without it
-* ran to their end with it, and the decisions moved by at most 52 uV. It does not
-* cure every such stop (doc/failures.md).
-.option method=gear reltol=1e-3 klu rshunt=1e12 cshunt=1e-17
+.include $ROOT/benches/converter_options.inc
 .tran 20p {tstop} 0 1n
 
 .control

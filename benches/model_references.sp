@@ -46,8 +46,7 @@ CEOC EOC 0 50f
 XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
-* The same integration settings as the adc bench
-.option method=gear reltol=1e-3 klu rshunt=1e12 cshunt=1e-17
+.include $ROOT/benches/converter_options.inc
 .tran 20p 60n 0 1n
 
 .control

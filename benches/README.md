@@ -78,14 +78,15 @@ specification's budget of 6 CPU-minutes a run is out of reach (signoff/pending, 
 recorded attempts in doc/failures.md show why, and the CI run above gives the figures. The bench allows 90
 minutes a run.
 
-The deck (benches/converter_fixture.inc) integrates with gear at reltol = 1e-3 instead of the project's
+The deck integrates with gear at reltol = 1e-3 instead of the project's
 gear at 1e-4, with the KLU solver and rshunt = 1e12. Until this landing it used the trapezoidal rule at
 reltol = 1e-3, which needed 2.3 times less CPU than gear at 1e-4 for the same result: over the first 230 ns
 at tt (two conversions, 20 comparator decisions), the differential top-plate voltage at each decision
 agreed between the two within 6 uV wherever it was below 10 mV, and within 0.2 % of its value above that
 (scratch runs of the adc deck on the schematic, 294 s against 675 s). The trapezoidal rule does not damp
 modes much faster than its step, and even damped by xmu = 0.45 it stopped two runs of the extracted
-converter with "timestep too small" (doc/failures.md), so the deck moved to gear at the same reltol.
+converter with "timestep too small" (doc/failures.md), so the deck moved to gear at the same reltol. These settings live in benches/converter_options.inc, which the adc, stress and model decks of the
+whole macro include.
 
 Three scratch runs of the adc deck compare the settings (2026-12-25, extracted array, tt, high range,
 first 230 ns, one thread each, beside other runs): gear at 1e-3, the trapezoidal rule damped by xmu = 0.45,

@@ -1,6 +1,7 @@
 arorangesar comparator clock delay and decision time at 120 MHz
 
 .param tclk = 8.3333n
+.param duty = 0.45
 .param vdiff = 0.88m
 .csparam tclk_s = {tclk}
 .csparam half_vdd = {vdd/2}
@@ -13,7 +14,10 @@ VVDD VDD 0 {vdd}
 VVDDH VDDH 0 {vddh}
 
 * clock, 200 ps edges into the kit buffer that drives CLK in the macro
-VCLK CLKA 0 pulse(0 {vdd} 1n 200p 200p {tclk/2 - 200p} {tclk})
+* The clock is high for 45 % of its period, the shortest that the macro takes,
+* because CLKC rises later after CLK rises than it falls after CLK falls, and its
+* high time, the comparator's evaluation window, is shortest there.
+VCLK CLKA 0 pulse(0 {vdd} 1n 200p 200p {duty*tclk - 200p} {tclk})
 XCLKBUF CLK CLKA VDD 0 sg13g2_buf_4
 XWCLK CLK 0 cparasitic c=20f
 * the SAR logic's clock port, as in spice/arorangesar.spice
@@ -54,18 +58,22 @@ XBUFN CMPN OUTN VDD 0 sg13g2_buf_1
 .control
 tran 5p 42.7n
 meas tran td_s trig v(CLK) val=$&half_vdd rise=3 targ v(CLKC) val=$&half_vdd rise=3
+meas tran td_fall_s trig v(CLK) val=$&half_vdd fall=3 targ v(CLKC) val=$&half_vdd fall=3
 let decision = vector(4)
+let window = vector(4)
 let k = 1
 while k <= 4
   let start = 1e-9 + k*tclk_s
   let stop = start + tclk_s
   meas tran fire when v(CLKC)=$&half_vdd rise=1 from=$&start to=$&stop
+  meas tran release when v(CLKC)=$&half_vdd fall=1 from=$&fire to=$&stop
   if k % 2 = 1
     meas tran out when v(OUTP)=$&half_vdd rise=1 from=$&start to=$&stop
   else
     meas tran out when v(OUTN)=$&half_vdd rise=1 from=$&start to=$&stop
   end
   let decision[k-1] = out - fire
+  let window[k-1] = release - out
   let k = k + 1
 end
 let sample1 = 1e-9 + 1.3*tclk_s
@@ -78,10 +86,13 @@ let to = 1e-9 + 4*tclk_s
 meas tran ivdda avg i(VVDDA) from=$&from to=$&to
 
 let td_ns = td_s*1e9
+let td_fall_ns = td_fall_s*1e9
 let decision_ns = vecmax(decision)*1e9
+let clkc_high_ns = (release - fire)*1e9
+let window_margin_ns = vecmin(window)*1e9
 let input_uv = 0.5*(held1 - held2)*1e6
 let comparator_vdd_uw = -ivdda*vdd_v*1e6
-print td_ns decision_ns input_uv comparator_vdd_uw
+print td_ns td_fall_ns clkc_high_ns decision_ns window_margin_ns input_uv comparator_vdd_uw
 .endc
 
 .end

@@ -61,11 +61,11 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 * (benches/README.md). 3 stopped two runs with "timestep too small", and 7 decided
 * a 53 mV input the wrong way (doc/failures.md).
 set xtrtol=2
-save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) vvdd#branch vvddh#branch
 run
-linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) vvdd#branch vvddh#branch
 set wr_singlescale
 set wr_vecnames
-wrdata adc_waves.txt v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch
+wrdata adc_waves.txt v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) vvdd#branch vvddh#branch
 print stim_fin_hz stim_amplitude_v stim_phase_rad stim_vfs_v stim_vdd_v stim_vddh_v stim_conversions
 .endc

@@ -6,7 +6,8 @@ reviewers worked concrete cases through it by hand and reported each fault
 with the case that breaks it. The plan was then changed, and no limit of the
 specification was eased. A second reading of the plan added two more cases
 (9 and 10 below). The review of the first landing added cases 11 to 13, and
-one reader's look at the shared switch decode added cases 14 to 17. The table keeps every finding, what was done about it,
+one reader's look at the shared switch decode added cases 14 to 17. Case 18
+came from the CI run's CPU budget. The table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
 Severity is critical where the converter would not work, major where a limit
@@ -220,4 +221,21 @@ would be exceeded without a failing row.
      - They carry only the route estimates from the array's edge now, as
        the sampling network does.
      - ``loops`` and ``startup`` benches at every corner.
+   * - 18
+     - CI ran the whole converter nine times, three of them only for the
+       agreement row, whose agree bench ran the adc deck a second time at
+       every corner. Moving the agreement into the adc bench as it stood
+       would have kept the model's separate one-conversion run of the whole
+       macro there, and a stop of that run would fail the main rows of a
+       record that had met them.
+     - major
+     - The adc bench is a command bench that runs the deck once at each
+       corner and range and takes the agreement from that record. It makes
+       the model's short block runs first, so a failing block stops it
+       before the long deck, and takes the model's whole-macro parameters
+       from the record's own waves. The agree bench is gone, and CI runs
+       the whole converter six times.
+     - ``adc`` bench, rows code_error, eoc_missed, ref_settle, power and
+       agreement; tests/test_adc_bench.py (parameters from a synthetic
+       record, a missing signal or edge, a missing model record).
 

@@ -41,15 +41,15 @@ def read_stimulus(log_path):
     return found
 
 
-def read_waves(path):
-    """The saved vectors as {name: array}, with every column of COLUMNS present."""
+def read_waves(path, columns=COLUMNS):
+    """The saved vectors as {name: array}, with every one of columns present."""
     if not path.is_file():
         raise MeasurementError(f"no waveform file at {path}")
     lines = path.read_text(errors="replace").splitlines()
     if len(lines) < 3:
         raise MeasurementError(f"{path} holds no data")
     header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise MeasurementError(f"{path} lacks the columns {', '.join(missing)}")
     rows = []
@@ -66,7 +66,7 @@ def read_waves(path):
         raise MeasurementError(f"{path} holds a value that is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+    return {name: table[:, header.index(name)] for name in columns}
 
 
 def read_logic_power(path):

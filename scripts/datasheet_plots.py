@@ -52,15 +52,15 @@ def model_spectrum(runs, output):
 
 
 def record_codes(runs, output):
-    folder = run_folder(runs, "adc", "tt_range_high_1")
+    folder = run_folder(runs, "adc", "tt_range_high_1") / "transistor"
     stimulus = adc_post.read_stimulus(folder / "run.log")
     result = adc_post.measure(adc_post.read_waves(folder / "adc_waves.txt"), stimulus, logic_mw=0.0)
     instants = np.array([conversion["sample"] for conversion in result["conversions"]]) * 1e9
     codes = np.array([conversion["code"] for conversion in result["conversions"]])
     ideal = np.array([result["ideal"][conversion["sample"]] for conversion in result["conversions"]])
 
-    # the agree bench's model run of the same record, noise off
-    model_record = run_folder(runs, "agree", "tt_range_high_1") / "model" / "model_record.txt"
+    # the model run of the same record, noise off
+    model_record = folder.parent / "model" / "model_record.txt"
     model_codes, model_instants = spectrum.read_record(model_record, expected=len(codes))
 
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True, gridspec_kw={"height_ratios": [3, 1]})

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("rtl/sar_logic.sv", "model/arorangesar_model.sv", "benches/model_tb.sv")
 LINES = ("6", "5", "4", "3", "2", "1", "0", "d")
@@ -22,6 +24,16 @@ BLOCKS = {
     "references": ("benches/model_references.sp",
                    ["clock_start_ns", "aperture_ns", "td_ns", "vrefp_v", "vrefn_v", "vcm_v", "residue_msb_mv"]),
 }
+
+# Block runs that need no whole macro; the adc bench takes the references from its own record
+SHORT_BLOCKS = ("capacitances", "offset", "noise")
+
+# Saved vectors of the adc deck that the references come from
+REFERENCE_WAVES = ("time", "v(clk)", "v(xadc.xnet.trkth)", "v(xadc.clkc)", "v(xadc.vrefp)", "v(xadc.vrefn)",
+                   "v(xadc.vcm)")
+
+# The first conversion after reset samples at the sixth clock edge
+SAMPLE_EDGE = 6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -114,19 +126,93 @@ def run_ngspice(deck_text, folder, name):
         raise BlockError(f"ngspice exited with {run.returncode}, see {log}")
     if re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
         raise BlockError(f"ngspice reported an error, see {log}")
+    # ngspice -b leaves the control script running after a transient stops early.
+    if re.search(r"timestep too small|simulation\(s\) aborted", run.stdout + run.stderr, re.IGNORECASE):
+        raise BlockError(f"the simulation stopped early, see {log}")
     return run.stdout
 
 
-def block_parameters(settings):
-    """Run every block deck at the corner and collect the model's parameters."""
+def block_parameters(settings, blocks=tuple(BLOCKS)):
+    """Run the named block decks at the corner and collect the model's parameters."""
     parameters = {}
-    for name, (deck_path, names) in BLOCKS.items():
+    for name in blocks:
+        deck_path, names = BLOCKS[name]
         folder = settings["folder"] / "blocks"
         text = compose(deck_path, settings["header"], settings["netlist"], folder)
         output = run_ngspice(text, folder, name)
         parameters.update(read_figures(output, names))
     parameters["temp_c"] = settings["temp"]
     return parameters
+
+
+def _crossings(time, signal, level, rising):
+    above = signal >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _crossing(time, signal, level, rising, number, what):
+    found = _crossings(time, signal, level, rising)
+    if len(found) < number:
+        raise BlockError(f"{what}: {len(found)} {'rising' if rising else 'falling'} crossings of "
+                         f"{level:.3g} V, where crossing {number} is needed")
+    return float(found[number - 1])
+
+
+def references_from_waves(waves, vdd, vddh):
+    """The whole-macro parameters of benches/model_references.sp, taken from the adc deck's saved waves.
+
+    Same definitions: the sampling edge is the sixth clock edge, t_d runs from it to
+    the sixth CLKC edge, and the residue is VREFP - VREFN at the seventh CLKC edge
+    (the decision after the MSB step) against its value at the sampling instant.
+    """
+    missing = [name for name in REFERENCE_WAVES if name not in waves]
+    if missing:
+        raise BlockError(f"the waves lack {', '.join(missing)}")
+    time = np.asarray(waves["time"], dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise BlockError("the waves' time does not increase")
+
+    clock = _crossings(time, np.asarray(waves["v(clk)"]), vdd / 2, rising=True)
+    if len(clock) < SAMPLE_EDGE + 1:
+        raise BlockError(f"the clock has {len(clock)} rising edges, where {SAMPLE_EDGE + 1} are needed")
+    period = float(np.median(np.diff(clock)))
+    clock_first = float(clock[0])
+    edge = clock_first + (SAMPLE_EDGE - 1) * period
+
+    sample = _crossing(time, np.asarray(waves["v(xadc.xnet.trkth)"]), vddh / 2, False, 1, "tracking")
+    fired_msb = _crossing(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, True, SAMPLE_EDGE, "CLKC")
+    fired_step = _crossing(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, True, SAMPLE_EDGE + 1, "CLKC")
+    if not edge < sample < edge + period:
+        raise BlockError(f"the first sample at {sample * 1e9:.3f} ns does not follow clock edge {SAMPLE_EDGE} "
+                         f"at {edge * 1e9:.3f} ns within a period")
+    if not edge < fired_msb < fired_step:
+        raise BlockError(f"CLKC edges {SAMPLE_EDGE} and {SAMPLE_EDGE + 1} ({fired_msb * 1e9:.3f} and "
+                         f"{fired_step * 1e9:.3f} ns) do not follow the sampling edge at {edge * 1e9:.3f} ns")
+
+    reference = np.asarray(waves["v(xadc.vrefp)"]) - np.asarray(waves["v(xadc.vrefn)"])
+    settled = float(np.interp(sample, time, reference))
+    step = float(np.interp(fired_step, time, reference))
+
+    # VCM moves at every clock and dips as the bottom plates leave the input, so the
+    # model takes its mean over the clock before the sampling edge.
+    start = edge - period
+    if start < time[0]:
+        raise BlockError("the waves start after the clock before the sampling edge")
+    inside = (time > start) & (time < edge)
+    window = np.concatenate(([start], time[inside], [edge]))
+    vcm = np.interp(window, time, np.asarray(waves["v(xadc.vcm)"]))
+
+    return {
+        "clock_start_ns": clock_first * 1e9,
+        "aperture_ns": (sample - edge) * 1e9,
+        "td_ns": (fired_msb - edge) * 1e9,
+        "vrefp_v": float(np.interp(sample, time, np.asarray(waves["v(xadc.vrefp)"]))),
+        "vrefn_v": float(np.interp(sample, time, np.asarray(waves["v(xadc.vrefn)"]))),
+        "vcm_v": float(np.trapezoid(vcm, window) / period),
+        "residue_msb_mv": (step - settled) * 1e3,
+    }
 
 
 def write_parameters(parameters, path, corner):

@@ -16,6 +16,8 @@ SAMPLE_EDGE = 5
 FIN = 1.875e6
 PHASE = 0.913  # every ideal position lies at least 0.25 LSB from a code boundary
 RECORD = 16
+VCM = 0.6
+VCM_SLOPE = 2e5  # V/s, so the mean over a clock depends on where the clock lies
 
 
 def ideal_positions(samples, vfs):
@@ -91,8 +93,12 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
     vrefp = 0.6 + reference / 2
     vrefn = 0.6 - reference / 2
 
-    columns = [grid, clock, eoc, dout, track, fire, vrefp, vrefn, np.full_like(grid, -1e-3), np.full_like(grid, -0.5e-3)]
-    names = "time v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) vvdd#branch vvddh#branch"
+    vcm = VCM + VCM_SLOPE * grid
+
+    columns = [grid, clock, eoc, dout, track, fire, vrefp, vrefn, vcm, np.full_like(grid, -1e-3),
+               np.full_like(grid, -0.5e-3)]
+    names = ("time v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) "
+             "vvdd#branch vvddh#branch")
     lines = [names] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     if garble:
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)

@@ -233,7 +233,7 @@ Other targets, none of them in CI:
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
 | model/ | arorangesar_model.sv, the real-number model of the converter around rtl/sar_logic.sv |
 | constraints/ | sar_logic.sdc, the SAR logic's timing constraints at 120 MHz |
-| benches/ | ngspice decks, the trim search, the model, agree, logic and flow benches and their testbenches |
+| benches/ | ngspice decks, the adc bench, the trim search, the model, logic and flow benches and their testbenches |
 | scripts/ | The adc and weights benches' measurements, the spectrum measurement, the model's block runs, the flow script and its report reader, the capacitor array's netlist generator (gen_capdac.py) and layout script (draw_capdac.py), the own rules (own_rules.py) and the datasheet's plots |
 | tests/ | Tests of the measurement, report and rule code, their cases in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | The configurations of the converter and of the drawn array, the locked limits and the pending list |

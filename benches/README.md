@@ -1,12 +1,13 @@
 # Benches
 
-Every bench is a plain ngspice deck that `signoff` runs at each corner, except the trim search, which is a
-command bench. Each prints its figures as `name = value`. The rows that hold them are in
+Most benches are plain ngspice decks that `signoff` runs at each corner. The adc bench, the trim search and
+the model are command benches, which compose their own decks from signoff's header and netlist. Each prints its figures as `name = value`. The rows that hold them are in
 signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 
 | Bench | Configuration | Kind | Circuit | Main figures |
 |---|---|---|---|---|
-| adc | arorangesar, crossings | deck benches/adc.sp (through benches/converter_fixture.inc), post script scripts/adc_post.py | whole converter, extracted array, SAR logic in d_cosim; 16 samples of 1.875 MHz at 87 % FS | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns |
+| adc | arorangesar | command, benches/adc.py: the model's short block runs, the deck benches/adc.sp (through benches/converter_fixture.inc) judged by scripts/adc_post.py, then the model with noise off on the same record | whole converter, extracted array, SAR logic in d_cosim; 16 samples of 1.875 MHz at 87 % FS | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns, code_diff_lsb, the codes of both |
+| adc | crossings | deck benches/adc.sp, post script scripts/adc_post.py | the same converter and record | the same figures without the model's |
 | adc_long | records (`make adc-long`) | deck benches/adc_long.sp, the same fixture and post script | the same converter; 24 samples of 3.046875 MHz at 95 % FS | the same figures |
 | sampler | arorangesar, crossings | deck | sar_sampling_network (level shifters, switches, sampler), extracted array, loaded by sar_comparator | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
 | comparator_noise | arorangesar, crossings | deck | sar_comparator, .noise at the integration-phase bias | noise_uv_rms (an estimate from .noise) |
@@ -17,7 +18,6 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, with the worst devices by name |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
 | model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
-| agree | arorangesar | command, benches/agree.py | the same block runs, the adc deck at the corner (extracted array) and the model with noise off on the same 16-sample record | code_diff_lsb, the codes of both |
 | logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params) and benches/reset_tb.sv (the logic alone) in Icarus | failures, checks, reset_unknown_outputs |
 | flow | arorangesar | command, benches/flow.py, no corners | reads the reports that `make flow` (scripts/flow.sh) writes under build/flow | setup_slack_ns, hold_slack_ns, route_violations |
 | weights | sar_capdac, crossings | deck benches/weights.sp (.ac), post script scripts/weights_post.py, 20 fixed-seed samples | extracted sar_capdac alone, capacitance only | dnl_lsb, cpar_p_ff, cpar_n_ff, cpar_diff_pct, per-bit weights |
@@ -172,10 +172,20 @@ input common mode and writes the sampling instants and the DOUT words, and scrip
 them into ENOB and SFDR. The model takes about 9 CPU-seconds in Icarus, and a model run about one CPU-minute
 in all, most of it in the one-conversion run of the macro.
 
-The agree bench makes the same block runs, runs the adc bench's deck (benches/adc.sp through the shared
-fixture) at its corner, decodes it with scripts/adc_post.py, and runs the model with noise off on the same
-sine, clock and reset. It prints both codes of every sample and the largest difference. The sampling
-instants of model and transistors agreed within 4 ps at tt in the first run.
+The agreement row comes from the adc bench, so that each corner and range runs the whole converter once.
+At its corner the bench first makes the three short block runs (capacitances, offset and noise), so a
+failing block stops it before the long deck. It then runs benches/adc.sp and judges it with
+scripts/adc_post.py, exactly as the crossings' deck bench does, and adds the routed logic's power. The
+whole-macro parameters come from the same record's saved waves, with the definitions of
+model_references.sp: the clock's first edge, the aperture and t_d at the sixth clock edge (the first
+conversion after reset), VREFP and VREFN at the first sampling instant, the mean of VCM (v(xadc.vcm), saved
+for this) over the clock before it, and the residue of VREFP - VREFN at the decision after the MSB step of
+the record's first conversion. With merged-capacitor switching the MSB step loads both references the same
+way whatever the decision, so the sine's first sample serves as well as the dc input of the block run.
+Last, the model runs with noise off on the same sine, clock and reset, and the bench prints both codes of
+every sample, the largest difference (code_diff_lsb), the model's parameters with the prefix `model_`, and
+the CPU time of each step. The transistor run stays in the run folder's transistor/ and the model's in
+model/.
 
 ## Long records
 

@@ -187,6 +187,15 @@ every sample, the largest difference (code_diff_lsb), the model's parameters wit
 the CPU time of each step. The transistor run stays in the run folder's transistor/ and the model's in
 model/.
 
+`signoff sim signoff/arorangesar.toml adc --corner tt --at range_high=1` (2026-12-25, schematic blocks with
+the extracted array, the routed logic's delays and power, beside other runs on the machine) met every row:
+code error 1 LSB, no missed EOC, ref_settle 0.0315 LSB, power 3.677 mW and code_diff_lsb 1 (samples 5, 8
+and 13 differ by one code). The sampling instants of model and transistors agreed within 23 ps. The
+parameters taken from the record lay within 7.4 ps (aperture), 2.7 ps (t_d), 6 uV (VREFP and VREFN) and
+10 uV (VCM) of those of model_references.sp in the model bench's run at tt that day, and the residue was
+0.0295 mV against 0.029 mV. The run took 22.5 CPU-minutes, 22.3 of them in the adc deck's ngspice run,
+9.3 CPU-seconds in the block runs and 0.3 in the model.
+
 ## Long records
 
 `make adc-long` runs benches/adc_long.sp from benches/records.toml: 24 conversions of a 3.046875 MHz sine at

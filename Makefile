@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim capdac layout flow rules lint unit test adc adc-long signoff crossings clean
+.PHONY: all cosim capdac layout flow rules lint unit test adc records signoff crossings clean
 
 all: cosim capdac layout flow
 
@@ -58,11 +58,16 @@ unit:
 adc: cosim
 	signoff sim $(CONFIG) adc --corner tt --at range_high=1
 
-# A second, longer record of the whole converter at the two extreme corners, low
-# range, too long for CI
-adc-long: cosim layout
-	signoff sim benches/records.toml adc_long --corner ss_cold,ff_hot --at range_high=0 \
-	    --out $(or $(RECORDS_OUT),build/records)
+# More records of the whole converter at the two extreme corners and both ranges,
+# too long for CI (benches/records.toml). signoff launches every run even when one
+# misses, and fails after.
+RECORDS := adc_long small nyquist overrange duty45
+RECORDS_JOBS ?= 8
+RECORDS_OUT ?= build/records
+
+records: cosim layout flow
+	signoff sim benches/records.toml $(RECORDS) --corner ss_cold,ff_hot --at range_high=0,1 \
+	    -j $(RECORDS_JOBS) --out $(RECORDS_OUT)
 
 # Block benches at the crossings of the specification's ranges, run by hand and
 # never in CI. Every bench runs even when one misses, and the target fails after.

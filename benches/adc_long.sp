@@ -1,5 +1,5 @@
 arorangesar whole converter, 24 samples of a 3.046875 MHz sine at 95 % of full scale
-* Too long for CI: the record of `make adc-long`, a second input for the deck's settings.
+* Too long for CI: a record of `make records`, a second input for the deck's settings.
 .param fin=3.046875e6
 .param fraction=0.95
 .param phase=1.1

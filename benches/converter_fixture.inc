@@ -7,6 +7,9 @@
 * Stimulus
 .param fclk=120e6
 .param tclk={1/fclk}
+* A deck that sets its own clock_duty does so after including this file, because
+* ngspice keeps the last definition of a parameter.
+.param clock_duty=0.5
 .param vfs={0.45 + 0.45*range_high}
 .param amplitude={fraction*vfs/4}
 .param vcm_in=0.6
@@ -35,7 +38,7 @@ RINP INP_SRC VINP 100
 RINN INN_SRC VINN 100
 
 * Clock and reset with real edges through kit buffers
-VCLKSRC CLK_SRC 0 PULSE(0 {vdd} 2n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+VCLKSRC CLK_SRC 0 PULSE(0 {vdd} 2n 0.2n 0.2n {clock_duty*tclk - 0.2n} {tclk})
 XCLKDRV CLK CLK_SRC VDD 0 sg13g2_buf_4
 VRSTSRC RST_SRC 0 PWL(0 0 5n 0 5.2n {vdd})
 XRSTDRV RST_N RST_SRC VDD 0 sg13g2_buf_2

@@ -145,6 +145,42 @@ def fit_codes(codes, ideal):
     return gain, offset, np.abs(codes - nearest), np.abs(codes - predicted)
 
 
+def judge_codes(codes, ideal):
+    """Gain, offset, error and residual of every code, the clipped samples and the wrapped codes.
+
+    A sample whose ideal position lies beyond the range expects the code of its rail, and only the
+    samples inside the range enter the fit. A wrap is a code at the other end of the range from its
+    ideal code (lowest quarter against highest quarter)."""
+    above = ideal >= CODES
+    below = ideal < 0
+    inside = ~(above | below)
+    if np.count_nonzero(inside) < max(3, len(codes) / 2):
+        raise MeasurementError(f"only {np.count_nonzero(inside)} of {len(codes)} samples lie inside the range, "
+                               f"too few to fit gain and offset")
+    gain, offset, inside_errors, inside_residuals = fit_codes(codes[inside], ideal[inside])
+
+    errors = np.abs(codes - np.where(above, CODES - 1, 0))
+    residuals = errors.copy()
+    errors[inside] = inside_errors
+    residuals[inside] = inside_residuals
+
+    expected = np.clip(np.floor(ideal), 0, CODES - 1)
+    low, high = CODES / 4, CODES - CODES / 4
+    wraps = np.count_nonzero(((expected >= high) & (codes < low)) | ((expected < low) & (codes >= high)))
+    return gain, offset, errors, residuals, int(np.count_nonzero(~inside)), int(wraps)
+
+
+def clock_duty(time, clock, level, window):
+    """Mean high time of the clock over the window, as a percentage of its period."""
+    rising = crossings(time, clock, level, rising=True)
+    falling = crossings(time, clock, level, rising=False)
+    rising = rising[(rising >= window[0]) & (rising < window[1])]
+    if len(rising) < 2:
+        raise MeasurementError("the record holds no whole clock period")
+    highs = [(falling[falling > start][0] - start) / (end - start) for start, end in zip(rising[:-1], rising[1:])]
+    return 100 * float(np.mean(highs))
+
+
 def measure(waves, stimulus, logic_mw):
     length = stimulus["stim_conversions"]
     if length != int(length) or length < 3:
@@ -169,7 +205,7 @@ def measure(waves, stimulus, logic_mw):
     codes = np.array([conversion["code"] for conversion in record], dtype=float)
     differential = 2 * stimulus["stim_amplitude_v"] * np.sin(2 * math.pi * stimulus["stim_fin_hz"] * instants + stimulus["stim_phase_rad"])
     ideal = CODES / 2 + CODES * differential / vfs
-    gain, offset, errors, residuals = fit_codes(codes, ideal)
+    gain, offset, errors, residuals, clipped, wraps = judge_codes(codes, ideal)
 
     # Reference settling at each comparator decision
     time = waves["time"]
@@ -198,6 +234,8 @@ def measure(waves, stimulus, logic_mw):
         "ideal": dict(zip(instants, ideal)),
         "code_error_lsb": float(np.max(errors)),
         "code_residual_lsb": float(np.max(residuals)),
+        "clipped_samples": clipped,
+        "code_wraps": wraps,
         "eoc_missed": sum(not conversion["eoc"] for conversion in record),
         "ref_settle_lsb": worst_settle / lsb,
         "power_mw": analog_mw + logic_mw,
@@ -210,6 +248,7 @@ def measure(waves, stimulus, logic_mw):
         "fit_offset_lsb": gain * CODES / 2 + offset - (CODES / 2 - 0.5),
         "aperture_ns": float(np.mean([conversion["aperture"] for conversion in record])) * 1e9,
         "clock_period_ns": period * 1e9,
+        "clock_duty_pct": clock_duty(time, waves["v(clk)"], stimulus["stim_vdd_v"] / 2, window),
     }
 
 
@@ -218,8 +257,9 @@ def report(result):
     for number, conversion in enumerate(result["conversions"], start=1):
         ideal = result["ideal"][conversion["sample"]]
         lines.append(f"{number:10d}  {conversion['sample'] * 1e9:9.3f}  {int(conversion['eoc']):3d}  {conversion['code']:4d}  {ideal:.2f}")
-    names = ("code_error_lsb", "code_residual_lsb", "eoc_missed", "ref_settle_lsb", "power_mw", "power_analog_mw", "power_vdd_mw", "power_vddh_mw",
-             "power_logic_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb", "aperture_ns", "clock_period_ns")
+    names = ("code_error_lsb", "code_residual_lsb", "clipped_samples", "code_wraps", "eoc_missed", "ref_settle_lsb", "power_mw",
+             "power_analog_mw", "power_vdd_mw", "power_vddh_mw", "power_logic_mw", "fs_fit_v", "vfs_v", "fit_offset_lsb",
+             "aperture_ns", "clock_period_ns", "clock_duty_pct")
     lines += [f"{name} = {result[name]:.6g}" for name in names]
     fs_error = (result["fs_fit_v"] / result["vfs_v"] - 1) * 100
     lines.append(f"fs_fit_error_pct = {fs_error:.6g}")

@@ -16,11 +16,14 @@ SAMPLE_EDGE = 5
 FIN = 1.875e6
 PHASE = 0.913  # every ideal position lies at least 0.25 LSB from a code boundary
 RECORD = 16
+# Beyond full scale: samples 0 and 5 lie 5 and 9 LSB below the range, 8 and 13 lie 5 and 9 LSB above
+OVER_FRACTION = 1.08
+OVER_PHASE = 4.46
 
 
-def ideal_positions(samples, vfs):
-    amplitude = 0.87 * vfs / 4
-    differential = 2 * amplitude * np.sin(2 * math.pi * FIN * np.asarray(samples) + PHASE)
+def ideal_positions(samples, vfs, fraction=0.87, phase=PHASE):
+    amplitude = fraction * vfs / 4
+    differential = 2 * amplitude * np.sin(2 * math.pi * FIN * np.asarray(samples) + phase)
     return 128 + 256 * differential / vfs
 
 
@@ -37,11 +40,12 @@ def _pulses(starts, width, high, grid):
 
 def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eoc=(), inverted=False,
                stop=None, garble=False, drop_stimulus=None, vdd=1.2, vddh=3.3, lsb_first=False,
-               record=RECORD, declared=None):
+               record=RECORD, declared=None, fraction=0.87, phase=PHASE, clock_duty=0.5):
     """Write run.log and adc_waves.txt. code_errors and settle_errors map a conversion number to
     an error in LSB; conversions 0 to record - 1 are the record, the first of them right after
     reset, and one more conversion closes it. lsb_first sends each word on DOUT in reversed bit
-    order. declared is the record length that the log states, record's own by default."""
+    order. declared is the record length that the log states, record's own by default. Beyond
+    full scale (fraction above 1) the ideal converter's codes clip at 0 and 255."""
     conversions = record + 1
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -52,12 +56,12 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
     stop = stop or edges[SAMPLE_EDGE + 12 * (conversions - 1) + 18]
     grid = np.arange(0, stop, STEP)
 
-    clock = _pulses(edges, PERIOD / 2, vdd, grid)
+    clock = _pulses(edges, clock_duty * PERIOD, vdd, grid)
     fire = _pulses(edges + FIRE_DELAY, PERIOD / 2, vdd, grid)
 
     sample_edges = edges[SAMPLE_EDGE::12][:conversions]
     samples = sample_edges + APERTURE
-    positions = ideal_positions(samples, vfs)
+    positions = ideal_positions(samples, vfs, fraction, phase)
     codes = np.clip(np.floor(positions), 0, 255).astype(int)
     if inverted:
         codes = 255 - codes
@@ -98,7 +102,7 @@ def write_case(folder, vfs=0.9, code_errors=None, settle_errors=None, missing_eo
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
     (folder / "adc_waves.txt").write_text("\n".join(lines) + "\n")
 
-    stimulus = {"stim_fin_hz": FIN, "stim_amplitude_v": 0.87 * vfs / 4, "stim_phase_rad": PHASE,
+    stimulus = {"stim_fin_hz": FIN, "stim_amplitude_v": fraction * vfs / 4, "stim_phase_rad": phase,
                 "stim_vfs_v": vfs, "stim_vdd_v": vdd, "stim_vddh_v": vddh,
                 "stim_conversions": record if declared is None else declared}
     log = [f"{name} = {value:.6e}" for name, value in stimulus.items() if name != drop_stimulus]

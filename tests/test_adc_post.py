@@ -7,11 +7,16 @@ import sys
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 import synthetic_adc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "adc_post"
 POST = ROOT / "scripts" / "adc_post.py"
+sys.path.insert(0, str(POST.parent))
+
+import adc_post  # noqa: E402
 
 
 def run_post(name, logic_report="logic_power_mw = 0.15\n", **case):
@@ -42,6 +47,15 @@ class KnownRecords(unittest.TestCase):
         self.assertAlmostEqual(figures["vfs_v"], 0.9, delta=1e-6)
         self.assertAlmostEqual(figures["fs_fit_v"], 0.9, delta=0.02)
         self.assertAlmostEqual(figures["clock_period_ns"], 8.333, delta=0.01)
+        self.assertAlmostEqual(figures["clock_duty_pct"], 50, delta=0.1)
+        self.assertEqual(figures["clipped_samples"], 0)
+        self.assertEqual(figures["code_wraps"], 0)
+
+    def test_short_clock_high(self):
+        code, figures, error = run_post("duty_45", clock_duty=0.45)
+        self.assertEqual(code, 0, error)
+        self.assertAlmostEqual(figures["clock_duty_pct"], 45, delta=0.1)
+        self.assertEqual(figures["code_error_lsb"], 0)
 
     def test_logic_power_from_report(self):
         code, figures, error = run_post("logic_power", logic_report="# typical, 120 MHz\nlogic_power_mw = 0.412\n")
@@ -101,6 +115,61 @@ class KnownRecords(unittest.TestCase):
         self.assertEqual(figures["eoc_missed"], 0)
 
 
+def run_over_range(name, **case):
+    return run_post(name, fraction=synthetic_adc.OVER_FRACTION, phase=synthetic_adc.OVER_PHASE, **case)
+
+
+class OverRange(unittest.TestCase):
+
+    def test_clipped_record(self):
+        code, figures, error = run_over_range("over_clean")
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["clipped_samples"], 4)
+        self.assertEqual(figures["code_wraps"], 0)
+        self.assertEqual(figures["code_error_lsb"], 0)
+        self.assertAlmostEqual(figures["fs_fit_v"], 0.9, delta=0.02)
+
+    def test_clipped_sample_off_rail_early(self):
+        code, figures, error = run_over_range("over_off_rail_early", code_errors={0: 3, 13: -1})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+        self.assertEqual(figures["code_wraps"], 0)
+
+    def test_clipped_sample_off_rail_late(self):
+        code, figures, error = run_over_range("over_off_rail_late", code_errors={0: 1, 13: -3})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+
+    def test_worst_inside_before_clipped(self):
+        code, figures, error = run_over_range("over_inside_first", code_errors={1: 3, 8: -1})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+
+    def test_worst_clipped_before_inside(self):
+        code, figures, error = run_over_range("over_clipped_first", code_errors={5: 3, 14: -1})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_error_lsb"], 3)
+
+    # A wrap is judged by the records' rows (code error and wraps), so the script still prints its figures.
+    def test_top_wrap_fails(self):
+        code, figures, error = run_over_range("over_wrap_top", code_errors={13: -255})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_wraps"], 1)
+        self.assertEqual(figures["code_error_lsb"], 255)
+
+    def test_bottom_wrap_fails(self):
+        code, figures, error = run_over_range("over_wrap_bottom", code_errors={0: 255})
+        self.assertEqual(code, 0, error)
+        self.assertEqual(figures["code_wraps"], 1)
+        self.assertEqual(figures["code_error_lsb"], 255)
+
+    def test_mostly_clipped_fails(self):
+        code, figures, error = run_post("over_mostly", fraction=3, phase=synthetic_adc.OVER_PHASE)
+        self.assertNotEqual(code, 0)
+        self.assertIn("inside the range", error)
+        self.assertNotIn("code_error_lsb", figures)
+
+
 class BadRecords(unittest.TestCase):
 
     def test_record_shorter_than_declared_fails(self):
@@ -157,6 +226,13 @@ class BadRecords(unittest.TestCase):
         code, _, error = run_post("truncated", stop=1.2e-6)
         self.assertNotEqual(code, 0)
         self.assertIn("sampling instants", error)
+
+    def test_clock_stuck_high_fails(self):
+        time = np.linspace(0, 100e-9, 10001)
+        clock = np.where((time % 10e-9 < 5e-9) | (time > 42e-9), 1.2, 0.0)
+        with self.assertRaisesRegex(adc_post.MeasurementError, "no whole clock period"):
+            adc_post.clock_duty(time, clock, 0.6, (41e-9, 100e-9))
+        self.assertAlmostEqual(adc_post.clock_duty(time, clock, 0.6, (0, 100e-9)), 50, delta=0.1)
 
     def test_missing_file_fails(self):
         folder = CASES / "no_waves"

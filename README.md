@@ -222,7 +222,7 @@ Other targets, none of them in CI:
 | `make layout` | draws the array into build/layout/sar_capdac.gds (never committed) |
 | `make flow` | the SAR logic through the stock OpenROAD flow at 120 MHz (scripts/flow.sh), with its reports, logic_delays.inc and logic_power.txt under build/flow (also part of `make all`) |
 | `make rules` | the own LU.b and wide-metal rules on the drawn array (also part of `make test`) |
-| `make adc-long` | a 24-sample record of a 3.046875 MHz sine at 95 % of full scale, ss_cold and ff_hot, low range, extracted array (benches/README.md) |
+| `make records` | five records of the whole converter (the 24-sample record at 95 % of full scale, a small input, one near Nyquist, one at 108 % of full scale and one with a 45 % clock duty) at ss_cold and ff_hot, both ranges, extracted array; RECORDS_JOBS (8) and RECORDS_OUT (build/records) set the cores and the folder (benches/README.md) |
 | `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (doc/corners.md) |
 
 ## Layout of the project

@@ -7,7 +7,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | Bench | Configuration | Kind | Circuit | Main figures |
 |---|---|---|---|---|
 | adc | arorangesar, crossings | deck benches/adc.sp (through benches/converter_fixture.inc), post script scripts/adc_post.py | whole converter, extracted array, SAR logic in d_cosim; 16 samples of 1.875 MHz at 87 % FS | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns |
-| adc_long | records (`make adc-long`) | deck benches/adc_long.sp, the same fixture and post script | the same converter; 24 samples of 3.046875 MHz at 95 % FS | the same figures |
+| adc_long, small, nyquist, overrange, duty45 | records (`make records`) | decks benches/adc_long.sp, adc_small.sp, adc_nyquist.sp, adc_overrange.sp, adc_duty45.sp, the same fixture and post script | the same converter; five inputs, one of them at 108 % FS and one with a 45 % clock duty (Records below) | the same figures, with clipped_samples, code_wraps and clock_duty_pct |
 | sampler | arorangesar, crossings | deck | sar_sampling_network (level shifters, switches, sampler), extracted array, loaded by sar_comparator | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
 | comparator_noise | arorangesar, crossings | deck | sar_comparator, .noise at the integration-phase bias | noise_uv_rms (an estimate from .noise) |
 | comparator_offset | arorangesar, crossings | deck, 20 fixed-seed mismatch samples | sar_comparator clocked through the kit buffer and sar_delay, held input found by bisection | offset_mv (sigma over the samples), resolution_mv |
@@ -23,7 +23,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | weights | sar_capdac, crossings | deck benches/weights.sp (.ac), post script scripts/weights_post.py, 20 fixed-seed samples | extracted sar_capdac alone, capacitance only | dnl_lsb, cpar_p_ff, cpar_n_ff, cpar_diff_pct, per-bit weights |
 
 The configurations are signoff/arorangesar.toml and signoff/sar_capdac.toml (both run whole in CI),
-benches/records.toml (`make adc-long`) and benches/crossings.toml (`make crossings`, doc/corners.md). The
+benches/records.toml (`make records`) and benches/crossings.toml (`make crossings`, doc/corners.md). The
 last two are never run in CI.
 
 ## CI budget
@@ -177,15 +177,74 @@ fixture) at its corner, decodes it with scripts/adc_post.py, and runs the model 
 sine, clock and reset. It prints both codes of every sample and the largest difference. The sampling
 instants of model and transistors agreed within 4 ps at tt in the first run.
 
-## Long records
+## Records
 
-`make adc-long` runs benches/adc_long.sp from benches/records.toml: 24 conversions of a 3.046875 MHz sine at
-95 % of full scale, phase 1.1 rad, at ss_cold and ff_hot in the low range, on the extracted array, with the
-adc bench's own deck settings (the shared fixture) and the adc bench's rows under the names long_code_error,
-long_eoc_missed and long_ref_settle. It is too long for CI. The record starts with the first conversion after
-reset, as in the adc bench, and the run stops at 2.50 us. `make adc-long` on 2026-12-25 with this landing's
-deck (gear at reltol = 1e-3, trtol 2, both corners side by side, nothing else running) ran both records to
-their end:
+`make records` runs five records of the whole converter from benches/records.toml, each at ss_cold and ff_hot
+in both ranges, 20 runs in all. They are too long for CI. Every record goes through the adc bench's fixture
+(benches/converter_fixture.inc), its integration settings (benches/converter_options.inc) and its post
+script, on the extracted array, and starts with the first conversion after reset as the adc bench does.
+
+| Bench | Deck | Input | Conversions, stop | What it adds to the adc bench |
+|---|---|---|---|---|
+| adc_long | adc_long.sp | 3.046875 MHz, 95 % FS, 1.1 rad | 24, 2.50 us | a longer record near full scale |
+| small | adc_small.sp | 546.875 kHz, 35 % FS, 2.2 rad | 16, 1.70 us | codes 83 to 170 only, close to mid-scale |
+| nyquist | adc_nyquist.sp | 4.765625 MHz, 90 % FS, 0.6 rad | 16, 1.70 us | input steps of up to 230 LSB from one sample to the next |
+| overrange | adc_overrange.sp | 1.640625 MHz, 108 % FS, 4.5 rad | 16, 1.70 us | 6 samples 5 to 10 LSB beyond the range, 3 at each rail |
+| duty45 | adc_duty45.sp | 2.265625 MHz, 92 % FS, 4.0 rad | 16, 1.70 us | a 45 % clock duty, the shortest high time that the datasheet allows |
+
+Every frequency is an odd multiple of fs/128 (7, 21, 29, 39 and 61), so no two samples of a record fall at
+the same phase of the sine. Each record has the adc bench's rows at both ranges: code error at most 2 LSB,
+no missed EOC and ref_settle at most 0.5 LSB, named after the record (long_code_error, small_eoc_missed,
+and so on). The overrange record adds overrange_wraps, which holds the number of wrapped codes at 0.
+
+For a record beyond full scale, scripts/adc_post.py clips the ideal code at 0 and 255. Only the samples whose
+ideal code lies inside the range enter the gain and offset fit, and a sample beyond the range is judged
+against the code of its rail, so a clipped code that misses its rail adds to the code error. The script prints
+clipped_samples and code_wraps, the number of codes that lie in the lowest quarter of the range while their
+ideal code lies in the highest quarter, or the other way round. A wrapped code also gives a code error of
+about 255 LSB. When no sample is clipped, every sample enters the fit as in the adc bench. The script also
+prints clock_duty_pct, the mean high time of CLK over the record, which shows whether the duty45 record ran
+at 45 %.
+
+The clock duty is the fixture's parameter clock_duty (0.5 unless a deck sets it), which sets the high time of
+the clock source ahead of the kit buffer. adc_duty45.sp sets it after including the fixture, because ngspice
+keeps the last definition of a parameter.
+
+signoff launches all 20 runs even when one misses, and the target fails after. RECORDS_JOBS sets the cores
+(8 by default) and RECORDS_OUT the folder (build/records):
+
+    make records RECORDS_JOBS=4 RECORDS_OUT=build/records_4
+
+The table below is filled from the first `make records`, which has not been run yet. Pairs are high range /
+low range.
+
+| Record | Corner | code_error | eoc_missed | ref_settle | clipped / wraps | clock_duty_pct | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| adc_long | ss_cold |  |  |  |  |  |  |
+| adc_long | ff_hot |  |  |  |  |  |  |
+| small | ss_cold |  |  |  |  |  |  |
+| small | ff_hot |  |  |  |  |  |  |
+| nyquist | ss_cold |  |  |  |  |  |  |
+| nyquist | ff_hot |  |  |  |  |  |  |
+| overrange | ss_cold |  |  |  |  |  |  |
+| overrange | ff_hot |  |  |  |  |  |  |
+| duty45 | ss_cold |  |  |  |  |  |  |
+| duty45 | ff_hot |  |  |  |  |  |  |
+
+One development run of the overrange record has been made, at ff_hot, high range (`signoff sim
+benches/records.toml overrange --corner ff_hot --at range_high=1 --out build/dev/overrange`, 2026-12-25,
+schematic blocks with the extracted array, one thread beside about four other runs). It ran to its end and
+met every row: code error 1 LSB, no missed EOC, ref_settle 0.279 LSB and no wrapped code. All 6 clipped
+samples gave the code of their rail (0 for ideal positions of -5.96, -8.66 and -10.04, 255 for 263.47,
+265.52 and 266.24). The fit over the other 10 samples gave a full scale of 0.89765 V against a VFS of
+0.89787 V and an offset of -0.03 LSB. Power was 4.163 mW, the aperture delay 0.967 ns and clock_duty_pct
+49.81. The run took 24.0 CPU-minutes (user and sys, 23 min 57 s of wall time).
+
+### Earlier runs of the 24-sample record
+
+Until these records were added, the target was `make adc-long`, which ran adc_long alone at ss_cold and ff_hot
+in the low range. On 2026-12-25, with the deck of that landing (gear at reltol = 1e-3, trtol 2, both corners
+side by side, nothing else running), it ran both records to their end:
 
 | Corner | code_error | eoc_missed | ref_settle | power | aperture | CPU |
 |---|---|---|---|---|---|---|

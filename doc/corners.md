@@ -164,8 +164,8 @@ units are 16 % smaller while the wiring stays, so the worst DNL rises from 0.134
 
 Every bench of the sign-off configuration that exists ran at the four crossings. The comparator offset and
 VFS trim rows were judged on 5 fixed-seed samples at each crossing, against 20 in sign-off. Each adc run is
-one record of 16 conversions, as in sign-off; the 24-sample record of `make adc-long` runs at ss_cold and
-ff_hot only (benches/README.md). The model, logic and flow rows have no bench yet and have no crossing runs. The stress bench came later and was not run at the crossings.
+one record of 16 conversions, as in sign-off; the records of `make records` run at ss_cold and ff_hot
+only (benches/README.md). The model, logic and flow rows have no bench yet and have no crossing runs. The stress bench came later and was not run at the crossings.
 
 ## With the routed logic delays
 

@@ -7,7 +7,8 @@ with the case that breaks it. The plan was then changed, and no limit of the
 specification was eased. A second reading of the plan added two more cases
 (9 and 10 below). The review of the first landing added cases 11 to 13, and
 one reader's look at the shared switch decode added cases 14 to 17. Case 18
-came from the CI run's CPU budget. The table keeps every finding, what was done about it,
+came from the CI run's CPU budget, and case 19 from a second look at the
+comparator clock. The table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
 Severity is critical where the converter would not work, major where a limit
@@ -239,3 +240,17 @@ would be exceeded without a failing row.
        agreement; tests/test_adc_bench.py (parameters from a synthetic
        record, a missing signal or edge, a missing model record).
 
+   * - 19
+     - CLKC falls 1.9 to 2.3 ns after CLK falls but rises 3.36 to 3.98 ns
+       after it rises, because the delay line's gate-capacitor loads sit in
+       depletion on the rising ramps. With a 45 % clock, the shortest that
+       the macro takes, CLKC is high for only 2.06 ns at ss_cold, and
+       decision_time was judged against a fixed 2.3 ns instead of that
+       window.
+     - minor
+     - The delay bench runs at 45 % duty and prints the falling delay,
+       CLKC's high time and the time left between the latch's decision and
+       the fall of CLKC. The own row decision_window holds that time to at
+       least 0.5 ns, the extra regeneration of an input about 700 times
+       smaller than the bench's 0.88 mV (75 ps per factor of e at ss_cold).
+     - ``delay`` bench at every corner, row decision_window.

@@ -1,5 +1,6 @@
 arorangesar sampling network, track error at the steepest slope of the 87 % FS record
 .include $ROOT/spice/sar_sampling_network.spice
+.include $ROOT/benches/logic_timing.inc
 
 * Timing follows the conversion: each cycle tracks for four clocks, samples at the
 * fifth CLK edge and holds for one clock. The first two cycles sample a still input
@@ -46,34 +47,18 @@ VINNS INNS 0 dc 0.6 pwl(0 {0.6 + 0.6*amplitude} {tcycle} {0.6 + 0.6*amplitude}
 RINP INPS VINP 100
 RINN INNS VINN 100
 
-* Logic levels with 100 ps edges into kit buffers, as from the SAR logic. HI6 pulses
-* in every hold to move the MSB pair through VREFP and VREFN and back before the
-* held value is read. The dc values set the track state for the switch resistance runs.
-VTRK TRKA 0 dc {vdd} pulse({vdd} 0 {4*tclk} 100p 100p {tclk - 100p} {tcycle})
-VTRKT TRKTA 0 dc {vdd} pulse({vdd} 0 {4*tclk} 100p 100p {tclk - 100p} {tcycle})
-VHI6 HI6A 0 dc 0 pulse(0 {vdd} {4*tclk + 1.5n} 100p 100p 3n {tcycle})
-VHI HIA 0 dc 0
-VLO LOA 0 dc 0
-
-XBTRK TRK TRKA VDD 0 sg13g2_buf_2
-XBTRKT TRKT TRKTA VDD 0 sg13g2_buf_2
-XBHI6 HI6 HI6A VDD 0 sg13g2_buf_2
-XBHI5 HI5 HIA VDD 0 sg13g2_buf_2
-XBHI4 HI4 HIA VDD 0 sg13g2_buf_2
-XBHI3 HI3 HIA VDD 0 sg13g2_buf_2
-XBHI2 HI2 HIA VDD 0 sg13g2_buf_2
-XBHI1 HI1 HIA VDD 0 sg13g2_buf_2
-XBHI0 HI0 HIA VDD 0 sg13g2_buf_2
-XBLO6 LO6 LOA VDD 0 sg13g2_buf_2
-XBLO5 LO5 LOA VDD 0 sg13g2_buf_2
-XBLO4 LO4 LOA VDD 0 sg13g2_buf_2
-XBLO3 LO3 LOA VDD 0 sg13g2_buf_2
-XBLO2 LO2 LOA VDD 0 sg13g2_buf_2
-XBLO1 LO1 LOA VDD 0 sg13g2_buf_2
-XBLO0 LO0 LOA VDD 0 sg13g2_buf_2
+* Logic levels straight into the level shifters, with the routed SAR logic's own
+* output ramps at its corner, as in the converter. HI6 pulses in every hold to move the
+* MSB pair through VREFP and VREFN and back before the held value is read. The dc
+* values set the track state for the switch resistance runs.
+VTRK TRK 0 dc {vdd} pulse({vdd} 0 {4*tclk} {logic_trk_ramp} {logic_trk_ramp} {tclk - logic_trk_ramp} {tcycle})
+VTRKT TRKT 0 dc {vdd} pulse({vdd} 0 {4*tclk} {logic_trktop_ramp} {logic_trktop_ramp} {tclk - logic_trktop_ramp} {tcycle})
+VHI6 HI6 0 dc 0 pulse(0 {vdd} {4*tclk + 1.5n} {logic_hi_ramp} {logic_hi_ramp} 3n {tcycle})
+VHI HI 0 dc 0
+VLO LO 0 dc 0
 
 * sampling network of the macro
-XNET VINP VINN TRK TRKT HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO6 LO5 LO4 LO3 LO2 LO1 LO0
+XNET VINP VINN TRK TRKT HI6 HI HI HI HI HI HI LO LO LO LO LO LO LO
 + VREFP VCM VREFN TOPP TOPN VDD VDDH 0 sar_sampling_network
 
 * comparator on the top plates

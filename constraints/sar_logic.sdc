@@ -13,10 +13,22 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Edges and loads at the macro's boundary. Every output sees a level shifter's
-# input or the SoC's register and a short wire, about 20 fF.
+# Edges at the macro's boundary
 set_input_transition 0.15 [all_inputs]
-set_load 0.020 [all_outputs]
+
+# Output loads
+# Each DAC control drives one sar_lvlshift input: its inverter (4u and 2u) and its
+# pull-down (wdown), all at L = 0.13u. We take the gate area times 17.5 fF/um2, the
+# Cox of the kit's thinner gate oxide (1.97 nm, PMOS), for every device. HI and LO
+# (wdown 18u) give 24u x 0.13u = 3.12 um2, 55 fF, and TRK and TRK_TOP (wdown 12u)
+# give 2.34 um2, 41 fF. The input charge of one shifter in ngspice, overlaps
+# included, is 40 to 45 fF and 29 to 34 fF over the corners, so these are upper
+# bounds. The route from the block's edge to the shifters beside the array is taken
+# as 150 um at 0.17 fF/um (the platform's signal wire), 25 fF. EOC and DOUT see the
+# SoC's register and its wire, 50 fF as in the converter benches.
+set_load 0.080 [get_ports {hi[*] lo[*]}]
+set_load 0.066 [get_ports {trk trk_top}]
+set_load 0.050 [get_ports {eoc dout}]
 
 # cmp comes from the comparator's SR latch, which fires on CLKC, the clock
 # delayed by sar_delay. Latest: t_d plus the decision time at the slow corner,

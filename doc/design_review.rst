@@ -6,7 +6,8 @@ reviewers worked concrete cases through it by hand and reported each fault
 with the case that breaks it. The plan was then changed, and no limit of the
 specification was eased. A second reading of the plan added two more cases
 (9 and 10 below). The review of the first landing added cases 11 to 13, and
-one reader's look at the shared switch decode added cases 14 to 17. The table keeps every finding, what was done about it,
+one reader's look at the shared switch decode added cases 14 to 17. Case 18 concerns the loads of the routed
+logic. The table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
 Severity is critical where the converter would not work, major where a limit
@@ -220,4 +221,18 @@ would be exceeded without a failing row.
      - They carry only the route estimates from the array's edge now, as
        the sampling network does.
      - ``loops`` and ``startup`` benches at every corner.
-
+   * - 18
+     - The logic's constraints loaded every output with 20 fF, while each HI
+       and LO output drives 55 fF of level-shifter input and TRK and TRK_TOP
+       41 fF, each with its route. The deck put a kit buffer behind every
+       output bridge that the routed block does not have, so neither the
+       flow's slack nor the deck's delays described the product.
+     - major
+     - The constraints load HI and LO with 80 fF, TRK and TRK_TOP with
+       66 fF and EOC and DOUT with 50 fF. The flow's own repair now drives
+       the DAC controls through buf_4 and buf_8 cells inside the block. The
+       deck's buffers are gone, and each bridge ramps with the routed
+       output transition of its corner behind the routed delay
+       (benches/README.md).
+     - Row flow_setup_slack and the 0.8 ns clock to output at the slow
+       Liberty; the routed delays and ramps in the ``adc`` deck.

@@ -54,8 +54,10 @@ export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $PWD/scripts/flow_post_cts.tcl
 
-# The registers drive the outputs themselves: a port buffer adds 0.13 ns at
-# the slow corner, more than the 0.8 ns budget leaves
+# No port buffers of the flow's own. Timing-driven placement's repair already
+# drives every HI, LO and TRK port through a buf_4 or buf_8 for its load in the
+# SDC, and a port buffer after the register cost 0.13 ns at the slow corner when
+# the outputs were loaded with 20 fF.
 export DONT_BUFFER_PORTS = 1
 
 export MAKE_TRACKS = $PWD/$run/make_tracks.tcl

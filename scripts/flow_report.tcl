@@ -19,6 +19,38 @@ proc clock_to_output {port} {
     return $latest
 }
 
+# Output transition at a port, the longer of rise and fall, in ns
+proc transition {port} {
+    set longest ""
+    foreach edge {rise fall} {
+        set slew [get_property [get_ports $port] slew_max_$edge]
+        if {![string is double -strict $slew] || $slew <= 0} { error "no $edge transition at $port ($slew)" }
+        if {$longest eq "" || $slew > $longest} { set longest $slew }
+    }
+    return [format %.4f $longest]
+}
+
+# The Liberty's slew thresholds, which turn a transition into a linear ramp
+proc slew_thresholds {liberty} {
+    set file [open $liberty]
+    set text [read $file]
+    close $file
+    set found {}
+    foreach key {slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                 slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        if {![regexp "\\m$key\\s*:\\s*(\[0-9.\]+)" $text -> value]} { error "$liberty gives no $key" }
+        dict set found $key $value
+    }
+    foreach bound {lower upper} {
+        if {[dict get $found slew_${bound}_threshold_pct_rise] != [dict get $found slew_${bound}_threshold_pct_fall]} {
+            error "$liberty has different $bound slew thresholds for rise and fall"
+        }
+    }
+    # A derated Liberty slew would need the derate in the ramp as well
+    if {[dict get $found slew_derate_from_library] != 1} { error "$liberty derates its slews" }
+    return [list [dict get $found slew_lower_threshold_pct_rise] [dict get $found slew_upper_threshold_pct_rise]]
+}
+
 proc commented {text} {
     set lines {}
     foreach line [split [string trimright $text] "\n"] { lappend lines "# $line" }
@@ -31,6 +63,7 @@ proc run {} {
     foreach side {hi lo} {
         for {set bit 0} {$bit < 7} {incr bit} { lappend dac_controls "$side\[$bit\]" }
     }
+    set outputs [concat $dac_controls eoc dout]
     set corner [setting FLOW_CORNER]
     set liberty [setting FLOW_LIBERTY]
     set spef [setting FLOW_SPEF]
@@ -74,8 +107,15 @@ proc run {} {
     # the derate comes off; the slack above holds them to 0.8 ns with it.
     unset_timing_derate
     lappend out "# Clock port to output port, later of rise and fall, propagated clock, no derate:"
-    foreach port $dac_controls {
+    foreach port $outputs {
         lappend out "clock_to_output_ns $port = [ns [clock_to_output $port]]"
+    }
+    lappend out "# Output transition at the port's load, longer of rise and fall, between the Liberty's slew thresholds:"
+    lassign [slew_thresholds $liberty] lower upper
+    lappend out "slew_lower_pct = $lower"
+    lappend out "slew_upper_pct = $upper"
+    foreach port $outputs {
+        lappend out "transition_ns $port = [transition $port]"
     }
 
     if {[info exists ::env(FLOW_POWER)] && $::env(FLOW_POWER) eq "1"} {

@@ -20,18 +20,19 @@ XCMPBUFP CMP OUTP VDD VSS sg13g2_buf_1
 XCMPBUFN CMPN OUTN VDD VSS sg13g2_buf_1
 
 * SAR logic in d_cosim
-* Each output to the level shifters carries the routed clock-to-output delay of
-* its group from the flow (benches/logic_timing.inc), less the 50 ps to the middle
-* of the output bridge's ramp. The input bridge and the cosim output carry 1 ps,
-* set here because XSPICE defaults to 1 ns. The kit buffers behind the bridges
-* give the drive, and their own delay adds to the routed one.
+* Each output leaves through a dac_bridge whose ramp is the routed block's own output
+* transition at its load, and a d_buffer before it gives the routed clock-to-output
+* delay less the half ramp to the bridge's midpoint (benches/logic_timing.inc). The
+* bridges drive the level shifters and the macro's ports directly, because the
+* product has no cell between the routed block and them. The input bridge and the
+* cosim output carry 1 ps, set here because XSPICE defaults to 1 ns.
 * Hazard: this deck stopped one crossing run (fast_hot_low_supply, high range)
 * with "timestep too small" 0.4 ns after a comparator decision, and with 0.1 ns
 * in the input bridge and the cosim it stopped the tt run of the low range the
-* same way. The cause is not found yet (signoff/pending, logic_bridge_timestep).
+* same way. The cause is not found yet (signoff/pending, converter_timestep_stop).
 ATOLOGIC [CLKB RST_N CMP] [CLK_D RST_N_D CMP_D] to_logic
 AFROMLOGIC [CLK_D RST_N_D CMP_D] [TRK_Q TRKT_Q HI6_Q HI5_Q HI4_Q HI3_Q HI2_Q HI1_Q HI0_Q
-+ LO6_Q LO5_Q LO4_Q LO3_Q LO2_Q LO1_Q LO0_Q EOC_D DOUT_D] null sar_logic
++ LO6_Q LO5_Q LO4_Q LO3_Q LO2_Q LO1_Q LO0_Q EOC_Q DOUT_Q] null sar_logic
 ADTRK TRK_Q TRK_D routed_trk
 ADTRKT TRKT_Q TRKT_D routed_trktop
 ADHI6 HI6_Q HI6_D routed_hi
@@ -48,38 +49,34 @@ ADLO3 LO3_Q LO3_D routed_lo
 ADLO2 LO2_Q LO2_D routed_lo
 ADLO1 LO1_Q LO1_D routed_lo
 ADLO0 LO0_Q LO0_D routed_lo
-ATOANALOG [TRK_D TRKT_D HI6_D HI5_D HI4_D HI3_D HI2_D HI1_D HI0_D
-+ LO6_D LO5_D LO4_D LO3_D LO2_D LO1_D LO0_D EOC_D DOUT_D]
-+ [TRK_A TRKT_A HI6_A HI5_A HI4_A HI3_A HI2_A HI1_A HI0_A
-+ LO6_A LO5_A LO4_A LO3_A LO2_A LO1_A LO0_A EOC_A DOUT_A] to_analog
+ADEOC EOC_Q EOC_D routed_eoc
+ADDOUT DOUT_Q DOUT_D routed_dout
+ATOTRK [TRK_D] [TRK] to_trk
+ATOTRKT [TRKT_D] [TRKT] to_trktop
+ATOHI [HI6_D HI5_D HI4_D HI3_D HI2_D HI1_D HI0_D] [HI6 HI5 HI4 HI3 HI2 HI1 HI0] to_hi
+ATOLO [LO6_D LO5_D LO4_D LO3_D LO2_D LO1_D LO0_D] [LO6 LO5 LO4 LO3 LO2 LO1 LO0] to_lo
+ATOEOC [EOC_D] [EOC] to_eoc
+ATODOUT [DOUT_D] [DOUT] to_dout
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic.so" delay=1p
-.model routed_trk d_buffer(rise_delay={logic_trk_delay - 50p} fall_delay={logic_trk_delay - 50p})
-.model routed_trktop d_buffer(rise_delay={logic_trktop_delay - 50p} fall_delay={logic_trktop_delay - 50p})
-.model routed_hi d_buffer(rise_delay={logic_hi_delay - 50p} fall_delay={logic_hi_delay - 50p})
-.model routed_lo d_buffer(rise_delay={logic_lo_delay - 50p} fall_delay={logic_lo_delay - 50p})
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=0.1n t_fall=0.1n)
-
-* Logic output buffers
-XBUFTRK TRK TRK_A VDD VSS sg13g2_buf_2
-XBUFTRKT TRKT TRKT_A VDD VSS sg13g2_buf_2
-XBUFHI6 HI6 HI6_A VDD VSS sg13g2_buf_2
-XBUFHI5 HI5 HI5_A VDD VSS sg13g2_buf_2
-XBUFHI4 HI4 HI4_A VDD VSS sg13g2_buf_2
-XBUFHI3 HI3 HI3_A VDD VSS sg13g2_buf_2
-XBUFHI2 HI2 HI2_A VDD VSS sg13g2_buf_2
-XBUFHI1 HI1 HI1_A VDD VSS sg13g2_buf_2
-XBUFHI0 HI0 HI0_A VDD VSS sg13g2_buf_2
-XBUFLO6 LO6 LO6_A VDD VSS sg13g2_buf_2
-XBUFLO5 LO5 LO5_A VDD VSS sg13g2_buf_2
-XBUFLO4 LO4 LO4_A VDD VSS sg13g2_buf_2
-XBUFLO3 LO3 LO3_A VDD VSS sg13g2_buf_2
-XBUFLO2 LO2 LO2_A VDD VSS sg13g2_buf_2
-XBUFLO1 LO1 LO1_A VDD VSS sg13g2_buf_2
-XBUFLO0 LO0 LO0_A VDD VSS sg13g2_buf_2
-XBUFEOC EOC EOC_A VDD VSS sg13g2_buf_4
-XBUFDOUT DOUT DOUT_A VDD VSS sg13g2_buf_4
+.model routed_trk d_buffer(rise_delay={logic_trk_delay - logic_trk_ramp/2} fall_delay={logic_trk_delay - logic_trk_ramp/2})
+.model routed_trktop d_buffer(rise_delay={logic_trktop_delay - logic_trktop_ramp/2} fall_delay={logic_trktop_delay - logic_trktop_ramp/2})
+.model routed_hi d_buffer(rise_delay={logic_hi_delay - logic_hi_ramp/2} fall_delay={logic_hi_delay - logic_hi_ramp/2})
+.model routed_lo d_buffer(rise_delay={logic_lo_delay - logic_lo_ramp/2} fall_delay={logic_lo_delay - logic_lo_ramp/2})
+.model routed_eoc d_buffer(rise_delay={logic_eoc_delay - logic_eoc_ramp/2} fall_delay={logic_eoc_delay - logic_eoc_ramp/2})
+.model routed_dout d_buffer(rise_delay={logic_dout_delay - logic_dout_ramp/2} fall_delay={logic_dout_delay - logic_dout_ramp/2})
+.model to_trk dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_trk_ramp} t_fall={logic_trk_ramp})
+.model to_trktop dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_trktop_ramp} t_fall={logic_trktop_ramp})
+.model to_hi dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_hi_ramp} t_fall={logic_hi_ramp})
+.model to_lo dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_lo_ramp} t_fall={logic_lo_ramp})
+.model to_eoc dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_eoc_ramp} t_fall={logic_eoc_ramp})
+.model to_dout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise={logic_dout_ramp} t_fall={logic_dout_ramp})
 
 * Sampling network
 XNET VINP VINN TRK TRKT HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO6 LO5 LO4 LO3 LO2 LO1 LO0

@@ -21,7 +21,17 @@ ROUTE = ROOT / "tests" / "cases" / "flow" / "route"
 DELAYS = {"trk": {"slow": 0.7178, "typ": 0.4733, "fast": 0.3286},
           "trktop": {"slow": 0.7177, "typ": 0.4732, "fast": 0.3285},
           "hi": {"slow": 0.7299, "typ": 0.4719, "fast": 0.3222},
-          "lo": {"slow": 0.7067, "typ": 0.4606, "fast": 0.3260}}
+          "lo": {"slow": 0.7067, "typ": 0.4606, "fast": 0.3260},
+          "eoc": {"slow": 0.9512, "typ": 0.6231, "fast": 0.4407},
+          "dout": {"slow": 0.9634, "typ": 0.6302, "fast": 0.4452}}
+# The longest transition of each group over 0.6 (20 to 80 % thresholds), in ns. The
+# longest hi and lo transitions are hi[5] and lo[2], not the bits of the longest delays.
+RAMPS = {"trk": {"slow": 0.21 / 0.6, "typ": 0.147 / 0.6, "fast": 0.105 / 0.6},
+         "trktop": {"slow": 0.2099 / 0.6, "typ": 0.1469 / 0.6, "fast": 0.105 / 0.6},
+         "hi": {"slow": 0.165 / 0.6, "typ": 0.1155 / 0.6, "fast": 0.0825 / 0.6},
+         "lo": {"slow": 0.17 / 0.6, "typ": 0.119 / 0.6, "fast": 0.085 / 0.6},
+         "eoc": {"slow": 0.33 / 0.6, "typ": 0.231 / 0.6, "fast": 0.165 / 0.6},
+         "dout": {"slow": 0.34 / 0.6, "typ": 0.238 / 0.6, "fast": 0.17 / 0.6}}
 PARAM = re.compile(r"^\.param (\w+)=(\S+)n$")
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
@@ -59,7 +69,7 @@ class Reports(unittest.TestCase):
 
 class GoodReports(Reports):
 
-    def test_delays_include(self):
+    def params(self):
         done = self.derive()
         self.assertEqual(done.returncode, 0, done.stderr)
         lines = (self.out / "logic_delays.inc").read_text().splitlines()
@@ -71,11 +81,34 @@ class GoodReports(Reports):
             match = PARAM.match(line)
             self.assertIsNotNone(match, line)
             params[match[1]] = float(match[2])
-        wanted = {f"logic_{group}_{corner}": value for group, corners in DELAYS.items()
+        return params
+
+    def test_delays_include(self):
+        params = self.params()
+        delays = {f"logic_{group}_{corner}": value for group, corners in DELAYS.items()
                   for corner, value in corners.items()}
-        self.assertEqual(sorted(params), sorted(wanted))
-        for name, value in wanted.items():
+        ramps = {f"logic_{group}_ramp_{corner}": value for group, corners in RAMPS.items()
+                 for corner, value in corners.items()}
+        self.assertEqual(sorted(params), sorted({**delays, **ramps}))
+        for name, value in delays.items():
             self.assertAlmostEqual(params[name], value, places=6, msg=name)
+        # four decimals in the include
+        for name, value in ramps.items():
+            self.assertAlmostEqual(params[name], value, delta=6e-5, msg=name)
+
+    def test_ramp_follows_the_longest_bit(self):
+        self.edit("sta_slow.txt", "transition_ns hi[5] = 0.1650", "transition_ns hi[5] = 0.1000")
+        self.edit("sta_slow.txt", "transition_ns hi[0] = 0.1500", "transition_ns hi[0] = 0.1800")
+        params = self.params()
+        self.assertAlmostEqual(params["logic_hi_ramp_slow"], 0.18 / 0.6, delta=6e-5)
+        self.assertAlmostEqual(params["logic_hi_slow"], 0.7299, places=6)
+
+    def test_ramp_of_other_thresholds(self):
+        self.assertAlmostEqual(flow_figures.ramp_ns(0.12, 20, 80), 0.2)
+        self.assertAlmostEqual(flow_figures.ramp_ns(0.12, 10, 90), 0.15)
+        self.edit("sta_typ.txt", "slew_lower_pct = 20", "slew_lower_pct = 10")
+        self.edit("sta_typ.txt", "slew_upper_pct = 80", "slew_upper_pct = 90")
+        self.assertAlmostEqual(self.params()["logic_trk_ramp_typ"], 0.147 / 0.8, delta=6e-5)
 
     def test_power(self):
         done = self.derive()
@@ -143,6 +176,27 @@ class BadReports(Reports):
     def test_missing_bit(self):
         self.edit("sta_slow.txt", "clock_to_output_ns lo[4] = 0.6967\n", "")
         self.check_both("lacks clock_to_output_ns lo[4]")
+
+    def test_missing_transition(self):
+        self.edit("sta_fast.txt", "transition_ns hi[5] = 0.0825\n", "")
+        self.check_both("lacks transition_ns hi[5]")
+
+    def test_missing_soc_output(self):
+        self.edit("sta_typ.txt", "clock_to_output_ns dout = 0.6302\n", "")
+        self.check_both("lacks clock_to_output_ns dout")
+
+    def test_missing_thresholds(self):
+        self.edit("sta_slow.txt", "slew_upper_pct = 80\n", "")
+        self.check_both("lacks slew_upper_pct")
+
+    def test_swapped_thresholds(self):
+        self.edit("sta_slow.txt", "slew_lower_pct = 20", "slew_lower_pct = 80")
+        self.edit("sta_slow.txt", "slew_upper_pct = 80", "slew_upper_pct = 20")
+        self.check_both("are no pair")
+
+    def test_zero_transition(self):
+        self.edit("sta_typ.txt", "transition_ns lo[3] = 0.1001", "transition_ns lo[3] = 0")
+        self.check_both("the transition at lo[3] is not positive")
 
     def test_twice(self):
         self.edit("sta_typ.txt", "power_total_mw = 0.34082", "power_total_mw = 0.34082\npower_total_mw = 0.1")

@@ -7,7 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TIMING = ROOT / "benches" / "logic_timing.inc"
-GROUPS = ("trk", "trktop", "hi", "lo")
+GROUPS = ("trk", "trktop", "hi", "lo", "eoc", "dout")
+# Each group's ramp sits this far above its delay in the test files, so that a ramp
+# read in place of a delay, or the other way round, shows
+RAMP_OFFSET = 0.05e-9
 
 
 def run_deck(root, vdd):
@@ -15,9 +18,11 @@ def run_deck(root, vdd):
     text = TIMING.read_text().replace("$ROOT", str(root))
     (root / "logic_timing.inc").write_text(text)
     lines = ["logic timing choice", f".param vdd={vdd}", f".include {root / 'logic_timing.inc'}"]
-    lines += [f".csparam chosen_{group} = {{logic_{group}_delay}}" for group in GROUPS]
+    for kind in ("delay", "ramp"):
+        lines += [f".csparam chosen_{group}_{kind} = {{logic_{group}_{kind}}}" for group in GROUPS]
     lines += ["V1 a 0 1", "R1 a 0 1k", ".control", "op"]
-    lines += [f"echo \"chosen_{group} = $&chosen_{group}\"" for group in GROUPS]
+    for kind in ("delay", "ramp"):
+        lines += [f"echo \"chosen_{group}_{kind} = $&chosen_{group}_{kind}\"" for group in GROUPS]
     lines += [".endc", ".end"]
     deck = root / "choice.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -30,15 +35,20 @@ def run_deck(root, vdd):
     return done.returncode, chosen
 
 
-def write_delays(root, slow, typ, fast):
+def write_delays(root, slow, typ, fast, ramps=None):
+    """Delays of each corner, and ramps RAMP_OFFSET above them unless given as (slow, typ, fast)."""
     folder = root / "build" / "flow"
     folder.mkdir(parents=True)
+    if ramps is None:
+        ramps = (slow + RAMP_OFFSET, typ + RAMP_OFFSET, fast + RAMP_OFFSET)
     lines = ["* test delays"]
     for index, group in enumerate(GROUPS):
         # each group its own values, so that a swapped group shows
         step = index * 1e-12
         lines += [f".param logic_{group}_slow={slow + step}", f".param logic_{group}_typ={typ + step}",
                   f".param logic_{group}_fast={fast + step}"]
+        lines += [f".param logic_{group}_ramp_{corner}={value + step}"
+                  for corner, value in zip(("slow", "typ", "fast"), ramps)]
     (folder / "logic_delays.inc").write_text("\n".join(lines) + "\n")
 
 
@@ -51,10 +61,13 @@ class RoutedDelays(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def assert_chosen(self, chosen, value):
-        self.assertEqual(sorted(chosen), sorted(GROUPS))
+    def assert_chosen(self, chosen, value, ramp=None):
+        if ramp is None:
+            ramp = value + RAMP_OFFSET
+        self.assertEqual(sorted(chosen), sorted(f"{group}_{kind}" for group in GROUPS for kind in ("delay", "ramp")))
         for index, group in enumerate(GROUPS):
-            self.assertAlmostEqual(chosen[group], value + index * 1e-12, delta=1e-15)
+            self.assertAlmostEqual(chosen[f"{group}_delay"], value + index * 1e-12, delta=1e-15)
+            self.assertAlmostEqual(chosen[f"{group}_ramp"], ramp + index * 1e-12, delta=1e-15)
 
     def test_each_supply_takes_its_liberty(self):
         write_delays(self.root, slow=0.7e-9, typ=0.47e-9, fast=0.33e-9)
@@ -68,6 +81,27 @@ class RoutedDelays(unittest.TestCase):
         code, chosen = run_deck(self.root, 1.32)
         self.assertEqual(code, 0)
         self.assert_chosen(chosen, 0.40e-9)
+
+    def test_high_supply_takes_the_longer_ramp(self):
+        write_delays(self.root, slow=0.7e-9, typ=0.47e-9, fast=0.33e-9, ramps=(0.5e-9, 0.2e-9, 0.3e-9))
+        code, chosen = run_deck(self.root, 1.32)
+        self.assertEqual(code, 0)
+        self.assert_chosen(chosen, 0.47e-9, ramp=0.3e-9)
+
+    def test_high_supply_takes_the_longer_ramp_either_way(self):
+        write_delays(self.root, slow=0.7e-9, typ=0.47e-9, fast=0.33e-9, ramps=(0.5e-9, 0.3e-9, 0.2e-9))
+        code, chosen = run_deck(self.root, 1.32)
+        self.assertEqual(code, 0)
+        self.assert_chosen(chosen, 0.47e-9, ramp=0.3e-9)
+
+    def test_missing_ramp_fails(self):
+        write_delays(self.root, slow=0.7e-9, typ=0.47e-9, fast=0.33e-9)
+        path = self.root / "build" / "flow" / "logic_delays.inc"
+        path.write_text("".join(line for line in path.read_text().splitlines(True)
+                                if not line.startswith(".param logic_lo_ramp_typ")))
+        code, chosen = run_deck(self.root, 1.2)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(chosen, {})
 
     def test_missing_flow_report_fails(self):
         code, chosen = run_deck(self.root, 1.2)

@@ -8,7 +8,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 |---|---|---|---|---|
 | adc | arorangesar, crossings | deck benches/adc.sp (through benches/converter_fixture.inc), post script scripts/adc_post.py | whole converter, extracted array, SAR logic in d_cosim; 16 samples of 1.875 MHz at 87 % FS | code_error_lsb, eoc_missed, ref_settle_lsb, power_mw, fs_fit_v, vfs_v, aperture_ns |
 | adc_long | records (`make adc-long`) | deck benches/adc_long.sp, the same fixture and post script | the same converter; 24 samples of 3.046875 MHz at 95 % FS | the same figures |
-| sampler | arorangesar, crossings | deck | sar_sampling_network (level shifters, switches, sampler), extracted array, loaded by sar_comparator | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
+| sampler | arorangesar, crossings | deck | sar_sampling_network (level shifters, switches, sampler), extracted array, loaded by sar_comparator, driven with the routed logic's output ramps | track_error_lsb, ronc_*_ns, lvlshift_ns, sample_order_ns |
 | comparator_noise | arorangesar, crossings | deck | sar_comparator, .noise at the integration-phase bias | noise_uv_rms (an estimate from .noise) |
 | comparator_offset | arorangesar, crossings | deck, 20 fixed-seed mismatch samples | sar_comparator clocked through the kit buffer and sar_delay, held input found by bisection | offset_mv (sigma over the samples), resolution_mv |
 | loops | arorangesar, crossings | deck | bias, ladder and the three followers on the extracted DAC load | phase_margin_deg, erramp_gain_db, rout_*_ohm |
@@ -219,3 +219,80 @@ and the largest overshoot beyond the rails, max over devices and time of max(|VG
 printed for comparison only: a PMOS in its well on VDDH with its gate at 0 V has 3.3 V gate to bulk in its
 normal on state, which the inverted channel shields from the oxide. One run took 127 to 156 s on one thread
 (2026-12-25, this landing's circuit, development runs in build/dev).
+
+## Routed delays of the SAR logic
+
+The converter decks take the SAR logic's timing from its routed block. constraints/sar_logic.sdc loads each
+output with what it drives plus a route estimate: 80 fF on every HI and LO output (55 fF of level-shifter
+input and 25 fF of route), 66 fF on TRK and TRK_TOP (41 fF and 25 fF), and 50 fF on EOC and DOUT, the load of
+the converter benches. The SDC says how the level-shifter inputs were computed. The report step of `make flow`
+(scripts/flow_report.tcl) prints every output's clock-to-output delay and its output transition at the slow,
+typical and fast Liberty. scripts/flow_figures.py writes both into build/flow/logic_delays.inc, and turns
+each transition (20 to 80 % in the kit's Liberty) into the linear ramp with the same 20 to 80 % time, the
+transition divided by 0.6. In spice/arorangesar.spice every output leaves d_cosim through a d_buffer and a
+dac_bridge with that ramp. The d_buffer gives the routed delay less half the ramp, so the bridge crosses VDD/2
+at the routed delay, and the bridge drives the level shifter or the macro's port directly. A scratch deck of
+one bridge with the slow Liberty's hi figures put the midpoint 0.6782 ns after its input (0.677 ns routed, plus
+the 1 ps input bridge) and gave a 20 to 80 % time of 0.1608 ns.
+
+Until this change the flow loaded every output with 20 fF, and the deck put a kit sg13g2_buf_2 (sg13g2_buf_4
+on EOC and DOUT) behind each 0.1 ns bridge, whose own delay added to the routed one although the routed block
+has no such buffer. With the real loads, the flow's own repair during timing-driven global placement drives
+each HI, LO and TRK port through a buf_4 or buf_8 behind its register. We added no port buffers
+(DONT_BUFFER_PORTS stays set), because the flow's repair already meets the 0.8 ns budget. Note that trk and
+trk_top are one net in the routed block, since synthesis merges their two identical registers, so a single
+buf_8 drives both level shifters.
+
+The table gives the latest bit of each group, from the flow's reports of the routed block with its
+parasitics (build/flow/reports/sta_*.txt, no derate). The figures at 20 fF come from `make flow` of commit
+fa25a95 on 2026-12-25. Its report step did not print transitions yet, so the same constraints went once more
+through the flow with the new report step, which gave every delay and slack again to the last digit. The
+figures at the real loads come from `make flow` of this change on 2026-12-25.
+
+| Output | Liberty | Delay at 20 fF (ns) | Delay at the real load (ns) | Transition at 20 fF (ns) | Transition at the real load (ns) |
+|---|---|---|---|---|---|
+| trk and trk_top | slow | 0.6461 | 0.6721 | 0.2710 | 0.1238 |
+| hi | slow | 0.5994 | 0.6770 | 0.2527 | 0.1608 |
+| lo | slow | 0.5745 | 0.6811 | 0.2170 | 0.1654 |
+| eoc | slow | 0.5151 | 0.6463 | 0.1460 | 0.3341 |
+| dout | slow | 0.5101 | 0.6440 | 0.1460 | 0.3310 |
+| trk and trk_top | typical | 0.4269 | 0.4452 | 0.1751 | 0.0811 |
+| hi | typical | 0.4041 | 0.4494 | 0.1653 | 0.1048 |
+| lo | typical | 0.3873 | 0.4526 | 0.1415 | 0.1087 |
+| eoc | typical | 0.3460 | 0.4296 | 0.0943 | 0.2160 |
+| dout | typical | 0.3420 | 0.4282 | 0.0943 | 0.2139 |
+| trk and trk_top | fast | 0.2941 | 0.3097 | 0.1114 | 0.0543 |
+| hi | fast | 0.2818 | 0.3122 | 0.1080 | 0.0697 |
+| lo | fast | 0.2706 | 0.3148 | 0.0928 | 0.0735 |
+| eoc | fast | 0.2411 | 0.2942 | 0.0607 | 0.1381 |
+| dout | fast | 0.2378 | 0.2933 | 0.0607 | 0.1368 |
+
+The flow bench read these slacks (`signoff sim signoff/arorangesar.toml flow --out build/dev/flow_before`
+and `--out build/dev/flow_after`, 2026-12-25). The worst setup path at the slow Liberty now ends at lo[4],
+0.715 ns after the clock with the 5 % derate, where it ended at trk (0.678 ns) before.
+
+| Figure | At 20 fF | At the real loads |
+|---|---|---|
+| setup slack, slow / fast Liberty | 0.1216 / 0.4912 ns | 0.0849 / 0.4694 ns |
+| hold slack, slow / fast Liberty | 0.2740 / 0.1151 ns | 0.2926 / 0.1245 ns |
+| route violations | 0 | 0 |
+
+With these delays and ramps in the decks, the short benches ran at tt on 2026-12-25 (`signoff sim
+signoff/arorangesar.toml BENCH --corner tt`, high range for stress and sampler, schematic, with the extracted
+array in stress and sampler). The stress bench gave an overshoot of 0.306 V and a largest gate voltage of 3.606 V, against 0.298 and
+3.598 V in the CI run of the deck with the buffers. The sampler bench gave a track error of 0.383 LSB (0.382
+before) and a level-shifter delay of 0.526 ns. The delay bench holds none of the changed parts and gave t_d
+3.463 ns and a decision time of 0.539 ns, as before. One whole-converter run, `signoff sim
+benches/crossings.toml adc --corner fast_hot_low_supply --at range_high=0`, pairs the slow Liberty's delays
+with the shortest t_d, so reference settling is tightest there. It took 17.7 CPU-minutes (user and sys of the
+signoff process and its children) and 17.7 minutes on the clock, on the schematic with the extracted array,
+and no other whole-converter run was made.
+
+| Figure (limit) | Deck with the buffers, doc/corners.md | Routed delays and ramps, this change |
+|---|---|---|
+| code_error (at most 2 LSB) | 1 LSB | 1 LSB |
+| eoc_missed (0) | 0 | 0 |
+| ref_settle (at most 0.5 LSB) | 0.261 LSB | 0.234 LSB |
+| power | 3.373 mW | 3.361 mW |
+| aperture | 1.349 ns | 1.279 ns |
+

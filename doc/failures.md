@@ -178,6 +178,16 @@ non-convergence without naming a node, but this was not shown. Five
 attempts are recorded here (0.1 ns bridges, minbreak, itl4, trtol 1 and cshunt), and the stop stands in
 signoff/pending (converter_timestep_stop).
 
+**Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
+20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with
+about 25 fF of route. The adc deck then put a kit buffer behind each output bridge, whose delay added to the
+routed one although the routed block has no such cell. With the real loads in the SDC (80, 66 and 50 fF), the
+flow's own repair drives the DAC controls through buf_4 and buf_8 cells, and the slow Liberty's clock to
+output went from 0.57 to 0.65 ns to 0.67 to 0.68 ns, with setup slack +0.085 ns (`make flow`, 2026-12-25).
+The deck's buffers are gone, and each bridge now ramps with the routed output transition behind the routed
+delay (benches/README.md). At fast_hot_low_supply, low range, ref_settle went from 0.261 to 0.234 LSB
+(`signoff sim benches/crossings.toml adc`, 2026-12-25).
+
 ## Verification cost
 
 A whole-converter run must stay at or under 6 CPU-minutes at every corner. Each attempt below was measured

@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all cosim capdac layout flow rules lint unit test adc records signoff crossings clean
+.PHONY: all cosim capdac layout flow rules lint unit test adc records signoff crossings stress-saves clean
 
 all: cosim capdac layout flow
 
@@ -79,6 +79,19 @@ crossings: cosim layout
 	signoff sim benches/crossings.toml sampler -j 2 --out $$out/sampler || status=1; \
 	signoff sim benches/crossings.toml adc -j 2 --out $$out/adc || status=1; \
 	exit $$status
+
+# Saves of the stress bench, rewritten from the listing of a tt run whenever the
+# macro's devices change. The run's own verdict is ignored, because a stale include
+# makes its post script fail. ngspice writes the listing before the run starts.
+STRESS_SAVES_RUN := build/stress_saves
+
+stress-saves: cosim layout flow
+	rm -rf $(STRESS_SAVES_RUN)
+	-signoff sim $(CONFIG) stress --corner tt --at range_high=1 --out $(STRESS_SAVES_RUN)
+	listing=$$(find $(STRESS_SAVES_RUN) -name stress_listing.txt); \
+	test $$(echo "$$listing" | wc -w) -eq 1 || { echo "stress-saves: expected one listing, found '$$listing'"; exit 1; }; \
+	$(PYTHON) scripts/stress_post.py --saves $$listing > $(STRESS_SAVES_RUN)/stress_saves.inc
+	mv $(STRESS_SAVES_RUN)/stress_saves.inc benches/stress_saves.inc
 
 signoff: all
 	signoff run $(ARRAY)

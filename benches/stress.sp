@@ -1,4 +1,4 @@
-arorangesar gate stress of the sg13_hv devices, two conversions, MSB decided each way
+arorangesar gate stress and junction bias of the macro's devices, two conversions, MSB decided each way
 
 * The input steps at 70 ns while the input switches are open, and the run ends at
 * 230 ns, once the second conversion has closed them again. The listing written

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest |VGS| and |VGD| of the sg13_hv devices in a stress bench run.
+"""Gate stress of the sg13_hv devices and junction forward bias of every MOS in a stress bench run.
 
     python3 scripts/stress_post.py                     after a run, in $SIGNOFF_DIR
     python3 scripts/stress_post.py --saves LISTING     prints benches/stress_saves.inc
@@ -23,11 +23,15 @@ MSB_HIGH = "xadc.xnet.hi6h"
 MSB_LOW = "xadc.xnet.lo6h"
 CONVERSIONS = 2
 TOP = 12
+# Devices outside this instance are the bench's own clock and reset drivers
+MACRO = "xadc"
 
 # An expanded PSP instance: "  946 : n.xadc.xbias.xmin.nsg13_hv_nmos d g s b prefix:sg13g2_hv_nmos_psp w=..."
 INSTANCE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
-HV_MODEL = re.compile(r"(?:^|:)sg13g2_hv_([np])mos_psp$")
-HV_NAME = re.compile(r"^n\.(.+)\.nsg13_hv_[np]mos$")
+MOS_MODEL = re.compile(r"(?:^|:)sg13g2_(lv|hv)_([np])mos_psp$")
+MOS_NAME = re.compile(r"^n\.(.+)\.nsg13_(lv|hv)_([np])mos$")
+MOS_MENTION = re.compile(r"\.nsg13_(lv|hv)_[np]mos\b")
+OXIDES = ("lv", "hv")
 
 
 class StressError(Exception):
@@ -35,7 +39,7 @@ class StressError(Exception):
 
 
 def read_devices(path):
-    """The sg13_hv devices of a flattened listing as dicts of name, kind and d, g, s, b nodes."""
+    """The MOS devices of the macro in a flattened listing as dicts of name, oxide, kind and d, g, s, b nodes."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"no listing at {path}")
@@ -43,18 +47,25 @@ def read_devices(path):
     for line in path.read_text(errors="replace").splitlines():
         match = INSTANCE.match(line)
         if not match:
+            if MOS_MENTION.search(line):
+                raise StressError(f"unreadable MOS instance in {path}: '{line.strip()[:120]}'")
             continue
-        model = HV_MODEL.search(match[6])
+        model = MOS_MODEL.search(match[6])
         if not model:
-            if "sg13_hv" in match[1]:
-                raise StressError(f"unreadable sg13_hv instance in {path}: '{line.strip()[:120]}'")
+            oxide = re.search(r"sg13_(lv|hv)", match[1])
+            if oxide:
+                raise StressError(f"unreadable sg13_{oxide[1]} instance in {path}: '{line.strip()[:120]}'")
             continue
-        name = HV_NAME.match(match[1])
-        if not name:
-            raise StressError(f"unexpected instance name {match[1]} of an sg13_hv model in {path}")
-        devices.append({"name": name[1], "kind": model[1], "d": match[2], "g": match[3], "s": match[4], "b": match[5]})
-    if not devices:
-        raise StressError(f"{path} holds no sg13_hv device")
+        name = MOS_NAME.match(match[1])
+        if not name or name[2] != model[1] or name[3] != model[2]:
+            raise StressError(f"unexpected instance name {match[1]} of the model {match[6]} in {path}")
+        if not name[1].startswith(MACRO + "."):
+            continue
+        devices.append({"name": name[1], "oxide": model[1], "kind": model[2],
+                        "d": match[2], "g": match[3], "s": match[4], "b": match[5]})
+    for oxide in ("hv", "lv"):
+        if not any(device["oxide"] == oxide for device in devices):
+            raise StressError(f"{path} holds no sg13_{oxide} device")
     names = [device["name"] for device in devices]
     if len(set(names)) != len(names):
         raise StressError(f"{path} names a device twice")
@@ -68,9 +79,14 @@ def terminal_nodes(devices):
 
 def saves_text(devices):
     nodes = terminal_nodes(devices)
-    lines = ["* Terminal nodes of every sg13_hv device of the macro, for benches/stress.sp.",
-             "* Written by: python3 scripts/stress_post.py --saves RUN/stress_listing.txt",
-             f"* {len(devices)} devices, {len(nodes)} nodes"]
+    counts = {oxide: sum(device["oxide"] == oxide for device in devices) for oxide in OXIDES}
+    lines = ["* Terminal nodes of every MOS device of the macro, sg13_lv and sg13_hv, for benches/stress.sp.",
+             "* Regenerate it whenever the macro's devices change, with: make stress-saves",
+             "* which runs the stress bench at tt and then",
+             "*   python3 scripts/stress_post.py --saves RUN/stress_listing.txt > benches/stress_saves.inc",
+             "* ngspice drops a .save of a node that is gone without a word, so a stale include shows",
+             "* only as a terminal that the post script finds unsaved.",
+             f"* {len(devices)} devices ({counts['lv']} sg13_lv, {counts['hv']} sg13_hv), {len(nodes)} nodes"]
     for start in range(0, len(nodes), 6):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 6]))
     return "\n".join(lines) + "\n"
@@ -135,7 +151,7 @@ def node_wave(waves, node):
         return np.zeros_like(waves["time"])
     if node not in waves:
         raise StressError(f"node {node} was not saved; regenerate benches/stress_saves.inc "
-                          f"(python3 scripts/stress_post.py --saves RUN/{LISTING})")
+                          f"(make stress-saves, or python3 scripts/stress_post.py --saves RUN/{LISTING})")
     return waves[node]
 
 
@@ -177,7 +193,41 @@ def stress(devices, waves):
     return rows, worst
 
 
-def report(rows, worst, checked):
+JUNCTIONS = (("d", "drain-bulk"), ("s", "source-bulk"))
+
+
+def junction_bias(devices, waves):
+    """Per device the larger forward bias of its two junctions over the run, signed, with junction and time.
+
+    NMOS: bulk minus drain or source. PMOS: drain or source minus its well. Reverse bias is negative.
+    """
+    time = waves["time"]
+    rows = []
+    for device in devices:
+        bulk = node_wave(waves, device["b"])
+        sign = 1.0 if device["kind"] == "n" else -1.0
+        best = None
+        for terminal, junction in JUNCTIONS:
+            forward = sign * (bulk - node_wave(waves, device[terminal]))
+            index = int(np.argmax(forward))
+            if best is None or forward[index] > best["forward"]:
+                best = {"forward": float(forward[index]), "junction": junction, "ns": float(time[index]) * 1e9}
+        rows.append({"name": device["name"], "oxide": device["oxide"], "kind": device["kind"], **best})
+    worst = {}
+    for oxide in (None,) + OXIDES:
+        chosen = [row for row in rows if oxide is None or row["oxide"] == oxide]
+        if not chosen:
+            raise StressError(f"no sg13_{oxide} device to judge for junction bias")
+        worst[oxide or "all"] = max(chosen, key=lambda row: row["forward"])
+    return rows, worst
+
+
+def junction_line(label, row):
+    return (f"{label}: {row['forward']:.4f} V at {row['name']}, {row['junction']}, {row['ns']:.3f} ns, "
+            f"sg13_{row['oxide']} {row['kind']}mos")
+
+
+def report(rows, worst, checked, junction_rows, junction_worst):
     lines = [f"sg13_hv devices: {len(rows)}, sampling instants: {checked['samples']}, run: {checked['span_ns']:.1f} ns",
              f"largest |VGS|: {worst['vgs']['vgs']:.4f} V at {worst['vgs']['name']}, {worst['vgs']['vgs_ns']:.3f} ns",
              f"largest |VGD|: {worst['vgd']['vgd']:.4f} V at {worst['vgd']['name']}, {worst['vgd']['vgd_ns']:.3f} ns",
@@ -198,6 +248,19 @@ def report(rows, worst, checked):
         "overshoot_v": max(0.0, worst["over"]["over"]),
         "overshoot_ns": worst["over"]["over_ns"],
     }
+    lines += [f"MOS devices judged for junction bias: {len(junction_rows)}",
+              junction_line("largest junction forward bias", junction_worst["all"]),
+              junction_line("largest junction forward bias, sg13_lv", junction_worst["lv"]),
+              junction_line("largest junction forward bias, sg13_hv", junction_worst["hv"]),
+              f"the {TOP} largest junction forward biases:",
+              "  device                                     oxide  junction     V        at ns"]
+    for row in sorted(junction_rows, key=lambda row: row["forward"], reverse=True)[:TOP]:
+        lines.append(f"  {row['name']:42s} {row['oxide']:5s}  {row['junction']:11s}  {row['forward']:7.4f}  "
+                     f"{row['ns']:8.3f}")
+    # a run without any forward-biased junction has a forward bias of 0, as overshoot_v
+    figures["junction_forward_v"] = max(0.0, junction_worst["all"]["forward"])
+    figures["junction_forward_lv_v"] = max(0.0, junction_worst["lv"]["forward"])
+    figures["junction_forward_hv_v"] = max(0.0, junction_worst["hv"]["forward"])
     lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
     return "\n".join(lines)
 
@@ -215,11 +278,12 @@ def main(argv=None):
         waves = read_raw(folder / RAW)
         supply = node_wave(waves, SUPPLY)
         checked = check_run(waves, float(np.median(supply)))
-        rows, worst = stress(devices, waves)
+        rows, worst = stress([device for device in devices if device["oxide"] == "hv"], waves)
+        junction_rows, junction_worst = junction_bias(devices, waves)
     except StressError as error:
         print(f"stress_post: error: {error}", file=sys.stderr)
         return 1
-    print(report(rows, worst, checked))
+    print(report(rows, worst, checked, junction_rows, junction_worst))
     return 0
 
 

@@ -22,15 +22,22 @@ VDDH = 3.3
 TIME = np.linspace(0, 100e-9, 1001)
 
 
-def instance(number, name, kind, d, g, s, b):
-    """One line of an ngspice 'listing expand' for an sg13_hv device."""
-    return (f"  {number} : n.{name}.nsg13_hv_{kind}mos {d} {g} {s} {b} {name}:sg13g2_hv_{kind}mos_psp "
+def instance(number, name, kind, d, g, s, b, oxide="hv"):
+    """One line of an ngspice 'listing expand' for a MOS device."""
+    return (f"  {number} : n.{name}.nsg13_{oxide}_{kind}mos {d} {g} {s} {b} {name}:sg13g2_{oxide}_{kind}mos_psp "
             f"w=    1.0e-06     l=    4.5e-07     nf=    1.0e+00     ngcon=2 delvto=0 factuo=1")
 
 
-def listing(devices):
+# The comparator's tail device, off with its drain on ground, and a clock driver of the bench
+# outside the macro, whose nodes are never saved
+TAIL = ("xadc.xcmp.xmt", "n", "0", "vdd", "0", "0", "lv")
+DRIVER = ("xclkdrv.xn0", "n", "xclkdrv.net1", "clk_src", "0", "0", "lv")
+
+
+def listing(devices, thin=(TAIL,)):
     lines = ["\tarorangesar gate stress", "", "     1 : * a comment", "    12 : vvddh vddh 0 3.3",
-             "   300 : n.xadc.xcmp.xm1.nsg13_lv_nmos a b 0 0 xadc.xcmp.xm1:sg13g2_lv_nmos_psp w=1e-6"]
+             instance(300, *DRIVER)]
+    lines += [instance(number, *device) for number, device in enumerate(thin, start=350)]
     lines += [instance(number, *device) for number, device in enumerate(devices, start=400)]
     return "\n".join(lines) + "\n"
 
@@ -51,7 +58,8 @@ def control_waves():
     track = np.where((TIME < 20e-9) | ((TIME > 50e-9) & (TIME < 70e-9)), VDDH, 0.0)
     high = np.where((TIME > 25e-9) & (TIME < 45e-9), VDDH, 0.0)
     low = np.where(TIME > 75e-9, VDDH, 0.0)
-    return {"vddh": np.full_like(TIME, VDDH), "xadc.xnet.trkh": track, "xadc.xnet.hi6h": high, "xadc.xnet.lo6h": low}
+    return {"vddh": np.full_like(TIME, VDDH), "vdd": np.full_like(TIME, 1.2),
+            "xadc.xnet.trkh": track, "xadc.xnet.hi6h": high, "xadc.xnet.lo6h": low}
 
 
 def run_post(folder):
@@ -91,7 +99,11 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(rows[0]["vgs"], VDDH - 0.6)
         self.assertAlmostEqual(rows[0]["vgb"], VDDH)
         self.assertLess(rows[0]["over"], 0)
-        self.assertIn("overshoot_v = 0.0000", stress_post.report(rows, worst, {"samples": 2, "span_ns": 100}))
+        junction_rows, junction_worst = stress_post.junction_bias(
+            [{"name": "x", "oxide": oxide, "kind": "n", "d": "0", "g": "0", "s": "0", "b": "0"} for oxide in ("lv", "hv")],
+            waves)
+        self.assertIn("overshoot_v = 0.0000", stress_post.report(rows, worst, {"samples": 2, "span_ns": 100},
+                                                                 junction_rows, junction_worst))
 
 
 class PicksWorst(unittest.TestCase):
@@ -176,6 +188,17 @@ class BadInput(unittest.TestCase):
     def test_listing_without_devices(self):
         self.assert_fails("holds no sg13_hv device", listing_text="\ttitle\n  1 : vvdd vdd 0 1.2\n")
 
+    def test_listing_without_thin_oxide(self):
+        devices = [("xadc.xnet.xsw0.xmipp", "p", "xadc.xnet.bp0", "xadc.xnet.xsw0.sp", "vinp", "vddh")]
+        self.assert_fails("holds no sg13_lv device", listing_text=listing(devices, thin=()))
+
+    def test_truncated_instance(self):
+        self.assert_fails("unreadable MOS instance", listing_text="  5 : n.xadc.x1.nsg13_lv_nmos a b\n")
+
+    def test_garbled_thin_oxide_instance(self):
+        self.assert_fails("unreadable sg13_lv instance",
+                          listing_text="  5 : n.xadc.x1.nsg13_lv_pmos a b c d garbage\n")
+
     def test_garbled_instance(self):
         self.assert_fails("unreadable sg13_hv instance",
                           listing_text="  5 : n.x1.nsg13_hv_nmos a b c d garbage\n")
@@ -217,11 +240,133 @@ class BadInput(unittest.TestCase):
 
 class Saves(unittest.TestCase):
     def test_every_terminal_but_ground(self):
-        devices = [{"name": "x", "kind": "n", "d": "d1", "g": "g1", "s": "0", "b": "0"},
-                   {"name": "y", "kind": "p", "d": "d1", "g": "g2", "s": "vddh", "b": "vddh"}]
+        devices = [{"name": "x", "oxide": "hv", "kind": "n", "d": "d1", "g": "g1", "s": "0", "b": "0"},
+                   {"name": "y", "oxide": "hv", "kind": "p", "d": "d1", "g": "g2", "s": "vddh", "b": "vddh"},
+                   {"name": "z", "oxide": "lv", "kind": "p", "d": "d2", "g": "g1", "s": "vdd", "b": "nwell"}]
         text = stress_post.saves_text(devices)
         saved = re.findall(r"v\(([^)]+)\)", text)
-        self.assertEqual(saved, ["d1", "g1", "g2", "vddh"])
+        self.assertEqual(saved, ["d1", "d2", "g1", "g2", "nwell", "vdd", "vddh"])
+        self.assertIn("make stress-saves", text)
+        self.assertIn("(1 sg13_lv, 2 sg13_hv)", text)
+
+    def test_both_oxides_of_the_macro_only(self):
+        devices = [("xadc.xnet.xsw0.xmipp", "p", "xadc.xnet.bp0", "xadc.xnet.xsw0.sp", "vinp", "vddh")]
+        thin = [("xadc.xcmp.xml8", "n", "xadc.xcmp.q", "xadc.xcmp.qb", "0", "0", "lv")]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, stress_post.LISTING)
+            path.write_text(listing(devices, thin))
+            read = stress_post.read_devices(path)
+        self.assertEqual([(device["name"], device["oxide"], device["kind"]) for device in read],
+                         [("xadc.xcmp.xml8", "lv", "n"), ("xadc.xnet.xsw0.xmipp", "hv", "p")])
+        saved = re.findall(r"v\(([^)]+)\)", stress_post.saves_text(read))
+        self.assertIn("xadc.xcmp.q", saved)
+        self.assertIn("xadc.xnet.bp0", saved)
+        self.assertNotIn("clk_src", saved)
+
+
+def at(instant):
+    return np.isclose(TIME, instant, rtol=0, atol=1e-12)
+
+
+class JunctionBias(unittest.TestCase):
+    def test_known_answer(self):
+        """The latch's NMOS drain dips 0.3 V below ground at 40 ns, a PMOS source rises 0.2 V above VDDH at 60 ns."""
+        devices = [("xadc.xnet.xsw0.xmqp", "p", "xadc.xnet.xsw0.dq", "xadc.xnet.xsw0.gq", "xadc.xnet.xsw0.sq", "vddh")]
+        thin = [TAIL, ("xadc.xcmp.xml8", "n", "xadc.xcmp.q", "xadc.xcmp.qb", "0", "0", "lv")]
+        waves = {"time": TIME, **control_waves(),
+                 "xadc.xnet.xsw0.dq": np.full_like(TIME, 1.0), "xadc.xnet.xsw0.gq": np.full_like(TIME, VDDH),
+                 "xadc.xnet.xsw0.sq": np.where(at(60e-9), VDDH + 0.2, VDDH - 0.5),
+                 "xadc.xcmp.q": np.where(at(40e-9), -0.3, 0.6), "xadc.xcmp.qb": np.full_like(TIME, 0.6)}
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, stress_post.LISTING).write_text(listing(devices, thin))
+            write_raw(Path(folder, stress_post.RAW), waves)
+            done, figures = run_post(folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["junction_forward_v"], 0.3, places=4)
+        self.assertAlmostEqual(figures["junction_forward_lv_v"], 0.3, places=4)
+        self.assertAlmostEqual(figures["junction_forward_hv_v"], 0.2, places=4)
+        self.assertIn("largest junction forward bias: 0.3000 V at xadc.xcmp.xml8, drain-bulk, 40.000 ns, "
+                      "sg13_lv nmos", done.stdout)
+        self.assertIn("largest junction forward bias, sg13_hv: 0.2000 V at xadc.xnet.xsw0.xmqp, source-bulk, "
+                      "60.000 ns, sg13_hv pmos", done.stdout)
+        # the gate figures stay with the sg13_hv devices
+        self.assertAlmostEqual(figures["gate_max_v"], VDDH - 1.0, places=4)
+
+    def devices_and_waves(self):
+        # xa, thin NMOS: source 0.25 V below its bulk at 10 ns, drain 0.1 V below at 20 ns.
+        # xb, thick PMOS: drain 0.35 V above its well at 70 ns, source on the well.
+        # xc, thick NMOS in an isolated well on node w: drain 0.15 V below the well at 30 ns.
+        # xd, thick PMOS whose drain sits 0.4 V below its well: reverse, so it must not count.
+        devices = [{"name": "xa", "oxide": "lv", "kind": "n", "d": "da", "g": "vdd", "s": "sa", "b": "0"},
+                   {"name": "xb", "oxide": "hv", "kind": "p", "d": "db", "g": "0", "s": "vddh", "b": "vddh"},
+                   {"name": "xc", "oxide": "hv", "kind": "n", "d": "dc", "g": "0", "s": "w", "b": "w"},
+                   {"name": "xd", "oxide": "hv", "kind": "p", "d": "dd", "g": "0", "s": "vddh", "b": "vddh"}]
+        waves = {"time": TIME, "vdd": np.full_like(TIME, 1.2), "vddh": np.full_like(TIME, VDDH),
+                 "sa": np.where(at(10e-9), -0.25, 0.0), "da": np.where(at(20e-9), -0.1, 0.5),
+                 "db": np.where(at(70e-9), VDDH + 0.35, 1.0),
+                 "w": np.full_like(TIME, 0.6), "dc": np.where(at(30e-9), 0.45, 1.0),
+                 "dd": np.full_like(TIME, VDDH - 0.4)}
+        return devices, waves
+
+    def check(self, devices, waves):
+        rows, worst = stress_post.junction_bias(devices, waves)
+        by_name = {row["name"]: row for row in rows}
+        self.assertAlmostEqual(by_name["xa"]["forward"], 0.25)
+        self.assertEqual(by_name["xa"]["junction"], "source-bulk")
+        self.assertAlmostEqual(by_name["xa"]["ns"], 10.0, places=6)
+        self.assertAlmostEqual(by_name["xc"]["forward"], 0.15)
+        self.assertEqual(by_name["xc"]["junction"], "drain-bulk")
+        self.assertAlmostEqual(by_name["xd"]["forward"], 0.0)
+        self.assertEqual(by_name["xd"]["junction"], "source-bulk")
+        self.assertEqual(worst["all"]["name"], "xb")
+        self.assertAlmostEqual(worst["all"]["forward"], 0.35)
+        self.assertEqual(worst["all"]["junction"], "drain-bulk")
+        self.assertAlmostEqual(worst["all"]["ns"], 70.0, places=6)
+        self.assertEqual(worst["hv"]["name"], "xb")
+        self.assertEqual(worst["lv"]["name"], "xa")
+
+    def test_both_orders(self):
+        devices, waves = self.devices_and_waves()
+        self.check(devices, waves)
+        self.check(devices[::-1], waves)
+        swapped = [dict(device, d=device["s"], s=device["d"]) for device in devices]
+        rows, worst = stress_post.junction_bias(swapped, waves)
+        self.assertEqual({row["name"]: row["junction"] for row in rows if row["name"] in ("xa", "xb")},
+                         {"xa": "drain-bulk", "xb": "source-bulk"})
+        self.assertAlmostEqual(worst["all"]["forward"], 0.35)
+
+    def test_reverse_bias_only_is_zero(self):
+        """Every junction reverse-biased by at least 0.2 V: the rows hold the signed bias, the figures 0."""
+        devices = [("xadc.xnet.xsw0.xmqp", "p", "xadc.xnet.xsw0.dq", "xadc.xnet.xsw0.gq", "xadc.xnet.xsw0.sq", "vddh")]
+        thin = [("xadc.xcmp.xml8", "n", "xadc.xcmp.q", "xadc.xcmp.qb", "xadc.xcmp.s", "0", "lv")]
+        waves = {"time": TIME, **control_waves(),
+                 "xadc.xnet.xsw0.dq": np.full_like(TIME, VDDH - 0.2), "xadc.xnet.xsw0.gq": np.full_like(TIME, 0.0),
+                 "xadc.xnet.xsw0.sq": np.full_like(TIME, VDDH - 0.3),
+                 "xadc.xcmp.q": np.full_like(TIME, 0.6), "xadc.xcmp.qb": np.full_like(TIME, 0.6),
+                 "xadc.xcmp.s": np.full_like(TIME, 0.25)}
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, stress_post.LISTING).write_text(listing(devices, thin))
+            write_raw(Path(folder, stress_post.RAW), waves)
+            done, figures = run_post(folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(figures["junction_forward_v"], 0)
+        self.assertEqual(figures["junction_forward_lv_v"], 0)
+        self.assertEqual(figures["junction_forward_hv_v"], 0)
+        self.assertIn("largest junction forward bias: -0.2000 V at xadc.xnet.xsw0.xmqp, drain-bulk", done.stdout)
+        self.assertIn("largest junction forward bias, sg13_lv: -0.2500 V at xadc.xcmp.xml8, source-bulk", done.stdout)
+
+    def test_unsaved_thin_oxide_terminal(self):
+        devices = [("xadc.xnet.xsw0.xmipp", "p", "xadc.xnet.bp0", "xadc.xnet.xsw0.sp", "vinp", "vddh")]
+        thin = [("xadc.xcmp.xml8", "n", "xadc.xcmp.q", "vdd", "0", "0", "lv")]
+        waves = {"time": TIME, **control_waves(), "xadc.xnet.bp0": np.full_like(TIME, 0.4),
+                 "xadc.xnet.xsw0.sp": np.zeros_like(TIME), "vinp": np.full_like(TIME, 0.4)}
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, stress_post.LISTING).write_text(listing(devices, thin))
+            write_raw(Path(folder, stress_post.RAW), waves)
+            done, figures = run_post(folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("node xadc.xcmp.q was not saved", done.stderr)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | loops | arorangesar, crossings | deck | bias, ladder and the three followers on the extracted DAC load | phase_margin_deg, erramp_gain_db, rout_*_ohm |
 | startup | arorangesar, crossings | deck | bias, ladder and followers, supplies ramped in 1 us | settle_us, lv_peak_v |
 | trim | arorangesar, crossings | command, benches/trim.py, 20 fixed-seed samples | bias, ladder and followers | vfs_error_pct, trim_code, vref_ua |
-| stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, with the worst devices by name |
+| stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, junction_forward_v (every MOS), junction_forward_lv_v, junction_forward_hv_v, with the worst devices by name |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
 | model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
 | logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params) and benches/reset_tb.sv (the logic alone) in Icarus | failures, checks, reset_unknown_outputs |
@@ -288,12 +288,28 @@ it passed at ss_cold (code error 1 LSB, ref_settle 0.016 LSB) and stopped at 2.2
 benches/stress.sp converts two samples of the whole macro after reset, at +45 % and then -45 % of full scale,
 so the MSB is decided once each way, and runs on until the second conversion has closed the input switches
 again (230 ns). The references start settled from the operating point. The deck writes its flattened netlist
-(`listing expand`) and the terminal nodes of every sg13_hv device (benches/stress_saves.inc) to its run
-folder, and scripts/stress_post.py takes each device's drain, gate, source and bulk from the former. It fails
-when a terminal was not saved (regenerate the include with `python3 scripts/stress_post.py --saves
-RUN/stress_listing.txt > benches/stress_saves.inc`), when the run holds fewer than two samples, or when the
-MSB was not decided both ways. It prints, with device names and times, the largest |VGS|, |VGD| and |VGB|
-and the largest overshoot beyond the rails, max over devices and time of max(|VGS|, |VGD|) - VDDH. |VGB| is
-printed for comparison only: a PMOS in its well on VDDH with its gate at 0 V has 3.3 V gate to bulk in its
-normal on state, which the inverted channel shields from the oxide. One run took 127 to 156 s on one thread
-(2026-12-25, this landing's circuit, development runs in build/dev).
+(`listing expand`) to its run folder and saves the terminal nodes of every MOS device of the macro, thin and
+thick oxide (benches/stress_saves.inc). scripts/stress_post.py takes each device's drain, gate, source and
+bulk from the listing, leaving out the bench's own clock and reset drivers. It fails when a terminal was not
+saved, when the run holds fewer than two samples, or when the MSB was not decided both ways. ngspice drops a
+`.save` of a node that no longer exists without a word, so the include must be regenerated whenever the
+macro's devices change, with `make stress-saves` (a tt run of this bench, whose listing then goes through
+`python3 scripts/stress_post.py --saves`). The script prints, with device names and times, the largest
+|VGS|, |VGD| and |VGB| and the largest overshoot beyond the rails, max over devices and time of
+max(|VGS|, |VGD|) - VDDH. |VGB| is printed for comparison only: a PMOS in its well on VDDH with its gate at
+0 V has 3.3 V gate to bulk in its normal on state, which the inverted channel shields from the oxide. One
+run took 127 to 156 s on one thread (2026-12-25, this landing's circuit, development runs in build/dev).
+
+The same run gives junction_forward_v, the largest forward bias of any drain or source junction of any MOS
+device over the whole run (bulk above drain or source for an NMOS, drain or source above its well for a PMOS,
+whatever node the bulk is on), with its device, junction, time and oxide on a line of its own, and the same
+figure for each oxide (junction_forward_lv_v, junction_forward_hv_v). A forward-biased junction injects
+carriers into the substrate or well, and it is a suspect whenever ngspice stops with "timestep too small,
+cause unrecorded". When every junction stays reverse-biased the figures are 0, as overshoot_v is, and the
+worst device's line prints the signed bias.
+
+Saving the terminals of every MOS device (553 nodes in place of 379) costs little. At tt, high range, the
+bench took 191 CPU-seconds with the new include and 184 with the sg13_hv saves alone, run one after the
+other beside about six other runs (`signoff sim signoff/arorangesar.toml stress --corner tt --at
+range_high=1`, 2026-12-25, schematic blocks with the extracted array). Both runs took the same 4,980 time
+points and gave the same gate figures, so the difference lies within the spread between runs.

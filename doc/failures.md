@@ -110,6 +110,21 @@ break-before-make and the input switch's charge, or cost the settling time that 
 the row stays missed with its figure (signoff/pending, gate_overshoot, and doc/attempts). With the faster HI
 and LO level shifters (the reference settling entry below) the kicks are 0.298, 0.345 and 0.280 V (CI run of 2026-12-25).
 
+**Junctions forward-biased in the switch decode.** With the terminals of every MOS device saved, the stress
+bench (`signoff sim signoff/arorangesar.toml stress --corner tt,ss_cold,ff_hot -j 2 --at range_high=1`,
+2026-12-25) found junctions forward-biased by 0.502, 0.500 and 0.501 V at tt, ss_cold and ff_hot, all in
+sg13_hv PMOS of sar_dacsw. The worst node is the middle of the PMOS stack that drives gn (gn2, between XMNP2
+and XMNP3) or gp (gp2), and it passes 0.4 V in every bit's cell, as do the inner nodes of the VCM gate's NMOS
+stacks (gc3, gc4, below ground) in the two largest bits. When HIH rises while lob is already high, both PMOS
+around gn2 are off, and XMNP2's rising gate lifts the floating node about 0.5 V above VDDH through its
+overlap capacitance. Only the junction itself discharges it, so at tt gn2 of bit 4 stays 0.2 to 0.3 V above
+VDDH for 130 ns, while at ff_hot it falls below 0.3 V within 0.25 ns. The thin-oxide worst is 0.23 to 0.24 V
+at the source of the comparator's latch NMOS XML3 (tt, ss_cold), and the smallest switch cells' XMQN drains
+reach 0.38, 0.45 and 0.30 V. The kit's JUNCAP2 parameters put the charge injected by every junction of the
+macro over the run at under 0.3 fC at ff_hot, with 0.34 uA at the peak, and far less at the other corners.
+Not mended: a stack that never leaves its middle node floating while the gate next to it rises, or a small
+keeper on gn2 and gp2, would remove the kick, and neither has been tried.
+
 ## Model and logic
 
 **A planted comparator fault that no row would catch.** The comparator's integration capacitors drawn a

@@ -18,7 +18,7 @@ XCLKBUF CLK CLKA VDD 0 sg13g2_buf_4
 XWCLK CLK 0 cparasitic c=20f
 * 10 uA bias from a bench source on VDDH, in place of the ref_bias mirror
 IBIAS VDDH IBN 10u
-XDELAY CLK CLKC IBN VDD 0 sar_delay
+XDELAY CLK CLKC IBN 0 VDD 0 sar_delay
 XWCLKC CLKC 0 cparasitic c=20f
 XCLOCKED CM CM CLKC OUTP OUTN VDD 0 sar_comparator
 XBUFP CMPP OUTP VDD 0 sg13g2_buf_1

@@ -26,7 +26,7 @@ XWCLKLOGIC CLK 0 cparasitic c=100f
 * 10 uA bias from a bench source on VDDH, in place of the ref_bias mirror
 IBIAS VDDH IBN 10u
 
-XDELAY CLK CLKC IBN VDDA 0 sar_delay
+XDELAY CLK CLKC IBN 0 VDDA 0 sar_delay
 XWCLKC CLKC 0 cparasitic c=20f
 
 * DAC top plates

@@ -19,7 +19,7 @@ XREFN VSETN VREFN IBN1 VDDH 0 ref_follower
 XREFCM VSETCM VCM IBN2 VDDH 0 ref_follower
 
 * delay chain on IBN3
-XDELAY 0 CLKC IBN3 VDD 0 sar_delay
+XDELAY 0 CLKC IBN3 0 VDD 0 sar_delay
 XWCLKC CLKC 0 cparasitic c=20f ; wire estimate
 
 * reference line wires

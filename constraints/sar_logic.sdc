@@ -25,9 +25,12 @@ set_input_transition 0.15 [all_inputs]
 # included, is 40 to 45 fF and 29 to 34 fF over the corners, so these are upper
 # bounds. The route from the block's edge to the shifters beside the array is taken
 # as 150 um at 0.17 fF/um (the platform's signal wire), 25 fF. EOC and DOUT see the
-# SoC's register and its wire, 50 fF as in the converter benches.
+# SoC's register and its wire, 50 fF as in the converter benches. TRK also holds the
+# comparator clock low while the array tracks, through 6.5u x 0.13u of gate in
+# sar_delay's driver, 15 fF more.
 set_load 0.080 [get_ports {hi[*] lo[*]}]
-set_load 0.066 [get_ports {trk trk_top}]
+set_load 0.081 [get_ports trk]
+set_load 0.066 [get_ports trk_top]
 set_load 0.050 [get_ports {eoc dout}]
 
 # cmp comes from the comparator's SR latch, which fires on CLKC, the clock

@@ -12,7 +12,7 @@ XREFCM VSETCM VCM IBN2 VDDH VSS ref_follower
 
 * Clock distribution
 XCLKBUF CLKB CLK VDD VSS sg13g2_buf_4
-XDELAY CLKB CLKC IBN3 VDD VSS sar_delay
+XDELAY CLKB CLKC IBN3 TRK VDD VSS sar_delay
 
 * Comparator and its output buffers
 XCMP TOPN TOPP CLKC OUTP OUTN VDD VSS sar_comparator

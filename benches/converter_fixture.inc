@@ -59,11 +59,10 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 
 .control
 * ngspice tightens trtol from 7 to 1 for the whole circuit when it holds an
-* XSPICE device (here the SAR logic). 2 takes about a fifth off the run and moved
-* the decision voltages by at most 89 uV below 10 mV and 0.47 % above against 1
-* (benches/README.md). 3 stopped two runs with "timestep too small", and 7 decided
-* a 53 mV input the wrong way (doc/failures.md).
-set xtrtol=2
+* XSPICE device (here the SAR logic), and the deck keeps that 1. With 2 (a fifth
+* less CPU) the records with the logic's routed output ramps stopped with
+* "timestep too small" in 6 of 12 runs, with 3 two and with 7 worse (doc/failures.md).
+set xtrtol=1
 save v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) vvdd#branch vvddh#branch
 run
 linearize v(clk) v(eoc) v(dout) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm) vvdd#branch vvddh#branch

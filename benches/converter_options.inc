@@ -14,3 +14,7 @@
 * ran to their end with it, and the decisions moved by at most 52 uV. It does not
 * cure every such stop (doc/failures.md).
 .option method=gear reltol=1e-3 klu rshunt=1e12 cshunt=1e-17
+* The comparator's SR latch has a balanced solution in the operating point, where
+* it sits with both outputs at mid-rail until numerical noise tips it, and one
+* record stopped there (5.7 ns). The latch starts from a decided state instead.
+.ic v(xadc.outp)={vdd} v(xadc.outn)=0

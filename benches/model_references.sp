@@ -50,7 +50,7 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 .tran 20p 60n 0 1n
 
 .control
-set xtrtol=2
+set xtrtol=1
 save v(clk) v(clk_src) v(xadc.xnet.trkth) v(xadc.clkc) v(xadc.vrefp) v(xadc.vrefn) v(xadc.vcm)
 run
 

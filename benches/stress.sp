@@ -47,7 +47,7 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 .tran 20p 230n 0 1n
 
 .control
-set xtrtol=2
+set xtrtol=1
 listing expand > stress_listing.txt
 run
 set filetype=binary

@@ -8,7 +8,8 @@ specification was eased. A second reading of the plan added two more cases
 (9 and 10 below). The review of the first landing added cases 11 to 13, and
 one reader's look at the shared switch decode added cases 14 to 17. Case 18
 came from the CI run's CPU budget, case 19 from a second look at the
-comparator clock and case 20 concerns the loads of the routed logic. The
+comparator clock, case 20 concerns the loads of the routed logic and case 21
+the converter runs that stopped. The
 table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
@@ -270,3 +271,20 @@ would be exceeded without a failing row.
        (benches/README.md).
      - Row flow_setup_slack and the 0.8 ns clock to output at the slow
        Liberty; the routed delays and ramps in the ``adc`` deck.
+   * - 21
+     - The 24-sample record at ss_cold, low range, stopped at 2.251 us with
+       "timestep too small, cause unrecorded", and with the routed output
+       ramps 6 of the first 12 record runs stopped the same way or with
+       "trouble with node vinp". Every "vinp" stop came as CLKC rose while
+       the array tracked: the comparator resolved its shorted top plates
+       from microvolts, a metastable event that the logic never uses. The
+       SR latch also began from its balanced solution at power-up. No
+       junction was forward-biased at the ss_cold stop.
+     - major
+     - CLKC is held low while TRK is high (sar_delay's NOR driver with
+       HOLD), its edge is squared up by two small stages, the decks start
+       the latch decided and keep ngspice's trtol of 1 (doc/failures.md,
+       Attempts 6 to 9 of the timestep stop).
+     - ``make records`` (five inputs, ss_cold and ff_hot, both ranges,
+       benches/README.md) and every whole-converter run of CI; the stress
+       bench's junction_forward_v.

@@ -45,7 +45,8 @@ team that integrates the macro.
                  | DOUT (serial, MSB first), EOC
 ```
 
-The logic and the comparator run on VDD (1.08 to 1.32 V). Every switch on the capacitor side is sg13_hv and
+sar_delay holds CLKC low while TRK is high, so the comparator fires only in the eight decision clocks of a
+conversion. The logic and the comparator run on VDD (1.08 to 1.32 V). Every switch on the capacitor side is sg13_hv and
 gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.65 V at 1.08 V and -40 C.
 
 ## Results
@@ -73,7 +74,7 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | gate_rating (own row, stretch), high range | at most 3.3 V | 3.598 | 3.345 | 3.880 | schematic, extracted array | stress |
 | model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model | model |
 | model_sfdr (stretch) | at least 55 dB | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model | model |
-| agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | agree |
+| agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | adc |
 | comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | schematic | comparator_noise |
 | comparator_offset (own row), sigma of 20 samples | at most 5 mV | 2.75 | 2.73 | 3.12 | schematic | comparator_offset |
 | vfs_trim, 20 samples | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
@@ -82,6 +83,7 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | td_window (own row) | 2.8 to 4.3 ns | 3.463 | 3.975 | 3.345 | schematic | delay |
 | td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.975 |  | schematic | delay |
 | decision_time (own row) | at most 2.3 ns | 0.539 | 0.909 | 0.364 | schematic | delay |
+| decision_window (own row), 45 % clock duty | at least 0.5 ns | 1.758 | 1.204 | 2.034 | schematic | delay |
 | dac_dnl, 20 samples | at most 0.5 LSB | 0.139 |  |  | extracted array | weights (sar_capdac) |
 | dac_dnl_extremes (own row), 20 samples | at most 0.5 LSB |  | 0.136 | 0.143 | extracted array | weights (sar_capdac) |
 | top_plate_parasitic_p / _n (own rows) | at most 100 fF | 79.46 / 79.82 | 79.46 / 79.82 | 79.46 / 79.82 | extracted array | weights (sar_capdac) |
@@ -97,8 +99,8 @@ every adc run (fs_fit_v against vfs_v), the aperture delay is 1.08 ns at tt, 1.6
 at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
 bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.098 mW from VDD
 and 3.264 mW from VDDH, and the routed logic 0.315 mW from VDD (adc bench, flow). The routed logic's
-clock-to-output delays are 0.57 to 0.65 ns at the slow Liberty, 0.39 to 0.43 ns at the typical and 0.27 to
-0.29 ns at the fast (build/flow/logic_delays.inc). The corner crossings below add four more points of the
+clock-to-output delays at the loads that each output drives are 0.64 to 0.68 ns at the slow Liberty, 0.43 to
+0.45 ns at the typical and 0.29 to 0.31 ns at the fast (build/flow/logic_delays.inc, benches/README.md). The corner crossings below add four more points of the
 specification's ranges.
 
 ## Drawn capacitor array
@@ -140,16 +142,20 @@ ranges: slow_cold (ss, -40 C, 1.08 V, VDDH 3.0 V, wcs passives), fast_hot_low_su
 VDDH 3.0 V, bcs), slow_mos_fast_passives (ss, -40 C, 1.08 V, VDDH 3.0 V, bcs) and fast_mos_slow_passives (ff,
 125 C, 1.32 V, VDDH 3.6 V, wcs). Every row was met at every crossing and no block stopped working. The worst
 figure of each row over both ranges comes from `signoff sim benches/crossings.toml`, on the schematic of the
-blocks with the extracted array wherever the array appears (weights, loops, startup, sampler, adc). The delay,
-sampler and adc rows are from runs of 2026-12-25 on this landing's circuit, with the routed logic delays in
-the adc deck, and the others from runs of 2026-12-24, whose blocks this landing did not change. doc/corners.md
-gives each block and range, the run options and the findings:
+blocks with the extracted array wherever the array appears (weights, loops, startup, sampler, adc). The delay
+and comparator_noise rows are from runs of 2026-12-25 on this landing's circuit (the comparator clock held
+during tracking, a 45 % clock in the delay bench). The sampler and adc rows are from runs of 2026-12-25 on
+the circuit before this landing, with the kit buffers behind the logic's bridges, trtol 2 and the comparator
+firing in every clock, and were not run again (only the adc run of fast_hot_low_supply, low range, on the
+routed output ramps: ref_settle 0.234 LSB). The others are from runs of 2026-12-24, whose blocks no landing
+since changed. doc/corners.md gives each block and range, the run options and the findings:
 
 | Row (limit) | slow_cold | fast_hot_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|
-| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 3.975 | 2.915 | 3.941 | 3.367 |
-| decision_time (at most 2.3 ns) | 0.909 | 0.482 | 0.882 | 0.379 |
-| comparator_noise, estimate from .noise (at most 500 uV) | 96.9 | 257.5 | 102.1 | 227.8 |
+| td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 4.020 | 2.912 | 4.006 | 3.328 |
+| decision_time (at most 2.3 ns) | 0.797 | 0.401 | 0.769 | 0.329 |
+| decision_window, 45 % duty (at least 0.5 ns) | 1.204 | 2.329 | 1.241 | 2.023 |
+| comparator_noise, estimate from .noise (at most 500 uV) | 108.5 | 287.5 | 114.5 | 274.4 |
 | comparator offset sigma, 5 samples (at most 5 mV) | 1.90 | 2.10 | 1.92 | 1.98 |
 | loop_phase_margin (at least 45 deg) | 73.1 | 76.4 | 70.9 | 76.9 |
 | startup_time (at most 20 us) | 4.66 | 4.29 | 4.30 | 4.58 |
@@ -165,7 +171,7 @@ fast_hot_low_supply is the crossing where the deck pairs the slow Liberty's logi
 t_d. With the first routed logic its ref_settle reached 0.555 LSB, and it was met once the logic's clock tree
 lost its root buffer and the HI and LO level shifters were made faster (doc/failures.md). The offset and trim
 rows ran 5 of sign-off's 20 samples at each crossing. The narrowest margins are the track error at
-fast_mos_slow_passives (0.042 LSB) and t_d at fast_hot_low_supply (0.115 ns above its window's floor of
+fast_mos_slow_passives (0.042 LSB) and t_d at fast_hot_low_supply (0.112 ns above its window's floor of
 2.8 ns).
 
 ## Pins

@@ -97,9 +97,11 @@ of its value at the 8 edges above, and the damped run's within 37 uV and 0.35 %.
 by up to 38 ps (gear) and 56 ps (damped) of 8.33 ns, which is the timing error at reltol = 1e-3 on the
 delay line's ramps. Gear took 170 CPU-seconds, the damped rule 152 and the undamped rule 147.
 
-ngspice also tightens trtol from 7 to 1 for the whole circuit, because the SAR logic is an XSPICE device.
-The deck sets xtrtol = 2, which took the same 230 ns under gear from 170 to 132 CPU-seconds (22 %).
-Against trtol 1 the decision voltages moved by at most 89 uV below 10 mV and by 0.47 % above, and the CLKC
+ngspice also tightens trtol from 7 to 1 for the whole circuit, because the SAR logic is an XSPICE device,
+and the decks keep that 1. Until this landing they set xtrtol = 2, which took the same 230 ns under gear
+from 170 to 132 CPU-seconds (22 %), but with the logic's routed output ramps it stopped 6 of the first 12
+record runs with "timestep too small" (doc/failures.md, Attempts 8 and 9 of the timestep stop). Against
+trtol 1 the decision voltages moved by at most 89 uV below 10 mV and by 0.47 % above, and the CLKC
 edges by at most 43 ps. Every decision kept its sign except the LSB decision of the first conversion, whose
 residue lies within 40 uV of zero under every setting tried (2 uV under trtol 1, -24 uV under trtol 2).
 trtol 3 (29 % off) stopped two CI runs with "timestep too small", and 7 decided a 53 mV input the wrong
@@ -341,35 +343,38 @@ The table gives the latest bit of each group, from the flow's reports of the rou
 parasitics (build/flow/reports/sta_*.txt, no derate). The figures at 20 fF come from `make flow` of commit
 fa25a95 on 2026-12-25. Its report step did not print transitions yet, so the same constraints went once more
 through the flow with the new report step, which gave every delay and slack again to the last digit. The
-figures at the real loads come from `make flow` of this change on 2026-12-25.
+figures at the real loads come from `make flow` of this change on 2026-12-25. The last two columns come
+from `make flow` once TRK also drove the comparator clock's HOLD gate in sar_delay (81 fF on trk, 66 fF on
+trk_top, 2026-12-25). That run placed a weaker cell on the merged trk net, whose transition at the slow
+Liberty doubled to 0.24 ns while its delay stayed within the 0.8 ns budget.
 
-| Output | Liberty | Delay at 20 fF (ns) | Delay at the real load (ns) | Transition at 20 fF (ns) | Transition at the real load (ns) |
-|---|---|---|---|---|---|
-| trk and trk_top | slow | 0.6461 | 0.6721 | 0.2710 | 0.1238 |
-| hi | slow | 0.5994 | 0.6770 | 0.2527 | 0.1608 |
-| lo | slow | 0.5745 | 0.6811 | 0.2170 | 0.1654 |
-| eoc | slow | 0.5151 | 0.6463 | 0.1460 | 0.3341 |
-| dout | slow | 0.5101 | 0.6440 | 0.1460 | 0.3310 |
-| trk and trk_top | typical | 0.4269 | 0.4452 | 0.1751 | 0.0811 |
-| hi | typical | 0.4041 | 0.4494 | 0.1653 | 0.1048 |
-| lo | typical | 0.3873 | 0.4526 | 0.1415 | 0.1087 |
-| eoc | typical | 0.3460 | 0.4296 | 0.0943 | 0.2160 |
-| dout | typical | 0.3420 | 0.4282 | 0.0943 | 0.2139 |
-| trk and trk_top | fast | 0.2941 | 0.3097 | 0.1114 | 0.0543 |
-| hi | fast | 0.2818 | 0.3122 | 0.1080 | 0.0697 |
-| lo | fast | 0.2706 | 0.3148 | 0.0928 | 0.0735 |
-| eoc | fast | 0.2411 | 0.2942 | 0.0607 | 0.1381 |
-| dout | fast | 0.2378 | 0.2933 | 0.0607 | 0.1368 |
+| Output | Liberty | Delay at 20 fF (ns) | Delay at the real load (ns) | Delay with the HOLD gate (ns) | Transition at 20 fF (ns) | Transition at the real load (ns) | Transition with the HOLD gate (ns) |
+|---|---|---|---|---|---|---|---|
+| trk and trk_top | slow | 0.6461 | 0.6721 | 0.6826 | 0.2710 | 0.1238 | 0.2405 |
+| hi | slow | 0.5994 | 0.6770 | 0.6630 | 0.2527 | 0.1608 | 0.0897 |
+| lo | slow | 0.5745 | 0.6811 | 0.6791 | 0.2170 | 0.1654 | 0.1639 |
+| eoc | slow | 0.5151 | 0.6463 | 0.6483 | 0.1460 | 0.3341 | 0.3370 |
+| dout | slow | 0.5101 | 0.6440 | 0.6423 | 0.1460 | 0.3310 | 0.3294 |
+| trk and trk_top | typical | 0.4269 | 0.4452 | 0.4519 | 0.1751 | 0.0811 | 0.1582 |
+| hi | typical | 0.4041 | 0.4494 | 0.4401 | 0.1653 | 0.1048 | 0.0591 |
+| lo | typical | 0.3873 | 0.4526 | 0.4514 | 0.1415 | 0.1087 | 0.1071 |
+| eoc | typical | 0.3460 | 0.4296 | 0.4304 | 0.0943 | 0.2160 | 0.2178 |
+| dout | typical | 0.3420 | 0.4282 | 0.4262 | 0.0943 | 0.2139 | 0.2129 |
+| trk and trk_top | fast | 0.2941 | 0.3097 | 0.3139 | 0.1114 | 0.0543 | 0.1041 |
+| hi | fast | 0.2818 | 0.3122 | 0.3054 | 0.1080 | 0.0697 | 0.0399 |
+| lo | fast | 0.2706 | 0.3148 | 0.3121 | 0.0928 | 0.0735 | 0.0714 |
+| eoc | fast | 0.2411 | 0.2942 | 0.2941 | 0.0607 | 0.1381 | 0.1392 |
+| dout | fast | 0.2378 | 0.2933 | 0.2911 | 0.0607 | 0.1368 | 0.1361 |
 
 The flow bench read these slacks (`signoff sim signoff/arorangesar.toml flow --out build/dev/flow_before`
 and `--out build/dev/flow_after`, 2026-12-25). The worst setup path at the slow Liberty now ends at lo[4],
 0.715 ns after the clock with the 5 % derate, where it ended at trk (0.678 ns) before.
 
-| Figure | At 20 fF | At the real loads |
-|---|---|---|
-| setup slack, slow / fast Liberty | 0.1216 / 0.4912 ns | 0.0849 / 0.4694 ns |
-| hold slack, slow / fast Liberty | 0.2740 / 0.1151 ns | 0.2926 / 0.1245 ns |
-| route violations | 0 | 0 |
+| Figure | At 20 fF | At the real loads | With the HOLD gate |
+|---|---|---|---|
+| setup slack, slow / fast Liberty | 0.1216 / 0.4912 ns | 0.0849 / 0.4694 ns | 0.0833 / 0.4704 ns |
+| hold slack, slow / fast Liberty | 0.2740 / 0.1151 ns | 0.2926 / 0.1245 ns | 0.2913 / 0.1242 ns |
+| route violations | 0 | 0 | 0 |
 
 With these delays and ramps in the decks, the short benches ran at tt on 2026-12-25 (`signoff sim
 signoff/arorangesar.toml BENCH --corner tt`, high range for stress and sampler, schematic, with the extracted

@@ -201,3 +201,22 @@ benches/crossings.toml delay sampler`, 2026-12-25):
 
 Every row was met at every crossing. The other benches of the table above were not run again, because
 neither change touches the comparator, the references or the array.
+
+## With the comparator clock held during tracking
+
+sar_delay now holds CLKC low while TRK is high and squares its ramp up with two small stages before a NOR
+driver (doc/failures.md, the timestep stop), and the delay bench runs with a 45 % clock, the shortest high
+time that the macro takes. The delay and comparator_noise benches ran again at every crossing on that circuit
+(`signoff sim benches/crossings.toml delay comparator_noise -j 2`, 2026-12-25, schematic). Every row was met.
+
+| Crossing | t_d (ns) | Falling delay (ns) | CLKC high (ns) | Decision (ns) | Decision window (ns, at least 0.5) | Noise (uV, at most 500) |
+|---|---|---|---|---|---|---|
+| slow_cold | 4.020 | 2.304 | 2.002 | 0.797 | 1.204 | 108.5 |
+| fast_hot_low_supply | 2.912 | 1.917 | 2.731 | 0.401 | 2.329 | 287.5 |
+| slow_mos_fast_passives | 4.006 | 2.293 | 2.009 | 0.769 | 1.241 | 114.5 |
+| fast_mos_slow_passives | 3.328 | 1.953 | 2.354 | 0.329 | 2.023 | 274.4 |
+
+The sampler, adc and comparator_offset benches were not run again at the crossings for this circuit, nor
+with the SAR logic's routed output ramps in place of the kit buffers, except the adc run of
+fast_hot_low_supply, low range, on the routed ramps before the clock change (ref_settle 0.234 LSB,
+benches/README.md). Their rows above stand from the earlier circuit.

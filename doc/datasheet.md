@@ -39,7 +39,8 @@ the settling of the sampled input (the track_error row below).
 A conversion takes 12 clocks. The logic tracks for four clocks (states 11, 0, 1 and 2), samples on the
 rising edge into state 3, and makes one comparator decision in each of states 3 to 10. The comparator fires
 on CLKC, the clock delayed on chip by t_d (about 3.5 ns), and its result sets the next capacitor pair at the
-following rising edge. The finished word is shifted out on DOUT during the next conversion, MSB first, on
+following rising edge. While the array tracks, TRK holds CLKC low, so the comparator stays in reset and
+does not kick the top plates or the input. The finished word is shifted out on DOUT during the next conversion, MSB first, on
 the eight rising edges after EOC.
 
 ```
@@ -47,7 +48,7 @@ CLK     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
 state     11  0   1   2   3   4   5   6   7   8   9  10  11   0   1   2  ...   7
 TRK     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
                         ^ sample (t_ap after the edge)
-CLKC    __|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_   (CLK delayed by t_d)
+CLKC    __________________|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_________________   (CLK delayed by t_d)
 decision                  b7  b6  b5  b4  b3  b2  b1  b0
 EOC     ____________________________________________|‾‾‾|____________________
 DOUT    ==== previous word =========================X b7 X b6 X b5 ... X b0 X 0

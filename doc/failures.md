@@ -193,6 +193,49 @@ non-convergence without naming a node, but this was not shown. Five
 attempts are recorded here (0.1 ns bridges, minbreak, itl4, trtol 1 and cshunt), and the stop stands in
 signoff/pending (converter_timestep_stop).
 
+The next four attempts looked for the element itself (scratch runs in build/dev, 2026-12-25, each from a
+copy of the deck that only adds saves or one option).
+
+- Attempt 6, the forward-biased junction. The ss_cold record of the last landing's deck was run again with
+  every node saved from 2.236 us and the flattened netlist listed. It stopped at the same 2.25067 us with a
+  step of 1.25e-21 s. From the listing and the saved nodes, the drain and source junctions of all 996 MOS
+  devices were checked over the last 14.6 ns. At the last accepted point none was forward-biased by more
+  than 0.3 mV. The largest forward bias in the window was 0.457 V, on the drains of XMQN in the two
+  smallest switch cells, 4.7 ns before the stop, where Newton had converged. So this stop was not a junction
+  being limited. CLKC was half way down its falling edge (0.80 to 0.51 V over the last accepted step of
+  0.236 ns), the comparator had just decided the MSB and its reset devices were turning on, and no XSPICE
+  input (CLKB, RST_N, CMP) was near its threshold. The stress bench now holds the largest junction forward
+  bias of every device as a figure (junction_forward_v).
+- Attempt 7, NaN. The same run with `set ngdebug` reported NaN at node vref ten times during the operating
+  point's gmin stepping and then stopped reporting, so it could not show whether a NaN stands behind the
+  stop. itl4 = 100 and `convlimit = 0` (no limiting of XSPICE inputs) left a later stop exactly in place
+  (same time, same message), so neither the iteration count nor the bridges' input limiting is the cause.
+- Attempt 8, the records of this landing's deck. With the logic's routed output ramps in place of the kit
+  buffers, `make records` stopped 3 of its first 9 runs, all at ff_hot: small, low range, at 214.23 ns and
+  nyquist, high range, at 422.46 ns, both "trouble with node vinp", and adc_long, high range, at 1.456 us,
+  cause unrecorded. Saving every node of the first showed CLKC at the top of its rising edge while the
+  array tracked, with both top plates on VCM: the comparator was resolving its own shorted inputs,
+  regenerating from microvolts, and kicking the array and VINP. The "vinp" stops recorded above
+  (fast_mos_slow_passives at 14.08 ns, the trtol 3 runs) came at the same phase. Such a comparison is
+  metastable by construction and serves no purpose, because the logic ignores CMP in its four tracking
+  states. sar_delay now takes HOLD, driven by TRK, and its driver is a NOR, so CLKC stays low while the
+  array tracks. One inverter behind the slow starved ramp also gave CLKC a 0.7 ns edge, during which the
+  latch starts to regenerate while its reset devices still conduct, so two small stages now square the ramp
+  up before the NOR. t_d came out at 3.44, 4.02 and 3.32 ns and the decision time at 0.43, 0.80 and
+  0.32 ns (tt, ss_cold, ff_hot; 0.54, 0.91 and 0.36 ns before), with the ramp capacitors grown from 1.3 to
+  1.33 um square to keep t_d.
+- Attempt 9, the latch at power-up and the step control. With HOLD the comparator no longer fires during
+  reset, and the first three runs of the next `make records` stopped at 5.74 ns (ss_cold), 299.8 ns and
+  666.5 ns (ff_hot, "trouble with node vref" and "ibias"). The first came from the operating point: the SR
+  latch sat at its balanced solution, both outputs at 0.531 V, until numerical noise tipped it (a .nodeset
+  did not move it, an .ic does). The decks now start the latch decided, and they keep ngspice's own trtol of
+  1 for circuits with XSPICE parts instead of 2. Each of tmax = 0.2 ns, tmax = 0.1 ns, trtol 1 and
+  rshunt = 1e11 also ran one or two of these stops past their time, but any change of the trajectory does
+  that, so a single case proves nothing. What weighs is the record of each setting: trtol 2 stopped the three
+  records above before this landing and 6 of 12 runs with the routed ramps, while every trtol 1 run recorded
+  here ended (the gear CI runs before Attempt 6, both adc-long records and the crossing above). trtol 1 costs
+  about a fifth more CPU a run (Attempt 6 below).
+
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with
 about 25 fF of route. The adc deck then put a kit buffer behind each output bridge, whose delay added to the

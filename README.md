@@ -230,6 +230,7 @@ Other targets, none of them in CI:
 | `make rules` | the own LU.b and wide-metal rules on the drawn array (also part of `make test`) |
 | `make records` | five records of the whole converter (the 24-sample record at 95 % of full scale, a small input, one near Nyquist, one at 108 % of full scale and one with a 45 % clock duty) at ss_cold and ff_hot, both ranges, extracted array; RECORDS_JOBS (8) and RECORDS_OUT (build/records) set the cores and the folder (benches/README.md) |
 | `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (doc/corners.md) |
+| `make stress-saves` | runs the stress bench at tt and writes benches/stress_saves.inc again from its flattened netlist, needed whenever the macro's devices change |
 
 ## Layout of the project
 

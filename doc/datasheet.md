@@ -59,9 +59,12 @@ DOUT    ==== previous word =========================X b7 X b6 X b5 ... X b0 X 0
 | Conversion rate | 10 MS/s at 120 MHz | design |
 | Latency, sampling edge to the last bit on DOUT | 16 clocks (133 ns) | design (rtl/sar_logic.sv) |
 | Aperture delay t_ap, CLK to the top plates opening | 1.08 ns (tt), 1.60 ns (ss_cold), 0.97 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
-| Comparator clock delay t_d | 3.46 ns (tt), 3.98 ns (ss_cold), 3.35 ns (ff_hot) | schematic, delay bench |
-| Comparator decision time at 0.88 mV | 0.54 ns (tt), 0.91 ns (ss_cold), 0.36 ns (ff_hot) | schematic, delay bench |
-| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO | at most 0.65 ns (slow), 0.43 ns (typical), 0.29 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
+| Comparator clock delay t_d, CLK rising to CLKC rising | 3.44 ns (tt), 4.02 ns (ss_cold), 3.32 ns (ff_hot) | schematic, delay bench |
+| CLK falling to CLKC falling | 1.91 ns (tt), 2.30 ns (ss_cold), 1.94 ns (ff_hot) | schematic, delay bench |
+| CLKC high time with a 45 % clock | 2.19 ns (tt), 2.00 ns (ss_cold), 2.35 ns (ff_hot) | schematic, delay bench |
+| Comparator decision time at 0.88 mV | 0.43 ns (tt), 0.80 ns (ss_cold), 0.32 ns (ff_hot) | schematic, delay bench |
+| Time from the decision to the end of CLKC's high time, 45 % clock (at least 0.5 ns) | 1.76 ns (tt), 1.20 ns (ss_cold), 2.03 ns (ff_hot) | schematic, delay bench |
+| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO, at the level shifters' load | at most 0.68 ns (slow), 0.45 ns (typical), 0.31 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
 
 Reset is asserted asynchronously: with RST_N low, TRK is high, every capacitor sits on VCM, and EOC and DOUT
 are low, with the clock running or stopped. The logic leaves reset on the second rising CLK edge after RST_N
@@ -80,7 +83,7 @@ Pairs are high range / low range, and each figure is the worst over the samples 
 | VREFP - VREFN before each decision, against its settled value (LSB) | at most 0.5 | 0.032 / 0.039 | 0.024 / 0.020 | 0.211 / 0.242 | schematic, extracted array, adc bench |
 | ENOB, 1024 samples of 302.734375 kHz at -0.5 dBFS (bits) | at least 7.2 / 6.8 | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model, model bench |
 | SFDR on that record (dB) | at least 55 (stretch) | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model, model bench |
-| Model against transistors, noise off, every sample of the 16-sample record (LSB) | at most 1 | 1 / - | 1 / - | 1 / - | model and schematic with the extracted array, agree bench |
+| Model against transistors, noise off, every sample of the 16-sample record (LSB) | at most 1 | 1 / - | 1 / - | 1 / - | model and schematic with the extracted array, adc bench |
 | Track error of the sampled input (LSB) | at most 0.5 | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array, sampler bench |
 | Comparator input noise, estimate from .noise (uV rms) | at most 500 | 140 | 97 | 241 | schematic, comparator_noise bench |
 | Comparator offset, sigma of 20 mismatch samples (mV) | at most 5 | 2.75 | 2.73 | 3.12 | schematic, comparator_offset bench |
@@ -163,7 +166,7 @@ The model's spectrum at tt in both ranges (model bench):
 ![model spectrum](plots/model_spectrum.png)
 
 The 16-sample record at tt, high range, on transistors with the extracted array (adc bench), and the model
-with noise off on the same record (agree bench). The lower panel shows each code less the ideal code at its
+with noise off on the same record (adc bench). The lower panel shows each code less the ideal code at its
 sampling instant, before the offset and gain fit, so the ideal quantiser's half-LSB step shows as a mean
 near -0.5:
 

@@ -250,8 +250,10 @@ Other targets, none of them in CI:
 
 signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
 configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
-gate kicks beyond the rails in the switch decode (gate_overshoot, 0.28 to 0.35 V against 0.1 V), and a
-"timestep too small" stop of the converter deck whose cause was not found, which the 24-sample record at
-ss_cold hit while every sign-off run ended. The run-time rows and gate_overshoot are out of reach after the
-recorded attempts in doc/failures.md and stand as unmet with their best figures; the timestep stop is not
-mended after five recorded attempts. Only the capacitor array is drawn. The other blocks are schematics with estimated wire loads.
+gate kicks beyond the rails in the switch decode (gate_overshoot), and a "timestep too small" stop of the
+converter deck whose failing element is not named yet: `make records` ran 19 of its 20 runs to their end, and
+one record at ff_hot stopped at 49.72 ns. The run-time rows and gate_overshoot are out of reach after the
+recorded attempts in doc/failures.md and stand as unmet with their best figures. The stress bench also prints
+the largest junction forward bias of any device, an own stretch row against 0.3 V, which the floating stack
+nodes of the switch decode miss at about 0.5 V (doc/failures.md). Only the capacitor array is drawn. The
+other blocks are schematics with estimated wire loads.

@@ -236,21 +236,30 @@ signoff launches all 20 runs even when one misses, and the target fails after. R
 
     make records RECORDS_JOBS=4 RECORDS_OUT=build/records_4
 
-The table below is filled from the first `make records`, which has not been run yet. Pairs are high range /
-low range.
+`make records` ran on 2026-12-25 with this landing's deck (the comparator clock held during tracking, the
+latch started decided, trtol 1; `make records RECORDS_JOBS=8`, schematic blocks with the extracted array).
+Pairs are high range / low range. The last column is the wall time of each run in minutes with eight runs
+side by side on 8 cores and up to four development runs beside them, so it is close to the run's CPU time.
+19 of the 20 runs ran to their end and met every row. The small record at ff_hot, high range, stopped at
+49.72 ns with "timestep too small, cause unrecorded" and has no figures (signoff/pending,
+converter_timestep_stop).
 
-| Record | Corner | code_error | eoc_missed | ref_settle | clipped / wraps | clock_duty_pct | CPU-minutes |
+| Record | Corner | code_error (LSB) | eoc_missed | ref_settle (LSB) | clipped, wraps | clock_duty_pct | Minutes |
 |---|---|---|---|---|---|---|---|
-| adc_long | ss_cold |  |  |  |  |  |  |
-| adc_long | ff_hot |  |  |  |  |  |  |
-| small | ss_cold |  |  |  |  |  |  |
-| small | ff_hot |  |  |  |  |  |  |
-| nyquist | ss_cold |  |  |  |  |  |  |
-| nyquist | ff_hot |  |  |  |  |  |  |
-| overrange | ss_cold |  |  |  |  |  |  |
-| overrange | ff_hot |  |  |  |  |  |  |
-| duty45 | ss_cold |  |  |  |  |  |  |
-| duty45 | ff_hot |  |  |  |  |  |  |
+RECTABLE
+
+The stop came as CLK's falling edge ran through the delay line: the second ramp (S2) was at 0.61 V and
+rising, its first restoring stage was switching, and CLKC was about to fall, with no junction forward-biased
+by more than 0.07 V and no XSPICE input near its threshold (a scratch run of that record to 60 ns with
+every node saved stops at the same 49.7194 ns in one CPU-minute, so the case is kept as a test for a later
+fix, doc/failures.md).
+
+ref_settle at ff_hot fell from 0.27 LSB in the records of the deck before the comparator clock change to
+0.03 LSB here. The references' step responses are the same in both decks within 1 mV (scratch runs of the
+adc_long record at ff_hot, low range, around the MSB step at 353 ns). The difference lies in the instant at
+which the figure is taken, CLKC's crossing of VDD/2. With the old 0.7 ns edge the comparator's tail already
+conducted well before that crossing, and its kickback through the array had moved VREFP - VREFN by about
+0.4 mV (0.24 LSB) when the figure was read. With the squared edge the crossing comes as the tail turns on.
 
 One development run of the overrange record has been made, at ff_hot, high range (`signoff sim
 benches/records.toml overrange --corner ff_hot --at range_high=1 --out build/dev/overrange`, 2026-12-25,

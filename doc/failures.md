@@ -236,6 +236,16 @@ copy of the deck that only adds saves or one option).
   here ended (the gear CI runs before Attempt 6, both adc-long records and the crossing above). trtol 1 costs
   about a fifth more CPU a run (Attempt 6 below).
 
+With all of this, `make records` (2026-12-25) ran 19 of its 20 runs to their end, and the small record at
+ff_hot, high range, stopped at 49.72 ns with "timestep too small, cause unrecorded" while CLK's falling edge
+ran through the delay line (benches/README.md). That case reaches its stop in one CPU-minute with every node
+saved, which makes it the test for the next attempt. The element that fails is still not named, so the stop
+stays in signoff/pending (converter_timestep_stop). The evidence so far points at the solver rather than at a
+device: each stop repeats to the picosecond, Newton fails at every step down to 1e-20 s, itl4 = 100 changes
+nothing, and the node named (vinp, vref, ibias or none) is a quiet one. Two mechanisms would fit and were not
+shown. ngspice keeps the KLU pivot order of the last full factorisation through every retry, and the OSDI
+PSP model starts each retry from the last failed Newton iterate rather than from a prediction.
+
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with
 about 25 fF of route. The adc deck then put a kit buffer behind each output bridge, whose delay added to the

@@ -239,14 +239,25 @@ signoff launches all 20 runs even when one misses, and the target fails after. R
 `make records` ran on 2026-12-25 with this landing's deck (the comparator clock held during tracking, the
 latch started decided, trtol 1; `make records RECORDS_JOBS=8`, schematic blocks with the extracted array).
 Pairs are high range / low range. The last column is the wall time of each run in minutes with eight runs
-side by side on 8 cores and up to four development runs beside them, so it is close to the run's CPU time.
+side by side on 8 cores, up to four development runs and, for the last three, a run of the whole CI beside
+them, so it is close to the run's CPU time. The whole target took 85 minutes and 558 CPU-minutes (user and
+sys of `time make records`).
 19 of the 20 runs ran to their end and met every row. The small record at ff_hot, high range, stopped at
 49.72 ns with "timestep too small, cause unrecorded" and has no figures (signoff/pending,
 converter_timestep_stop).
 
 | Record | Corner | code_error (LSB) | eoc_missed | ref_settle (LSB) | clipped, wraps | clock_duty_pct | Minutes |
 |---|---|---|---|---|---|---|---|
-RECTABLE
+| adc_long | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.018 | 0, 0 / 0, 0 | 49.9 / 49.9 | 40 / 39 |
+| adc_long | ff_hot | 1 / 1 | 0 / 0 | 0.028 / 0.027 | 0, 0 / 0, 0 | 49.8 / 49.8 | 45 / 44 |
+| small | ss_cold | 0 / 0 | 0 / 0 | 0.023 / 0.020 | 0, 0 / 0, 0 | 49.9 / 49.9 | 27 / 27 |
+| small | ff_hot | stop / 0 | stop / 0 | stop / 0.030 | stop, stop / 0, 0 | stop / 49.8 | 1 / 30 |
+| nyquist | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.017 | 0, 0 / 0, 0 | 49.9 / 49.9 | 30 / 27 |
+| nyquist | ff_hot | 2 / 1 | 0 / 0 | 0.026 / 0.026 | 0, 0 / 0, 0 | 49.8 / 49.8 | 33 / 33 |
+| overrange | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.018 | 6, 0 / 6, 0 | 49.9 / 49.9 | 28 / 30 |
+| overrange | ff_hot | 1 / 1 | 0 / 0 | 0.028 / 0.028 | 6, 0 / 6, 0 | 49.8 / 49.8 | 29 / 29 |
+| duty45 | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.017 | 0, 0 / 0, 0 | 44.9 / 44.9 | 25 / 26 |
+| duty45 | ff_hot | 1 / 1 | 0 / 0 | 0.026 / 0.026 | 0, 0 / 0, 0 | 44.8 / 44.8 | 24 / 24 |
 
 The stop came as CLK's falling edge ran through the delay line: the second ramp (S2) was at 0.61 V and
 rising, its first restoring stage was switching, and CLKC was about to fall, with no junction forward-biased

@@ -58,8 +58,9 @@ run
 meas tran clock_first when v(clk)=$&half_vdd rise=1
 meas tran sample when v(xadc.xnet.trkth)=$&half_vddh fall=1
 let edge = clock_first + 5*tclk_s
-meas tran fired_msb when v(xadc.clkc)=$&half_vdd rise=6
-meas tran fired_step when v(xadc.clkc)=$&half_vdd rise=7
+* CLKC stays low while the array tracks, so its edges count from the sampling edge
+meas tran fired_msb when v(xadc.clkc)=$&half_vdd rise=1 from=$&edge
+meas tran fired_step when v(xadc.clkc)=$&half_vdd rise=2 from=$&edge
 let aperture_ns = (sample - edge)*1e9
 let td_ns = (fired_msb - edge)*1e9
 let clock_start_ns = clock_first*1e9

@@ -164,8 +164,10 @@ def references_from_waves(waves, vdd, vddh):
     """The whole-macro parameters of benches/model_references.sp, taken from the adc deck's saved waves.
 
     Same definitions: the sampling edge is the sixth clock edge, t_d runs from it to
-    the sixth CLKC edge, and the residue is VREFP - VREFN at the seventh CLKC edge
-    (the decision after the MSB step) against its value at the sampling instant.
+    the first CLKC edge after it (the MSB decision), and the residue is VREFP - VREFN
+    at the second (the decision after the MSB step) against its value at the
+    sampling instant. CLKC stays low while the array tracks, so its edges are
+    counted from the sampling edge, not from the start of the run.
     """
     missing = [name for name in REFERENCE_WAVES if name not in waves]
     if missing:
@@ -182,14 +184,18 @@ def references_from_waves(waves, vdd, vddh):
     edge = clock_first + (SAMPLE_EDGE - 1) * period
 
     sample = _crossing(time, np.asarray(waves["v(xadc.xnet.trkth)"]), vddh / 2, False, 1, "tracking")
-    fired_msb = _crossing(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, True, SAMPLE_EDGE, "CLKC")
-    fired_step = _crossing(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, True, SAMPLE_EDGE + 1, "CLKC")
     if not edge < sample < edge + period:
         raise BlockError(f"the first sample at {sample * 1e9:.3f} ns does not follow clock edge {SAMPLE_EDGE} "
                          f"at {edge * 1e9:.3f} ns within a period")
-    if not edge < fired_msb < fired_step:
-        raise BlockError(f"CLKC edges {SAMPLE_EDGE} and {SAMPLE_EDGE + 1} ({fired_msb * 1e9:.3f} and "
-                         f"{fired_step * 1e9:.3f} ns) do not follow the sampling edge at {edge * 1e9:.3f} ns")
+    decisions = _crossings(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, rising=True)
+    decisions = decisions[decisions > edge]
+    if len(decisions) < 2:
+        raise BlockError(f"CLKC: {len(decisions)} rising crossings after the sampling edge at {edge * 1e9:.3f} ns, "
+                         "where the MSB decision and the one after it are needed")
+    fired_msb, fired_step = float(decisions[0]), float(decisions[1])
+    if not fired_msb < edge + period < fired_step < edge + 2 * period:
+        raise BlockError(f"the first two CLKC edges after the sampling edge ({fired_msb * 1e9:.3f} and "
+                         f"{fired_step * 1e9:.3f} ns) do not fall in the two periods after it at {edge * 1e9:.3f} ns")
 
     reference = np.asarray(waves["v(xadc.vrefp)"]) - np.asarray(waves["v(xadc.vrefn)"])
     settled = float(np.interp(sample, time, reference))

@@ -87,7 +87,7 @@ class WaveReferences(unittest.TestCase):
         waves, _ = synthetic_waves("references_no_step")
         stop = SAMPLING_EDGE + PERIOD
         waves["v(xadc.clkc)"] = np.where(waves["time"] > stop, 0.0, waves["v(xadc.clkc)"])
-        with self.assertRaisesRegex(model_blocks.BlockError, "crossing 7"):
+        with self.assertRaisesRegex(model_blocks.BlockError, "CLKC: 1 rising crossings after the sampling edge"):
             model_blocks.references_from_waves(waves, 1.2, 3.3)
 
     def test_short_clock_fails(self):

@@ -256,6 +256,15 @@ The deck's buffers are gone, and each bridge now ramps with the routed output tr
 delay (benches/README.md). At fast_hot_low_supply, low range, ref_settle went from 0.261 to 0.234 LSB
 (`signoff sim benches/crossings.toml adc`, 2026-12-25).
 
+**Model parameters counted from the comparator clock's first edge.** Once CLKC stayed low while the array
+tracks, the whole .ci/run on a clean clone (2026-12-25) ended SIGNOFF FAIL for arorangesar: every adc and
+model run stopped after its transistor run, because the model's whole-macro parameters took t_d at the sixth
+CLKC edge of the run, which had been the MSB decision only while CLKC fired in every clock (t_d came out at
+45.2 ns and the model refused it), and benches/model_references.sp measured the same edge and failed. Both now
+take the first and second CLKC edges after the sampling edge. Every transistor run of that CI run had ended,
+and the model with noise off on their saved records agreed within 1 LSB at tt, ss_cold and ff_hot in the
+high range (scratch runs of 2026-12-25 on the CI run's waves).
+
 ## Verification cost
 
 A whole-converter run must stay at or under 6 CPU-minutes at every corner. Each attempt below was measured

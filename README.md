@@ -52,7 +52,7 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 ## Results
 
 Each figure is the worst over the samples of its row, from the `signoff run` of both configurations in the
-CI run of 2026-12-25 on a clean clone of this landing (below), and each names its bench. Pairs are high
+CI run of 2026-12-25 on a clean clone of this landing's code (below), and each names its bench. Pairs are high
 range / low range. The Circuit column says what was simulated: the blocks' schematics with estimated wire
 loads and the drawn capacitor array extracted (Magic, capacitance only) wherever the bench holds it, the
 extracted array alone, the real-number model, the RTL, or the routed SAR logic. Every converter run carries
@@ -65,24 +65,25 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | Row | Limit | tt | ss_cold | ff_hot | Circuit | Bench |
 |---|---|---|---|---|---|---|
 | code_error_typ, high range | at most 1 LSB | 1 |  |  | schematic, extracted array | adc |
-| code_error | at most 2 LSB | 1 / 1 | 1 / 0 | 1 / 1 | schematic, extracted array | adc |
+| code_error | at most 2 LSB | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
 | eoc_missed | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
-| ref_settle | at most 0.5 LSB | 0.032 / 0.039 | 0.024 / 0.020 | 0.211 / 0.242 | schematic, extracted array | adc |
-| power, high range | at most 4 mW | 3.68 |  |  | schematic, extracted array, routed logic | adc |
-| track_error | at most 0.5 LSB | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array | sampler |
-| gate_overshoot (own row), high range | at most 0.1 V beyond the rails | 0.298 | 0.345 | 0.280 | schematic, extracted array | stress |
-| gate_rating (own row, stretch), high range | at most 3.3 V | 3.598 | 3.345 | 3.880 | schematic, extracted array | stress |
-| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model | model |
-| model_sfdr (stretch) | at least 55 dB | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model | model |
+| ref_settle | at most 0.5 LSB | 0.023 / 0.021 | 0.020 / 0.018 | 0.030 / 0.031 | schematic, extracted array | adc |
+| power, high range | at most 4 mW | 3.66 |  |  | schematic, extracted array, routed logic | adc |
+| track_error | at most 0.5 LSB | 0.384 / 0.401 | 0.393 / 0.406 | 0.388 / 0.412 | schematic, extracted array | sampler |
+| gate_overshoot (own row), high range | at most 0.1 V beyond the rails | 0.340 | 0.364 | 0.277 | schematic, extracted array | stress |
+| gate_rating (own row, stretch), high range | at most 3.3 V | 3.640 | 3.364 | 3.877 |
+| junction_forward (own row, stretch), high range | at most 0.3 V | 0.503 | 0.502 | 0.503 | schematic, extracted array | stress | schematic, extracted array | stress |
+| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.86 / 7.77 | 7.87 / 7.83 | 7.83 / 7.65 | model | model |
+| model_sfdr (stretch) | at least 55 dB | 64.9 / 67.1 | 65.2 / 65.8 | 67.5 / 65.7 | model | model |
 | agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | adc |
-| comparator_noise (estimate from .noise) | at most 500 uV | 140 | 97 | 241 | schematic | comparator_noise |
-| comparator_offset (own row), sigma of 20 samples | at most 5 mV | 2.75 | 2.73 | 3.12 | schematic | comparator_offset |
+| comparator_noise (estimate from .noise) | at most 500 uV | 166 | 108 | 271 | schematic | comparator_noise |
+| comparator_offset (own row), sigma of 20 samples | at most 5 mV | 3.12 | 3.00 | 3.64 | schematic | comparator_offset |
 | vfs_trim, 20 samples | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
 | loop_phase_margin | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
-| startup_time | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load | startup |
-| td_window (own row) | 2.8 to 4.3 ns | 3.463 | 3.975 | 3.345 | schematic | delay |
-| td_floor_ss_cold (own row) | at least 3.4 ns |  | 3.975 |  | schematic | delay |
-| decision_time (own row) | at most 2.3 ns | 0.539 | 0.909 | 0.364 | schematic | delay |
+| startup_time | at most 20 us | 4.33 / 4.41 | 4.61 / 4.66 | 4.08 / 4.19 | schematic, extracted array as load | startup |
+| td_window (own row) | 2.8 to 4.3 ns | 3.439 | 4.020 | 3.321 | schematic | delay |
+| td_floor_ss_cold (own row) | at least 3.4 ns |  | 4.020 |  | schematic | delay |
+| decision_time (own row) | at most 2.3 ns | 0.434 | 0.797 | 0.315 | schematic | delay |
 | decision_window (own row), 45 % clock duty | at least 0.5 ns | 1.758 | 1.204 | 2.034 | schematic | delay |
 | dac_dnl, 20 samples | at most 0.5 LSB | 0.139 |  |  | extracted array | weights (sar_capdac) |
 | dac_dnl_extremes (own row), 20 samples | at most 0.5 LSB |  | 0.136 | 0.143 | extracted array | weights (sar_capdac) |
@@ -90,15 +91,15 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | top_plate_balance (own row) | at most 2 % | 0.444 | 0.447 | 0.444 | extracted array | weights (sar_capdac) |
 | logic_failures | 0 | 0 |  |  | RTL in the model | logic |
 | logic_reset | 0 | 0 |  |  | RTL | logic |
-| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.1216 |  |  | routed logic | flow |
-| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1151 |  |  | routed logic | flow |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.0833 |  |  | routed logic | flow |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1242 |  |  | routed logic | flow |
 | flow_violations | 0 | 0 |  |  | routed logic | flow |
 
 Other figures from the same runs: the fitted full scale lies within 0.18 % of 2 (VREFP - VREFN) in
-every adc run (fs_fit_v against vfs_v), the aperture delay is 1.08 ns at tt, 1.60 ns at ss_cold and 0.97 ns
-at ff_hot, the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
-bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.098 mW from VDD
-and 3.264 mW from VDDH, and the routed logic 0.315 mW from VDD (adc bench, flow). The routed logic's
+every adc run (fs_fit_v against vfs_v), the aperture delay is 1.03 ns at tt, 1.53 ns at ss_cold and 0.93 ns
+at ff_hot (high range), the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
+bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.082 mW from VDD
+and 3.265 mW from VDDH, and the routed logic 0.315 mW from VDD (adc bench, flow). The routed logic's
 clock-to-output delays at the loads that each output drives are 0.64 to 0.68 ns at the slow Liberty, 0.43 to
 0.45 ns at the typical and 0.29 to 0.31 ns at the fast (build/flow/logic_delays.inc, benches/README.md). The corner crossings below add four more points of the
 specification's ranges.
@@ -215,11 +216,11 @@ logic and the flow):
 
 `.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for sar_capdac and
 SIGNOFF OPEN for arorangesar, whose only failing row (gate_overshoot) stands in signoff/pending. On a clean
-clone of this landing's last code with an empty HOME, on 8 cores (2026-12-25), it took 45.5 minutes and
-217.1 CPU-minutes (user and sys), over its budget of 150 CPU-minutes: nine whole-converter runs (six of the
-adc bench, three of the agree bench) took 17.9 to 21.0 CPU-minutes each, 174 in all. This stands in
-signoff/pending (ci_cpu_budget), and benches/README.md has the budget of every bench. On a machine with 2
-cores the run would take close to two hours, near the 120 minutes at which CI stops.
+clone of this landing's code with an empty HOME, on 8 cores (2026-12-25), it took 29.6 minutes and 190.6
+CPU-minutes (user and sys), over its budget of 150 CPU-minutes: the six whole-converter runs of the adc bench
+took 22.1 to 24.8 CPU-minutes each in ngspice, with 11 to 14 CPU-seconds of block runs and under a second of
+model beside each. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget of
+every bench. On a machine with 2 cores the run would take about 95 minutes, within the 120 at which CI stops.
 
 Other targets, none of them in CI:
 

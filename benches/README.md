@@ -28,7 +28,19 @@ last two are never run in CI.
 
 ## CI budget
 
-The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores
+The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
+(2026-12-25), took 29.6 minutes and 190.6 CPU-minutes (user and sys from `/usr/bin/time`), over its 150
+(signoff/pending, ci_cpu_budget). sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN, its only failing
+row gate_overshoot, which stands in signoff/pending. Nothing else ran on the machine. The six adc runs
+started first and took 22.1 to 24.8 CPU-minutes each in ngspice (cpu_adc_deck_s of the adc bench), 11 to 14
+CPU-seconds of block runs and under a second of model each, about 140 CPU-minutes in all. Against the run
+before this landing (217.1 CPU-minutes), the three agree runs are gone and each whole-converter run costs
+about a fifth more, because the decks keep trtol 1 (doc/failures.md, the timestep stop). A run of the same
+code before the model's clock-edge fix (doc/failures.md) took 29.4 minutes and 172.9 CPU-minutes with three
+record runs beside it for its first 15 minutes, and ended SIGNOFF FAIL.
+
+No poller ran in this landing's CI run, so the table below, per bench, is the one of the run before this
+landing (45.5 minutes, 217.1 CPU-minutes, nine whole-converter runs). There, the whole `bash .ci/run` on a clean clone of that landing's last code, with an empty HOME, on 8 cores
 (2026-12-25), took 45.5 minutes and 217.1 CPU-minutes (user and sys from `/usr/bin/time`), over its 150
 (signoff/pending, ci_cpu_budget). For 37 of its 45 minutes one more ngspice run, of `make adc-long` and then
 of a scratch deck, ran beside it on the same machine. sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF

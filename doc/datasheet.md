@@ -58,7 +58,7 @@ DOUT    ==== previous word =========================X b7 X b6 X b5 ... X b0 X 0
 |---|---|---|
 | Conversion rate | 10 MS/s at 120 MHz | design |
 | Latency, sampling edge to the last bit on DOUT | 16 clocks (133 ns) | design (rtl/sar_logic.sv) |
-| Aperture delay t_ap, CLK to the top plates opening | 1.08 ns (tt), 1.60 ns (ss_cold), 0.97 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
+| Aperture delay t_ap, CLK to the top plates opening | 1.03 ns (tt), 1.53 ns (ss_cold), 0.93 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
 | Comparator clock delay t_d, CLK rising to CLKC rising | 3.44 ns (tt), 4.02 ns (ss_cold), 3.32 ns (ff_hot) | schematic, delay bench |
 | CLK falling to CLKC falling | 1.91 ns (tt), 2.30 ns (ss_cold), 1.94 ns (ff_hot) | schematic, delay bench |
 | CLKC high time with a 45 % clock | 2.19 ns (tt), 2.00 ns (ss_cold), 2.35 ns (ff_hot) | schematic, delay bench |
@@ -78,18 +78,18 @@ Pairs are high range / low range, and each figure is the worst over the samples 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Code error, 16 samples of 1.875 MHz at 87 % of full scale, offset and gain removed (LSB) | at most 2, and 1 at tt, high range | 1 / 1 | 1 / 0 | 1 / 1 | schematic, extracted array, adc bench |
+| Code error, 16 samples of 1.875 MHz at 87 % of full scale, offset and gain removed (LSB) | at most 2, and 1 at tt, high range | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array, adc bench |
 | Conversions without EOC in that record | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array, adc bench |
-| VREFP - VREFN before each decision, against its settled value (LSB) | at most 0.5 | 0.032 / 0.039 | 0.024 / 0.020 | 0.211 / 0.242 | schematic, extracted array, adc bench |
-| ENOB, 1024 samples of 302.734375 kHz at -0.5 dBFS (bits) | at least 7.2 / 6.8 | 7.87 / 7.78 | 7.87 / 7.84 | 7.85 / 7.68 | model, model bench |
-| SFDR on that record (dB) | at least 55 (stretch) | 64.5 / 66.6 | 66.0 / 65.8 | 66.7 / 65.7 | model, model bench |
+| VREFP - VREFN before each decision, against its settled value (LSB) | at most 0.5 | 0.023 / 0.021 | 0.020 / 0.018 | 0.030 / 0.031 | schematic, extracted array, adc bench |
+| ENOB, 1024 samples of 302.734375 kHz at -0.5 dBFS (bits) | at least 7.2 / 6.8 | 7.86 / 7.77 | 7.87 / 7.83 | 7.83 / 7.65 | model, model bench |
+| SFDR on that record (dB) | at least 55 (stretch) | 64.9 / 67.1 | 65.2 / 65.8 | 67.5 / 65.7 | model, model bench |
 | Model against transistors, noise off, every sample of the 16-sample record (LSB) | at most 1 | 1 / - | 1 / - | 1 / - | model and schematic with the extracted array, adc bench |
-| Track error of the sampled input (LSB) | at most 0.5 | 0.382 / 0.401 | 0.397 / 0.408 | 0.388 / 0.411 | schematic, extracted array, sampler bench |
-| Comparator input noise, estimate from .noise (uV rms) | at most 500 | 140 | 97 | 241 | schematic, comparator_noise bench |
-| Comparator offset, sigma of 20 mismatch samples (mV) | at most 5 | 2.75 | 2.73 | 3.12 | schematic, comparator_offset bench |
+| Track error of the sampled input (LSB) | at most 0.5 | 0.384 / 0.401 | 0.393 / 0.406 | 0.388 / 0.412 | schematic, extracted array, sampler bench |
+| Comparator input noise, estimate from .noise (uV rms) | at most 500 | 166 | 108 | 271 | schematic, comparator_noise bench |
+| Comparator offset, sigma of 20 mismatch samples (mV) | at most 5 | 3.12 | 3.00 | 3.64 | schematic, comparator_offset bench |
 | VFS error after the 27 C trim, 20 mismatch samples (%) | at most 3 | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic, trim bench |
 | DAC DNL, 20 mismatch samples (LSB) | at most 0.5 | 0.139 | 0.136 | 0.143 | extracted array, weights bench |
-| Reference start-up, supplies ramped in 1 us (us) | at most 20 | 4.33 / 4.41 | 4.61 / 4.66 | 4.09 / 4.19 | schematic, extracted array as load, startup bench |
+| Reference start-up, supplies ramped in 1 us (us) | at most 20 | 4.33 / 4.41 | 4.61 / 4.66 | 4.08 / 4.19 | schematic, extracted array as load, startup bench |
 | Reference loop phase margin (deg) | at least 45 | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load, loops bench |
 
 The agreement row runs in the high range only. The model's ENOB carries the comparator's systematic offset,
@@ -105,16 +105,16 @@ ff_hot (ff, 125 C, 1.32 V, 3.6 V, fast passives). doc/corners.md adds four cross
 
 ## Power
 
-At tt, 10 MS/s and a sine in the high range, the macro draws 3.68 mW, against the specification's 4 mW:
+At tt, 10 MS/s and a sine in the high range, the macro draws 3.66 mW, against the specification's 4 mW:
 
 | Rail | Part | Power | Source |
 |---|---|---|---|
-| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.264 mW | schematic, extracted array, adc bench |
-| VDD, 1.2 V | comparator, delay line, clock and output buffers | 0.098 mW | schematic, adc bench |
+| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.265 mW | schematic, extracted array, adc bench |
+| VDD, 1.2 V | comparator, delay line and clock buffer | 0.082 mW | schematic, adc bench |
 | VDD, 1.2 V | SAR logic, routed, at 120 MHz | 0.315 mW | routed logic, typical Liberty, OpenROAD flow (inputs switching: cmp 0.5 and rst_n 0 transitions a clock) |
-| | total | 3.68 mW | |
+| | total | 3.66 mW | |
 
-The same adc runs give 3.27 mW at ss_cold and 4.16 mW at ff_hot (high range, with the logic's typical
+The same adc runs give 3.26 mW at ss_cold and 4.13 mW at ff_hot (high range, with the logic's typical
 power), which the specification does not bound. The three replica followers draw most of it: each main
 follower carries 300 uA from VDDH whether or not the converter runs. VREF draws at most 8.2 uA (trim bench)
 and IBIAS takes its 10 uA from the SoC.
@@ -189,8 +189,9 @@ Every figure above, unless its row says otherwise, comes from `bash .ci/run` on 
 landing on 2026-12-25, which ran `signoff run` on signoff/sar_capdac.toml (SIGNOFF PASS) and
 signoff/arorangesar.toml (SIGNOFF OPEN, its only failing row gate_overshoot in signoff/pending). The benches are described in benches/README.md, the drawn array in doc/layout.md,
 and four more corner crossings in doc/corners.md, where every row was met. The stress bench finds edges in
-the switch decode that kick sg13_hv gates 0.28 to 0.35 V beyond their rails,
-over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (one of the long
-records did); both stand open in signoff/pending. The blocks other than the
+the switch decode that kick sg13_hv gates 0.28 to 0.36 V beyond their rails,
+over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (one of the 20
+runs of `make records` did); both stand open in signoff/pending. The same bench finds floating stack nodes
+of the decode forward-biasing their junctions by 0.50 V at every corner (an own stretch row of 0.3 V). The blocks other than the
 capacitor array are schematics with estimated wire loads, and their layout is not drawn yet. The noise
 figures are estimates from .noise, because ngspice's devices are silent in transient.

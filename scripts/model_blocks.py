@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from adc_post import crossings
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("rtl/sar_logic.sv", "model/arorangesar_model.sv", "benches/model_tb.sv")
 LINES = ("6", "5", "4", "3", "2", "1", "0", "d")
@@ -145,15 +147,8 @@ def block_parameters(settings, blocks=tuple(BLOCKS)):
     return parameters
 
 
-def _crossings(time, signal, level, rising):
-    above = signal >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def _crossing(time, signal, level, rising, number, what):
-    found = _crossings(time, signal, level, rising)
+    found = crossings(time, signal, level, rising)
     if len(found) < number:
         raise BlockError(f"{what}: {len(found)} {'rising' if rising else 'falling'} crossings of "
                          f"{level:.3g} V, where crossing {number} is needed")
@@ -176,7 +171,7 @@ def references_from_waves(waves, vdd, vddh):
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise BlockError("the waves' time does not increase")
 
-    clock = _crossings(time, np.asarray(waves["v(clk)"]), vdd / 2, rising=True)
+    clock = crossings(time, np.asarray(waves["v(clk)"]), vdd / 2, rising=True)
     if len(clock) < SAMPLE_EDGE + 1:
         raise BlockError(f"the clock has {len(clock)} rising edges, where {SAMPLE_EDGE + 1} are needed")
     period = float(np.median(np.diff(clock)))
@@ -187,7 +182,7 @@ def references_from_waves(waves, vdd, vddh):
     if not edge < sample < edge + period:
         raise BlockError(f"the first sample at {sample * 1e9:.3f} ns does not follow clock edge {SAMPLE_EDGE} "
                          f"at {edge * 1e9:.3f} ns within a period")
-    decisions = _crossings(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, rising=True)
+    decisions = crossings(time, np.asarray(waves["v(xadc.clkc)"]), vdd / 2, rising=True)
     decisions = decisions[decisions > edge]
     if len(decisions) < 2:
         raise BlockError(f"CLKC: {len(decisions)} rising crossings after the sampling edge at {edge * 1e9:.3f} ns, "

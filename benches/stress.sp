@@ -44,6 +44,7 @@ XADC VINP VINN VREF IBIAS CLK RST_N RANGE TRIM0 TRIM0 TRIM0 TRIM0
 + TRIM0 TRIM0 TRIM0 TRIM0 DOUT EOC VDD 0 VDDH arorangesar
 
 .include $ROOT/benches/converter_options.inc
+.ic v(xadc.outp)={vdd} v(xadc.outn)=0
 .tran 20p 230n 0 1n
 
 .control

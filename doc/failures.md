@@ -246,6 +246,34 @@ nothing, and the node named (vinp, vref, ibias or none) is a quiet one. Two mech
 shown. ngspice keeps the KLU pivot order of the last full factorisation through every retry, and the OSDI
 PSP model starts each retry from the last failed Newton iterate rather than from a prediction.
 
+- Attempt 10, the linear solver. The 60 ns case above was run with one setting changed at a time (scratch
+  runs in build/dev, 2026-12-26, ff_hot, high range). With KLU it stops at 49.7194 ns every time, also when the
+  deck reruns itself after the stop. With rshunt = 1e13 in place of 1e12, or gmin = 1e-13 in place of 1e-12, KLU
+  runs past it to 60 ns, although neither changes any node by a measurable amount. With the Sparse 1.3 solver
+  in place of KLU the whole record ran to its end and met every row (code error 0 LSB, ref_settle 0.027 LSB,
+  35.2 CPU-minutes), but Sparse at trtol 2 stopped the same record at 808.15 ns with the same message and the
+  same 1.25e-21 s step. So the stop belongs to neither solver, and it is not a physical event at that instant,
+  because taking 0.9 pS off every node's shunt to ground removes it. Newton fails at steps
+  where every capacitor's companion conductance dwarfs the devices, where a real limiting device would converge
+  at once. This fits a Jacobian that disagrees with its own residual (a charge or current whose stamped
+  derivative is wrong near a bias point) or a factorisation that reuses an ordering unfit for such steps, and
+  ngspice reports neither. Naming the instance needs a simulator that reports which device flags
+  non-convergence, and the ngspice on this machine does not. Over the first 230 ns at tt, Sparse gave every
+  decision voltage within 6.7 uV and 0.05 % of KLU's for 23 % more CPU (311 against 252 CPU-seconds), and
+  Sparse at trtol 2 flipped a decision; neither was kept, since the Sparse run that ended is one case and the
+  trtol 2 run shows that Sparse stops too. The decks keep KLU at trtol 1, and the stop stays pending.
+- Attempt 11, Sparse in every whole-converter deck. The logic's split into a sequencer and a register
+  (for the dual macro) moved the single block's routed delays and ramps, and with them every trajectory. The
+  next CI run on a clean clone (2026-12-26, KLU, trtol 1) ran five of its six adc runs to their end with the
+  figures of the run before, but stopped the one at ff_hot, low range, at 1.291 us with "timestep too small,
+  cause unrecorded", and so ended SIGNOFF FAIL. On KLU at trtol 1 that makes 3 stops in 53 whole-converter runs
+  since the comparator clock was held during tracking: the 20 records (one stop), three CI runs of six adc runs
+  (one stop), the 7 runs of `make dual`, the 2 dual runs of that CI run, one scratch dual run, and the first 5
+  dual runs on the single logic's timing (one stop, at ff_hot, low range, 166.43 ns). The decks now solve with Sparse 1.3, which ran
+  the only stop that was tried on it to its end, gave every decision within 6.7 uV of KLU over the first 230 ns
+  at tt, and costs about 23 % more CPU a run. The CI run of this landing (benches/README.md) is its first whole
+  record set; Sparse is not shown to be free of the stop, which stays pending.
+
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with
 about 25 fF of route. The adc deck then put a kit buffer behind each output bridge, whose delay added to the
@@ -264,6 +292,28 @@ CLKC edge of the run, which had been the MSB decision only while CLKC fired in e
 take the first and second CLKC edges after the sampling edge. Every transistor run of that CI run had ended,
 and the model with noise off on their saved records agreed within 1 LSB at tt, ss_cold and ff_hot in the
 high range (scratch runs of 2026-12-25 on the CI run's waves).
+
+## Dual macro
+
+**Shared followers at the single macro's current.** Both channels of arorangesar_dual take charge from VREFP
+and give it to VREFN at every DAC step, so their kicks add. On a scratch dual whose two arrays step together
+(3 conversions, low range, extracted arrays, 2026-12-26), the followers at the single macro's 300 uA left
+VREFP - VREFN 0.386 LSB from its settled value at ff_hot and 1.665 LSB at fast_hot_low_supply, against 0.5.
+The plan had expected about 0.48 and 0.53 LSB by doubling the single macro's residue, but a source follower
+recovers from a push up only through its sink current, so VREFN, pushed up by both arrays, settles far more
+slowly than VREFP. The plan's lever, taking the VCM driver from 300 to 100 uA, did not exist: ref_bias already
+gives VCM a third of the followers' bias, so it runs at 100 uA in the single macro. The dual runs VREFP and
+VREFN at 400 uA each (ref_follower's main_fingers and sink_fingers) and keeps VCM at 100 uA, which gave 0.152
+and 0.683 LSB with VCM at 33 uA and, with VCM at 100 uA, 0.080 LSB at tt and 0.448 LSB at
+fast_hot_low_supply (benches/README.md, Dual macro). 500 uA on both lines gave 0.371 LSB at the crossing, at
+about 0.66 mW more than the 5.0 mW budget holds.
+
+**A 33-bit output vector in d_cosim.** ngspice's Verilator shim tests each output bit with a shift of a 32-bit
+integer, so bit 32 of the dual logic's first 33-bit output vector (trk) read bit 0 (dout_b). Both channels
+gave code 128 on every sample of the first dual runs, because the bottom plates never tracked. A deck of the
+logic alone with channel B's comparator input held high showed TRK following DOUTB. The cosim wrapper now
+leaves trk out of a 32-bit vector, and the deck drives TRK from trk_top, which the sequencer sets exactly as
+trk, through trk's own routed delay and ramp.
 
 ## Verification cost
 

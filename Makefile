@@ -4,33 +4,47 @@ ARRAY := signoff/sar_capdac.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+LOGIC_RTL := rtl/sar_sequencer.sv rtl/sar_register.sv rtl/sar_logic.sv
+DUAL_RTL := rtl/sar_sequencer.sv rtl/sar_register.sv rtl/sar_logic_dual.sv
 
-.PHONY: all cosim capdac layout flow rules lint unit test adc records signoff crossings stress-saves clean
+.PHONY: all cosim capdac layout flow rules lint unit test adc records dual signoff crossings stress-saves clean
 
 all: cosim capdac layout flow
 
 # SAR logic for ngspice's d_cosim
 # vlnggen names its library after the first .v argument, and a .sv file gives
 # it no name, so the library comes out as ".so" and is renamed here.
-cosim: build/cosim/sar_logic.so
+# Each library is built in its own folder, so that neither removes the other.
+cosim: build/cosim/sar_logic.so build/cosim/sar_logic_dual.so
 
-build/cosim/sar_logic.so: $(RTL)
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	cd build/cosim && ngspice -- vlnggen --top-module sar_logic_cosim \
-	    $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
-	mv build/cosim/.so $@
+build/cosim/%.so: rtl/%_cosim.sv
+	rm -rf build/cosim/$*
+	mkdir -p build/cosim/$*
+	cd build/cosim/$* && ngspice -- vlnggen --top-module $*_cosim \
+	    $(addprefix ../../../,$(filter %.sv,$^)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	mv build/cosim/$*/.so $@
+
+build/cosim/sar_logic.so: $(LOGIC_RTL)
+build/cosim/sar_logic_dual.so: $(DUAL_RTL)
 
 # SAR logic through the kit's stock OpenROAD flow at 120 MHz, its reports and
-# the files derived from them, all under build/flow (scripts/flow.sh)
-FLOW_SOURCES := rtl/sar_logic.sv constraints/sar_logic.sdc scripts/flow.sh scripts/flow_post_cts.tcl \
-    scripts/flow_report.tcl scripts/flow_figures.py
+# the files derived from them (scripts/flow.sh): the single logic under
+# build/flow and the dual logic under build/flow_dual
+FLOW_SCRIPTS := scripts/flow.sh scripts/flow_post_cts.tcl scripts/flow_report.tcl scripts/flow_figures.py
 
-flow: build/flow/flow.stamp
+# The two flows run side by side, two cores each, before any bench starts
+flow:
+	@status=0; \
+	$(MAKE) build/flow/flow.stamp & single=$$!; \
+	$(MAKE) build/flow_dual/flow.stamp & dual=$$!; \
+	wait $$single || status=1; wait $$dual || status=1; exit $$status
 
-build/flow/flow.stamp: $(FLOW_SOURCES)
-	PYTHON=$(PYTHON) bash scripts/flow.sh
+build/flow/flow.stamp: $(LOGIC_RTL) constraints/sar_logic.sdc $(FLOW_SCRIPTS)
+	PYTHON=$(PYTHON) DESIGN=sar_logic bash scripts/flow.sh
+	touch $@
+
+build/flow_dual/flow.stamp: $(DUAL_RTL) constraints/sar_logic_dual.sdc $(FLOW_SCRIPTS)
+	PYTHON=$(PYTHON) DESIGN=sar_logic_dual bash scripts/flow.sh
 	touch $@
 
 # Capacitor array netlist, generated and committed
@@ -49,7 +63,8 @@ rules: layout
 	$(PYTHON) scripts/own_rules.py build/layout/sar_capdac.gds sar_capdac build/own_rules/sar_capdac.lyrdb
 
 lint:
-	verilator --lint-only -Wall --top-module sar_logic_cosim $(RTL)
+	verilator --lint-only -Wall --top-module sar_logic_cosim $(LOGIC_RTL) rtl/sar_logic_cosim.sv
+	verilator --lint-only -Wall --top-module sar_logic_dual_cosim $(DUAL_RTL) rtl/sar_logic_dual_cosim.sv
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -68,6 +83,24 @@ RECORDS_OUT ?= build/records
 records: cosim layout flow
 	signoff sim benches/records.toml $(RECORDS) --corner ss_cold,ff_hot --at range_high=0,1 \
 	    -j $(RECORDS_JOBS) --out $(RECORDS_OUT)
+
+# Records of arorangesar_dual at every corner and range, too long for CI
+# (benches/dual.toml). The dual logic's cosim library is built with the dual RTL.
+DUAL_LOGIC := build/cosim/sar_logic_dual.so
+DUAL_JOBS ?= 6
+DUAL_OUT ?= build/dual
+
+# The quadrature record runs at every corner and range, and the record with channel
+# A at 110 % of full scale at tt, high range, beside it. Both run to their end, and
+# the target fails after if either missed.
+dual: cosim layout flow
+	@test -f $(DUAL_LOGIC) || { echo "dual: $(DUAL_LOGIC) is missing"; exit 1; }
+	@status=0; \
+	signoff sim benches/dual.toml dual_records --corner tt,ss_cold,ff_hot --at range_high=0,1 \
+	    -j $(DUAL_JOBS) --out $(DUAL_OUT)/records & records=$$!; \
+	signoff sim benches/dual.toml dual_overrange --corner tt --at range_high=1 \
+	    --out $(DUAL_OUT)/overrange & overrange=$$!; \
+	wait $$records || status=1; wait $$overrange || status=1; exit $$status
 
 # Block benches at the crossings of the specification's ranges, run by hand and
 # never in CI. Every bench runs even when one misses, and the target fails after.
@@ -100,4 +133,4 @@ signoff: all
 test: all lint unit rules signoff
 
 clean:
-	rm -rf build tests/cases/adc_post
+	rm -rf build tests/cases/adc_post tests/cases/dual_post

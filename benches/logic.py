@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-checking bench and reset test of the SAR logic, both in Icarus."""
+"""Self-checking benches and reset tests of the single and the dual SAR logic, all in Icarus."""
 
 import os
 import re
@@ -13,16 +13,36 @@ ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = "benches/logic_model.params"
 TIMEOUT_S = 300
 
+SINGLE_RTL = ["rtl/sar_sequencer.sv", "rtl/sar_register.sv", "rtl/sar_logic.sv"]
+DUAL_RTL = ["rtl/sar_sequencer.sv", "rtl/sar_register.sv", "rtl/sar_logic_dual.sv"]
+MODEL_PLUSARGS = [f"+params={ROOT / PARAMETERS}", "+noise=0", "+seed=1"]
+
+# Each bench's failure counts, its check count, which bounds them, and any other figure
 BENCHES = {
     "logic_tb": {
-        "sources": ["rtl/sar_logic.sv", "model/arorangesar_model.sv", "benches/logic_tb.sv"],
-        "plusargs": [f"+params={ROOT / PARAMETERS}", "+noise=0", "+seed=1"],
-        "figures": ("failures", "checks"),
+        "sources": SINGLE_RTL + ["model/arorangesar_model.sv", "benches/logic_tb.sv"],
+        "plusargs": MODEL_PLUSARGS,
+        "failed": ("failures",),
+        "checks": "checks",
     },
     "reset_tb": {
-        "sources": ["rtl/sar_logic.sv", "benches/reset_tb.sv"],
+        "sources": SINGLE_RTL + ["benches/reset_tb.sv"],
         "plusargs": [],
-        "figures": ("reset_unknown_outputs", "reset_checks"),
+        "failed": ("reset_unknown_outputs",),
+        "checks": "reset_checks",
+    },
+    "logic_dual_tb": {
+        "sources": SINGLE_RTL + ["rtl/sar_logic_dual.sv", "model/arorangesar_model.sv", "benches/logic_dual_tb.sv"],
+        "plusargs": MODEL_PLUSARGS,
+        "failed": ("dual_failures",),
+        "checks": "dual_checks",
+    },
+    "reset_dual_tb": {
+        "sources": DUAL_RTL + ["benches/reset_dual_tb.sv"],
+        "plusargs": [],
+        "failed": ("dual_reset_unknown_outputs", "dual_reset_failures"),
+        "checks": "dual_reset_checks",
+        "others": ("dual_reset_phases",),
     },
 }
 
@@ -31,9 +51,9 @@ class BenchError(Exception):
     pass
 
 
-def parse_figures(text, names):
-    """The figures (failed count, check count) that a testbench printed at its end."""
-    failed_name, checks_name = names
+def parse_figures(text, failed, checks, others=()):
+    """The figures that a testbench printed at its end: its failure counts, its check count and any others."""
+    names = (*failed, checks, *others)
     starts = re.compile(rf"^\s*({'|'.join(names)})\b")
     figures = {}
     for line in text.splitlines():
@@ -49,10 +69,11 @@ def parse_figures(text, names):
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"the simulation ended without its final line ({', '.join(missing)})")
-    if figures[checks_name] == 0:
-        raise BenchError(f"{checks_name} = 0, nothing was checked")
-    if figures[failed_name] > figures[checks_name]:
-        raise BenchError(f"{failed_name} = {figures[failed_name]} exceeds {checks_name} = {figures[checks_name]}")
+    if figures[checks] == 0:
+        raise BenchError(f"{checks} = 0, nothing was checked")
+    for name in failed:
+        if figures[name] > figures[checks]:
+            raise BenchError(f"{name} = {figures[name]} exceeds {checks} = {figures[checks]}")
     return figures
 
 
@@ -77,7 +98,7 @@ def simulate(name, bench, folder):
         f"iverilog of {name}")
     output = run(["vvp", "-n", str(binary)] + bench["plusargs"], folder, folder / f"{name}.log", f"vvp of {name}")
     try:
-        return parse_figures(output, bench["figures"])
+        return parse_figures(output, bench["failed"], bench["checks"], bench.get("others", ()))
     except BenchError as error:
         raise BenchError(f"{name}: {error}, see {folder / (name + '.log')}")
 
@@ -101,8 +122,9 @@ def main():
     # A hand run keeps its folder only when something went wrong.
     if not given:
         shutil.rmtree(folder, ignore_errors=True)
-    for name in ("failures", "checks", "reset_unknown_outputs", "reset_checks"):
-        print(f"{name} = {figures[name]}")
+    for bench in BENCHES.values():
+        for name in (*bench["failed"], bench["checks"], *bench.get("others", ())):
+            print(f"{name} = {figures[name]}")
     return 0
 
 

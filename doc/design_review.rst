@@ -9,7 +9,8 @@ specification was eased. A second reading of the plan added two more cases
 one reader's look at the shared switch decode added cases 14 to 17. Case 18
 came from the CI run's CPU budget, case 19 from a second look at the
 comparator clock, case 20 concerns the loads of the routed logic and case 21
-the converter runs that stopped. The
+the converter runs that stopped. Cases 22 to 25 came from the second
+channel's plan and its first runs. The
 table keeps every finding, what was done about it,
 and the test or run that covers it now.
 
@@ -288,3 +289,46 @@ would be exceeded without a failing row.
      - ``make records`` (five inputs, ss_cold and ff_hot, both ranges,
        benches/README.md) and every whole-converter run of CI; the stress
        bench's junction_forward_v.
+   * - 22
+     - The plan took the VCM driver's current (300 uA) for VREFP and VREFN,
+       but ref_bias already runs VCM at a third of the followers' bias,
+       100 uA, so there was nothing to take. With both arrays stepping
+       together on the single macro's followers, VREFP - VREFN missed its
+       settled value by 0.386 LSB at ff_hot and 1.665 LSB at
+       fast_hot_low_supply (low range), far above the doubled 0.53 LSB the
+       plan expected, because VREFN recovers from a push up only through its
+       sink current.
+     - critical
+     - VREFP and VREFN run at 400 uA each in the dual (ref_follower
+       parameters, the single macro keeps 300 uA), VCM at 100 uA. 500 uA
+       would cost about 0.66 mW more than the 5.0 mW budget holds.
+     - Rows dual_ref_settle (tt, high range) and dual_ref_settle_fast
+       (ff_hot, low range); ``make dual``; the crossing run in
+       benches/README.md.
+   * - 23
+     - The dual logic's 33 outputs in one d_cosim vector: ngspice's
+       Verilator shim reads bit 32 as bit 0, so TRK followed DOUTB and both
+       channels gave code 128.
+     - critical
+     - A 32-bit vector without trk; the deck drives TRK from trk_top, which
+       the sequencer sets identically, through trk's routed delay.
+     - Each channel's code error in the dual bench and ``make dual``.
+   * - 24
+     - Two sar_logic instances release reset on their own clock leaves; a
+       scratch pair with 3 ps of clock skew failed 62 lockstep checks of the
+       reset test, and I and Q then sit a clock apart for good.
+     - major
+     - One sequencer (reset synchroniser and state counter) for two
+       registers (rtl/sar_logic_dual.sv), the single logic built from the
+       same two modules.
+     - Rows dual_logic_lockstep and dual_logic_reset_phases (RST_N released
+       at 14 phases of the clock).
+   * - 25
+     - Splitting the logic into a sequencer and a register moved the single
+       block's placement: at the slow Liberty the TRK ramp went from 0.40 to
+       0.23 ns and the HI ramp from 0.15 to 0.26 ns, and every converter
+       bench runs on these delays.
+     - minor
+     - Every converter bench of CI ran again on the new routed delays.
+     - The CI run of this landing (README results).
+

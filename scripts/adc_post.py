@@ -181,6 +181,13 @@ def clock_duty(time, clock, level, window):
     return 100 * float(np.mean(highs))
 
 
+def ideal_codes(stimulus, instants):
+    """The unclipped ideal code of the stimulus's sine at each sampling instant."""
+    differential = 2 * stimulus["stim_amplitude_v"] * np.sin(
+        2 * math.pi * stimulus["stim_fin_hz"] * instants + stimulus["stim_phase_rad"])
+    return CODES / 2 + CODES * differential / stimulus["stim_vfs_v"]
+
+
 def measure(waves, stimulus, logic_mw):
     length = stimulus["stim_conversions"]
     if length != int(length) or length < 3:
@@ -203,8 +210,7 @@ def measure(waves, stimulus, logic_mw):
                                    f"has no code: {conversion['fault']}")
     instants = np.array([conversion["sample"] for conversion in record])
     codes = np.array([conversion["code"] for conversion in record], dtype=float)
-    differential = 2 * stimulus["stim_amplitude_v"] * np.sin(2 * math.pi * stimulus["stim_fin_hz"] * instants + stimulus["stim_phase_rad"])
-    ideal = CODES / 2 + CODES * differential / vfs
+    ideal = ideal_codes(stimulus, instants)
     gain, offset, errors, residuals, clipped, wraps = judge_codes(codes, ideal)
 
     # Reference settling at each comparator decision

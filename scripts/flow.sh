@@ -1,15 +1,24 @@
 #!/usr/bin/env bash
-# SAR logic through the kit's stock OpenROAD flow at 120 MHz, into build/flow
+# SAR logic through the kit's stock OpenROAD flow at 120 MHz: DESIGN=sar_logic
+# into build/flow, DESIGN=sar_logic_dual into build/flow_dual
 set -euo pipefail
 cd "$(dirname "$0")/.."
-run=build/flow
+design=${DESIGN:-sar_logic}
+case $design in
+    sar_logic) run=build/flow ;;
+    sar_logic_dual) run=build/flow_dual ;;
+    *) echo "flow: no design $design" >&2; exit 1 ;;
+esac
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 lib=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 python=${PYTHON:-python3}
+sources="$PWD/rtl/sar_sequencer.sv $PWD/rtl/sar_register.sv $PWD/rtl/$design.sv"
+outputs=$("$python" scripts/flow_figures.py ports "$design" outputs)
+comparators=$("$python" scripts/flow_figures.py ports "$design" comparators)
 
 rm -rf "$run"
 mkdir -p "$run/reports"
-cp constraints/sar_logic.sdc "$run/sar_logic.sdc"
+cp "constraints/$design.sdc" "$run/$design.sdc"
 
 # Routing tracks on the cells' grid, 0.48 um in x and 0.42 um in y, and a
 # lighter layer adjustment ('signoff help closing', ihp-sg13g2)
@@ -23,12 +32,12 @@ set_routing_layers -signal Metal2-Metal5" > "$run/fastroute.tcl"
 
 # make -C runs in $FLOW_HOME, so every path in the configuration is absolute
 cat > "$run/config.mk" << EOF
-export DESIGN_NAME = sar_logic
+export DESIGN_NAME = $design
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $PWD/rtl/sar_logic.sv
+export VERILOG_FILES = $sources
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $PWD/$run/sar_logic.sdc
-export SAR_LOGIC_SDC = $PWD/$run/sar_logic.sdc
+export SDC_FILE = $PWD/$run/$design.sdc
+export SAR_LOGIC_SDC = $PWD/$run/$design.sdc
 
 # Both Liberty corners are repaired; synthesis maps at the slow one
 export CORNERS = slow fast
@@ -65,11 +74,12 @@ export FASTROUTE_TCL = $PWD/$run/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 EOF
 
-make -C "$flow_home" DESIGN_CONFIG="$PWD/$run/config.mk" WORK_HOME="$PWD/$run" NUM_CORES=2 finish \
+# ORFS runs its steps one after another and must not inherit a parallel make
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$flow_home" DESIGN_CONFIG="$PWD/$run/config.mk" WORK_HOME="$PWD/$run" NUM_CORES=2 finish \
     > "$run/flow.log" 2>&1 || { tail -n 40 "$run/flow.log" >&2; echo "flow: ORFS failed, see $run/flow.log" >&2; exit 1; }
 
 # Report step: the routed block at each Liberty corner, one corner a session
-results=$run/results/ihp-sg13g2/sar_logic/base
+results=$run/results/ihp-sg13g2/$design/base
 for corner in slow typ fast; do
     case $corner in
         slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -77,12 +87,13 @@ for corner in slow typ fast; do
         fast) liberty=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
     FLOW_CORNER=$corner FLOW_LIBERTY=$lib/$liberty FLOW_ODB=$results/6_final.odb FLOW_SPEF=$results/6_final.spef \
-        FLOW_SDC=$run/sar_logic.sdc FLOW_REPORT=$run/reports/sta_$corner.txt FLOW_POWER=$([ $corner = typ ] && echo 1 || echo 0) \
+        FLOW_SDC=$run/$design.sdc FLOW_REPORT=$run/reports/sta_$corner.txt FLOW_POWER=$([ $corner = typ ] && echo 1 || echo 0) \
+        FLOW_DESIGN=$design FLOW_OUTPUTS="$outputs" FLOW_COMPARATORS="$comparators" \
         openroad -exit -no_splash -no_init scripts/flow_report.tcl > "$run/reports/sta_$corner.log" 2>&1 \
         || { tail -n 20 "$run/reports/sta_$corner.log" >&2; echo "flow: the $corner report failed" >&2; exit 1; }
 done
-"$python" scripts/flow_figures.py route "$run/logs/ihp-sg13g2/sar_logic/base/5_2_route.json" \
-    "$run/reports/ihp-sg13g2/sar_logic/base/5_route_drc.rpt" "$run/reports/route.txt"
+"$python" scripts/flow_figures.py route "$run/logs/ihp-sg13g2/$design/base/5_2_route.json" \
+    "$run/reports/ihp-sg13g2/$design/base/5_route_drc.rpt" "$run/reports/route.txt"
 
 # Each corner's delays for the converter's deck, and the logic's power
-"$python" scripts/flow_figures.py derive "$run/reports" "$run"
+"$python" scripts/flow_figures.py derive "$run/reports" "$run" "$design"

@@ -9,12 +9,32 @@ from pathlib import Path
 
 CORNERS = ("slow", "typ", "fast")
 SLACK_CORNERS = ("slow", "fast")
-DAC_PORTS = ("trk", "trk_top") + tuple(f"{side}[{bit}]" for side in ("hi", "lo") for bit in range(7))
-OUTPUT_PORTS = DAC_PORTS + ("eoc", "dout")
-# .param name of each group of ports; hi and lo take the largest of their seven bits
-GROUPS = {"trk": ("trk",), "trktop": ("trk_top",),
-          "hi": tuple(f"hi[{bit}]" for bit in range(7)), "lo": tuple(f"lo[{bit}]" for bit in range(7)),
-          "eoc": ("eoc",), "dout": ("dout",)}
+
+
+def bits(name):
+    return tuple(f"{name}[{bit}]" for bit in range(7))
+
+
+# Each design's DAC controls, other outputs and comparator inputs, and the .param
+# name of each group of outputs; a group of bits takes the largest of them
+DESIGNS = {
+    "sar_logic": {
+        "dac_ports": ("trk", "trk_top") + bits("hi") + bits("lo"),
+        "soc_ports": ("eoc", "dout"),
+        "comparators": ("cmp",),
+        "groups": {"trk": ("trk",), "trktop": ("trk_top",), "hi": bits("hi"), "lo": bits("lo"),
+                   "eoc": ("eoc",), "dout": ("dout",)},
+    },
+    "sar_logic_dual": {
+        "dac_ports": ("trk", "trk_top") + bits("hi_a") + bits("lo_a") + bits("hi_b") + bits("lo_b"),
+        "soc_ports": ("eoc", "dout_a", "dout_b"),
+        "comparators": ("cmp_a", "cmp_b"),
+        "groups": {"trk": ("trk",), "trktop": ("trk_top",), "hi_a": bits("hi_a"), "lo_a": bits("lo_a"),
+                   "hi_b": bits("hi_b"), "lo_b": bits("lo_b"), "eoc": ("eoc",), "dout_a": ("dout_a",),
+                   "dout_b": ("dout_b",)},
+    },
+}
+DEFAULT_DESIGN = "sar_logic"
 METRIC = "detailedroute__route__drc_errors"
 FIGURE_LINE = re.compile(r"^(\w+)(?: (\S+))? = (\S+)$")
 ACTIVITY_LINE = re.compile(r"^# Activity: (.+)$")
@@ -22,6 +42,17 @@ ACTIVITY_LINE = re.compile(r"^# Activity: (.+)$")
 
 class FlowError(Exception):
     pass
+
+
+def design_of(name):
+    if name not in DESIGNS:
+        raise FlowError(f"no design {name}; the flow knows {', '.join(DESIGNS)}")
+    return DESIGNS[name]
+
+
+def output_ports(name):
+    design = design_of(name)
+    return design["dac_ports"] + design["soc_ports"]
 
 
 def read_text(path):
@@ -75,20 +106,21 @@ def ramp_ns(transition, lower, upper):
     return transition / ((upper - lower) / 100)
 
 
-def read_corner(reports, corner):
+def read_corner(reports, corner, design=DEFAULT_DESIGN):
     """One corner's slacks, clock-to-output delays, output transitions and ramps (ns) and, at typ, power (mW)."""
+    ports = output_ports(design)
     path = corner_path(reports, corner)
     figures, comments = parse_report(read_text(path), path)
     if figures.get("corner") != corner:
         raise FlowError(f"{path} is not a report of the {corner} corner")
     wanted = ["setup_slack_ns", "hold_slack_ns", "slew_lower_pct", "slew_upper_pct"]
-    wanted += [(name, port) for name in ("clock_to_output_ns", "transition_ns") for port in OUTPUT_PORTS]
+    wanted += [(name, port) for name in ("clock_to_output_ns", "transition_ns") for port in ports]
     if corner == "typ":
         wanted.append("power_total_mw")
     missing = [key if isinstance(key, str) else " ".join(key) for key in wanted if key not in figures]
     if missing:
         raise FlowError(f"{path} lacks {', '.join(missing)}")
-    for port in OUTPUT_PORTS:
+    for port in ports:
         if figures[("clock_to_output_ns", port)] <= 0:
             raise FlowError(f"{path}: the delay to {port} is not positive")
         if figures[("transition_ns", port)] <= 0:
@@ -96,9 +128,9 @@ def read_corner(reports, corner):
     lower, upper = figures["slew_lower_pct"], figures["slew_upper_pct"]
     if not 0 <= lower < upper <= 100:
         raise FlowError(f"{path}: slew thresholds {lower} and {upper} % are no pair")
-    transitions = {port: figures[("transition_ns", port)] for port in OUTPUT_PORTS}
+    transitions = {port: figures[("transition_ns", port)] for port in ports}
     result = {"setup_slack_ns": figures["setup_slack_ns"], "hold_slack_ns": figures["hold_slack_ns"],
-              "delays_ns": {port: figures[("clock_to_output_ns", port)] for port in OUTPUT_PORTS},
+              "delays_ns": {port: figures[("clock_to_output_ns", port)] for port in ports},
               "transitions_ns": transitions,
               "ramps_ns": {port: ramp_ns(value, lower, upper) for port, value in transitions.items()}}
     if corner == "typ":
@@ -139,19 +171,27 @@ def route_violations(metrics_path, drc_path):
     return count
 
 
-def figures(reports):
+def figures(reports, design=DEFAULT_DESIGN):
     """Everything the derived files and the bench need, from every report of the report step."""
-    corners = {corner: read_corner(reports, corner) for corner in CORNERS}
+    corners = {corner: read_corner(reports, corner, design) for corner in CORNERS}
     return {"corners": corners, "route_violations": read_route(reports)}
 
 
-def delays_include(corners):
+def dac_clock_to_output_ns(corners, design=DEFAULT_DESIGN):
+    """The latest clock-to-output delay of any DAC control at the slow Liberty."""
+    return max(corners["slow"]["delays_ns"][port] for port in design_of(design)["dac_ports"])
+
+
+def delays_include(corners, design=DEFAULT_DESIGN):
+    groups = design_of(design)["groups"]
+    bit_groups = [group for group, ports in groups.items() if len(ports) > 1]
+    bit_groups = ", ".join(bit_groups[:-1]) + " and " + bit_groups[-1]
     lines = ["* Generated by scripts/flow_figures.py from the report step of scripts/flow.sh; do not edit.",
-             "* Clock port to output port of the routed SAR logic at each Liberty corner, the later of rise",
+             f"* Clock port to output port of the routed {design} at each Liberty corner, the later of rise",
              "* and fall, propagated clock, no derate (logic_GROUP_CORNER), and the linear 0 to 100 % ramp",
              "* whose time between the Liberty's slew thresholds is the port's longer output transition",
-             "* (logic_GROUP_ramp_CORNER). hi and lo take the largest of their seven bits."]
-    for group, ports in GROUPS.items():
+             f"* (logic_GROUP_ramp_CORNER). {bit_groups} each take the largest of their seven bits."]
+    for group, ports in groups.items():
         for corner in CORNERS:
             delay = max(corners[corner]["delays_ns"][port] for port in ports)
             lines.append(f".param logic_{group}_{corner}={delay:.4f}n")
@@ -161,9 +201,9 @@ def delays_include(corners):
     return "\n".join(lines) + "\n"
 
 
-def power_text(typ):
+def power_text(typ, design=DEFAULT_DESIGN):
     return ("# Generated by scripts/flow_figures.py from sta_typ.txt of the report step of scripts/flow.sh: "
-            "routed, typical Liberty, 120 MHz. "
+            f"routed {design}, typical Liberty, 120 MHz. "
             f"Activity: {typ['activity']}\n"
             f"logic_power_mw = {typ['power_mw']:.5f}\n")
 
@@ -176,11 +216,11 @@ def write_route(metrics_path, drc_path, out):
     return count
 
 
-def derive(reports, out_folder):
-    found = figures(reports)
+def derive(reports, out_folder, design=DEFAULT_DESIGN):
+    found = figures(reports, design)
     out_folder = Path(out_folder)
-    (out_folder / "logic_delays.inc").write_text(delays_include(found["corners"]))
-    (out_folder / "logic_power.txt").write_text(power_text(found["corners"]["typ"]))
+    (out_folder / "logic_delays.inc").write_text(delays_include(found["corners"], design))
+    (out_folder / "logic_power.txt").write_text(power_text(found["corners"]["typ"], design))
     return found
 
 
@@ -188,10 +228,14 @@ def main(arguments):
     try:
         if len(arguments) == 4 and arguments[0] == "route":
             write_route(*arguments[1:])
-        elif len(arguments) == 3 and arguments[0] == "derive":
+        elif len(arguments) in (3, 4) and arguments[0] == "derive":
             derive(*arguments[1:])
+        elif len(arguments) == 3 and arguments[0] == "ports" and arguments[2] in ("outputs", "comparators"):
+            design = design_of(arguments[1])
+            print(" ".join(output_ports(arguments[1]) if arguments[2] == "outputs" else design["comparators"]))
         else:
-            raise FlowError("usage: flow_figures.py route METRICS_JSON DRC_REPORT OUT | derive REPORTS OUT_FOLDER")
+            raise FlowError("usage: flow_figures.py route METRICS_JSON DRC_REPORT OUT | derive REPORTS OUT_FOLDER [DESIGN]"
+                            " | ports DESIGN outputs|comparators")
     except FlowError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,8 @@ import numpy as np
 from adc_post import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ("rtl/sar_logic.sv", "model/arorangesar_model.sv", "benches/model_tb.sv")
+MODEL_SOURCES = ("rtl/sar_sequencer.sv", "rtl/sar_register.sv", "rtl/sar_logic.sv", "model/arorangesar_model.sv",
+                 "benches/model_tb.sv")
 LINES = ("6", "5", "4", "3", "2", "1", "0", "d")
 
 # Each block run, its deck and the figures that the model takes from it

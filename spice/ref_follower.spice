@@ -1,6 +1,11 @@
 * Replica-biased source follower driving one reference line
 
-.subckt ref_follower VSET OUT IBN VDDH VSS
+* main_fingers (5u each) and sink_fingers (2u each) size the main follower and its
+* sink, both even. The sink carries sink_fingers/2 times IBN, and the follower keeps
+* the replica's current density, so OUT stays at VSET. The defaults are the single
+* macro's (300 uA at IBN = 4 uA, 100 uA on VCM's 1.33 uA). arorangesar_dual makes
+* VREFP and VREFN stronger, because both of its channels kick those lines at once.
+.subckt ref_follower VSET OUT IBN VDDH VSS params: main_fingers=120 sink_fingers=150
 
 * bias from IBN, unit finger 2u/2u
 XMD IBN IBN VSS VSS sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode, IBN nominal 4 uA
@@ -34,9 +39,13 @@ XCG G VSS cap_cmim w=50u l=50u ; about 3.8 pF, also holds the gate still under D
 * replica and main follower, same density
 XMR VDDH G RO VSS sg13_hv_nmos w=60u l=0.9u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; 54 um2, and L well above minimum where L mismatch dominates
 XMRS RO IBN VSS VSS sg13_hv_nmos w=30u l=2u ng=15 as=6p ad=6p ps=38u pd=38u ; replica 30 uA
-XMF VDDH G OUT VSS sg13_hv_nmos w=600u l=0.9u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u ; ten replicas, Rout about 200 ohm at ff_hot
+XMF VDDH G OUT VSS sg13_hv_nmos w={main_fingers*5u} l=0.9u ng={main_fingers}
++ as={(main_fingers/2 - 1)*1.9p + 3.4p} ad={main_fingers/2*1.9p}
++ ps={(main_fingers/2 - 1)*10.76u + 21.36u} pd={main_fingers/2*10.76u} ; ten replicas at the defaults, Rout about 200 ohm at ff_hot
 * No decoupling capacitor at OUT, because a larger line settles a DAC kick more slowly at this Rout.
-XMFS OUT IBN VSS VSS sg13_hv_nmos w=300u l=2u ng=150 as=57.6p ad=57p ps=361.6u pd=357u ; main 300 uA
+XMFS OUT IBN VSS VSS sg13_hv_nmos w={sink_fingers*2u} l=2u ng={sink_fingers}
++ as={(sink_fingers/2 - 1)*0.76p + 1.36p} ad={sink_fingers/2*0.76p}
++ ps={(sink_fingers/2 - 1)*4.76u + 9.36u} pd={sink_fingers/2*4.76u} ; main 300 uA at the defaults
 
 * The resistor splits the replica output from the amplifier input so that a testbench can inject across it
 XRFB RO FB VSS rppd w=1u l=7.5u b=0

@@ -15,6 +15,7 @@ import flow_figures  # noqa: E402
 SCRIPT = ROOT / "scripts" / "flow_figures.py"
 BENCH = ROOT / "benches" / "flow.py"
 GOOD = ROOT / "tests" / "cases" / "flow" / "good"
+DUAL = ROOT / "tests" / "cases" / "flow" / "dual"
 ROUTE = ROOT / "tests" / "cases" / "flow" / "route"
 
 # The largest delay of each group in the good reports, in ns
@@ -129,12 +130,82 @@ class GoodReports(Reports):
         self.assertEqual(figures["route_violations"], "0")
         self.assertEqual(figures["setup_slack_fast_ns"], "0.4549")
         self.assertEqual(figures["hold_slack_slow_ns"], "0.2683")
+        # hi[3] at the slow corner, the latest DAC control, while eoc and dout are later but no DAC controls
+        self.assertEqual(figures["dac_clock_to_output_ns"], "0.7299")
+        self.assertFalse(any(name.startswith("dual_") for name in figures))
 
     def test_bench_counts_violations(self):
         self.edit("route.txt", "route_violations = 0", "route_violations = 3")
         done = self.bench()
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("route_violations = 3\n", done.stdout)
+
+
+class DualReports(unittest.TestCase):
+    """The dual logic's reports of a real run (tests/cases/flow/dual), read as the dual design."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.out = Path(folder.name)
+
+    def bench(self, reports, *arguments):
+        return run([BENCH, *arguments], env={"FLOW_REPORTS": str(reports), "PATH": "/usr/bin:/bin"})
+
+    def test_delays_include(self):
+        done = run([SCRIPT, "derive", DUAL, self.out, "sar_logic_dual"])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        params = {}
+        for line in (self.out / "logic_delays.inc").read_text().splitlines():
+            if not line.startswith("*"):
+                match = PARAM.match(line)
+                self.assertIsNotNone(match, line)
+                params[match[1]] = float(match[2])
+        groups = ("trk", "trktop", "hi_a", "lo_a", "hi_b", "lo_b", "eoc", "dout_a", "dout_b")
+        self.assertEqual(sorted(params), sorted(f"logic_{group}_{kind}{corner}" for group in groups
+                                                for kind in ("", "ramp_") for corner in ("slow", "typ", "fast")))
+        self.assertAlmostEqual(params["logic_trk_slow"], 0.7172, places=6)
+        self.assertAlmostEqual(params["logic_hi_b_slow"], 0.6818, places=6)
+        self.assertIn("routed sar_logic_dual", (self.out / "logic_power.txt").read_text())
+        self.assertIn("cmp_a and cmp_b 0.5", (self.out / "logic_power.txt").read_text())
+        self.assertIn("logic_power_mw = 0.50314\n", (self.out / "logic_power.txt").read_text())
+
+    def test_bench(self):
+        done = self.bench(DUAL, "--dual")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = dict(FIGURE.findall(done.stdout))
+        self.assertTrue(all(name.startswith("dual_") for name in figures), figures)
+        self.assertEqual(figures["dual_setup_slack_ns"], "0.0469")
+        self.assertEqual(figures["dual_hold_slack_ns"], "0.1235")
+        self.assertEqual(figures["dual_route_violations"], "0")
+        self.assertEqual(figures["dual_dac_clock_to_output_ns"], "0.7172")
+
+    def test_single_reports_are_not_the_dual(self):
+        self.assertNotEqual(self.bench(GOOD, "--dual").returncode, 0)
+        done = run([SCRIPT, "derive", GOOD, self.out, "sar_logic_dual"])
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("lacks clock_to_output_ns hi_a[0]", done.stderr)
+
+    def test_dual_reports_are_not_the_single(self):
+        done = self.bench(DUAL)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("lacks clock_to_output_ns hi[0]", done.stderr)
+
+    def test_unknown_design(self):
+        done = run([SCRIPT, "derive", DUAL, self.out, "nokit_logic"])
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no design nokit_logic", done.stderr)
+
+    def test_unknown_argument(self):
+        self.assertNotEqual(self.bench(DUAL, "--both").returncode, 0)
+
+    def test_ports(self):
+        done = run([SCRIPT, "ports", "sar_logic_dual", "comparators"])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.split(), ["cmp_a", "cmp_b"])
+        done = run([SCRIPT, "ports", "sar_logic", "outputs"])
+        self.assertEqual(done.stdout.split()[:3], ["trk", "trk_top", "hi[0]"])
+        self.assertEqual(len(done.stdout.split()), 18)
 
 
 class BadReports(Reports):

@@ -52,7 +52,7 @@ gated from VDDH, because no thin-oxide switch conducts well between 0.45 and 0.6
 ## Results
 
 Each figure is the worst over the samples of its row, from the `signoff run` of both configurations in the
-CI run of 2026-12-25 on a clean clone of this landing's code (below), and each names its bench. Pairs are high
+CI run of 2026-12-26 on a clean clone of this landing's code (below), and each names its bench. Pairs are high
 range / low range. The Circuit column says what was simulated: the blocks' schematics with estimated wire
 loads and the drawn capacitor array extracted (Magic, capacitance only) wherever the bench holds it, the
 extracted array alone, the real-number model, the RTL, or the routed SAR logic. Every converter run carries
@@ -67,14 +67,14 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | code_error_typ, high range | at most 1 LSB | 1 |  |  | schematic, extracted array | adc |
 | code_error | at most 2 LSB | 1 / 1 | 1 / 1 | 1 / 1 | schematic, extracted array | adc |
 | eoc_missed | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, extracted array | adc |
-| ref_settle | at most 0.5 LSB | 0.023 / 0.021 | 0.020 / 0.018 | 0.030 / 0.031 | schematic, extracted array | adc |
-| power, high range | at most 4 mW | 3.66 |  |  | schematic, extracted array, routed logic | adc |
-| track_error | at most 0.5 LSB | 0.384 / 0.401 | 0.393 / 0.406 | 0.388 / 0.412 | schematic, extracted array | sampler |
-| gate_overshoot (own row), high range | at most 0.1 V beyond the rails | 0.340 | 0.364 | 0.277 | schematic, extracted array | stress |
-| gate_rating (own row, stretch), high range | at most 3.3 V | 3.640 | 3.364 | 3.877 |
-| junction_forward (own row, stretch), high range | at most 0.3 V | 0.503 | 0.502 | 0.503 | schematic, extracted array | stress | schematic, extracted array | stress |
-| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.86 / 7.77 | 7.87 / 7.83 | 7.83 / 7.65 | model | model |
-| model_sfdr (stretch) | at least 55 dB | 64.9 / 67.1 | 65.2 / 65.8 | 67.5 / 65.7 | model | model |
+| ref_settle | at most 0.5 LSB | 0.023 / 0.021 | 0.020 / 0.018 | 0.031 / 0.032 | schematic, extracted array | adc |
+| power, high range | at most 4 mW | 3.67 |  |  | schematic, extracted array, routed logic | adc |
+| track_error | at most 0.5 LSB | 0.382 / 0.401 | 0.390 / 0.403 | 0.389 / 0.412 | schematic, extracted array | sampler |
+| gate_overshoot (own row), high range | at most 0.1 V beyond the rails | 0.303 | 0.311 | 0.280 | schematic, extracted array | stress |
+| gate_rating (own row, stretch), high range | at most 3.3 V | 3.603 | 3.311 | 3.880 | schematic, extracted array | stress |
+| junction_forward (own row, stretch), high range | at most 0.3 V | 0.503 | 0.502 | 0.502 | schematic, extracted array | stress |
+| model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.86 / 7.77 | 7.87 / 7.83 | 7.84 / 7.64 | model | model |
+| model_sfdr (stretch) | at least 55 dB | 65.3 / 66.4 | 65.1 / 65.5 | 66.7 / 65.4 | model | model |
 | agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | adc |
 | comparator_noise (estimate from .noise) | at most 500 uV | 166 | 108 | 271 | schematic | comparator_noise |
 | comparator_offset (own row), sigma of 20 samples | at most 5 mV | 3.12 | 3.00 | 3.64 | schematic | comparator_offset |
@@ -91,15 +91,16 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | top_plate_balance (own row) | at most 2 % | 0.444 | 0.447 | 0.444 | extracted array | weights (sar_capdac) |
 | logic_failures | 0 | 0 |  |  | RTL in the model | logic |
 | logic_reset | 0 | 0 |  |  | RTL | logic |
-| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.0833 |  |  | routed logic | flow |
-| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1242 |  |  | routed logic | flow |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 0.0860 |  |  | routed logic | flow |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.1224 |  |  | routed logic | flow |
 | flow_violations | 0 | 0 |  |  | routed logic | flow |
+| flow_dac_clock_to_output (own row), slow Liberty | at most 0.8 ns | 0.680 |  |  | routed logic | flow |
 
 Other figures from the same runs: the fitted full scale lies within 0.18 % of 2 (VREFP - VREFN) in
-every adc run (fs_fit_v against vfs_v), the aperture delay is 1.03 ns at tt, 1.53 ns at ss_cold and 0.93 ns
+every adc run (fs_fit_v against vfs_v), the aperture delay is 0.99 ns at tt, 1.43 ns at ss_cold and 0.89 ns
 at ff_hot (high range), the main followers' output resistance is 164 / 148 / 195 ohm (VREFP at tt / ss_cold / ff_hot, loops
 bench) and VREF draws at most 8.2 uA (trim bench). At tt, high range, the analog part draws 0.082 mW from VDD
-and 3.265 mW from VDDH, and the routed logic 0.315 mW from VDD (adc bench, flow). The routed logic's
+and 3.263 mW from VDDH, and the routed logic 0.320 mW from VDD (adc bench, flow). The routed logic's
 clock-to-output delays at the loads that each output drives are 0.64 to 0.68 ns at the slow Liberty, 0.43 to
 0.45 ns at the typical and 0.29 to 0.31 ns at the fast (build/flow/logic_delays.inc, benches/README.md). The corner crossings below add four more points of the
 specification's ranges.
@@ -135,6 +136,72 @@ marker on the drawn array in the same run: LU.b had no N+ area outside a well to
 array holds no N+ active), and the wide-metal rules checked 1 wide Metal1 shape, 518 wide Metal2 to Metal5
 shapes (1 of them wider than 10 um) and no TopMetal2 shape wider than 5 um. signoff's analog configurations
 take no own deck, so these rules run from the Makefile (signoff/pending, own_rules_deck).
+
+## Dual macro
+
+arorangesar_dual (spice/arorangesar_dual.spice) is the converter twice, for the I and Q paths, on one set of
+reference drivers. Channels A (I) and B (Q) each have their own sampling network, capacitor array and
+comparator with its buffers. They share ref_bias, ref_ladder, the three reference followers, the clock buffer,
+sar_delay, which clocks both comparators, and one block of SAR logic (rtl/sar_logic_dual.sv). That block holds
+one reset synchroniser and one state counter for two SAR registers, so both channels sample on the same edge,
+decide in the same clocks and end together, and RST_N can never leave them a clock apart. It is built from the
+same two modules as the single logic (rtl/sar_sequencer.sv and rtl/sar_register.sv) and routed by the same
+flow script into build/flow_dual.
+
+Both channels take charge from VREFP and give it to VREFN at every DAC step, whatever their decisions, so
+their kicks on the shared lines always add. VREFP and VREFN therefore run at 400 uA each in the dual, against
+300 uA in the single macro, while VCM keeps its 100 uA because its kicks reach both top plates alike
+(ref_follower's main_fingers and sink_fingers, benches/README.md). At the single macro's 300 uA the fast,
+hot, low-supply crossing missed its settling by more than three times (doc/failures.md).
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINAP, VINAN | in | Input of channel A (I), as VINP and VINN of the single macro |
+| VINBP, VINBN | in | Input of channel B (Q), the same |
+| VREF, IBIAS, CLK, RST_N, RANGE, TRIMH[3:0], TRIML[3:0] | in | As the single macro, one of each for both channels |
+| DOUTA, DOUTB | out | Serial data of each channel, MSB first, both on the same rising CLK edges |
+| EOC | out | As the single macro, for both channels, which always end on the same clock |
+| VDD, VSS, VDDH | supply | As the single macro |
+
+The timing is that of the single macro: both channels track in the same four clocks, sample on the same
+edge (their sampling instants agree to within 0.1 fs in every dual run, because both take TRK_TOP through
+equal level shifters), and shift their words out on DOUTA and DOUTB in step after the one EOC.
+
+Its rows, from the CI run of this landing (2026-12-26, `signoff run signoff/arorangesar.toml`, bench dual) and
+from `make dual` (2026-12-26, benches/README.md), all on the blocks' schematics with both capacitor arrays
+extracted and the routed dual logic's delays, ramps and power:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| dual_ref_settle, tt, high range | at most 0.5 LSB | 0.078 | CI, dual bench, 3 samples a channel |
+| dual_ref_settle_fast, ff_hot, low range | at most 0.5 LSB | 0.141 | CI, dual bench |
+| dual_eoc_missed, both runs | 0 | 0 / 0 | CI, dual bench |
+| dual_power, tt, high range | at most 5.0 mW | 4.95 | CI, dual bench |
+| code error A / B, 8 samples a channel, tt, high range | at most 1 LSB | 1 / 1 | `make dual` |
+| code error A / B, every corner and range | at most 2 LSB | at most 1 / 1 | `make dual` |
+| eoc_missed and ref_settle, every corner and range | 0 and at most 0.5 LSB | 0 and at most 0.148 | `make dual` |
+| dual_logic_failures, dual_logic_reset, dual_logic_lockstep | 0 | 0, 0, 0 | CI, logic bench (RTL) |
+| dual_flow setup / hold slack, route violations | at least 0 ns, 0 | 0.0469 / 0.1235 ns, 0 | CI, flow_dual bench (routed logic) |
+| dual_flow_dac_clock_to_output, slow Liberty | at most 0.8 ns | 0.7172 ns | CI, flow_dual bench (routed logic) |
+
+The pair draws 4.95 mW at tt, 10 MS/s, high range (CI run, dual bench), against 3.67 mW for one
+channel (adc bench of the same run) and 7.33 mW for two separate macros:
+
+| Rail | One channel (arorangesar) | arorangesar_dual | Two arorangesar macros |
+|---|---|---|---|
+| VDDH, 3.3 V (followers and bias, level shifters, switch decode) | 3.263 mW | 4.337 mW | 6.527 mW |
+| VDD, 1.2 V (comparators, delay line, clock buffer) | 0.082 mW | 0.106 mW | 0.164 mW |
+| VDD, 1.2 V (routed SAR logic, typical Liberty) | 0.320 mW | 0.503 mW | 0.641 mW |
+| total | 3.67 mW | 4.95 mW | 7.33 mW |
+
+The shared followers carry 400 uA on VREFP and VREFN in place of two macros' 2 x 300 uA and one VCM driver in
+place of two. The routed dual logic's power is the typical Liberty's figure at 120 MHz, as for the single macro.
+
+A channel driven beyond full scale leaves the other alone. In the over-range record of `make dual` (tt, high
+range), channel A at 110 % of full scale clipped its 2 samples beyond the range at the rails with no wrapped
+code, and channel B at 87 % beside it kept a code error of 1 LSB, with VREFP - VREFN within 0.078 LSB of its
+settled value against 0.076 LSB without over-range, because a clipped channel switches its capacitors as a
+full-scale one does.
 
 ## Corners
 
@@ -216,11 +283,11 @@ logic and the flow):
 
 `.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for sar_capdac and
 SIGNOFF OPEN for arorangesar, whose only failing row (gate_overshoot) stands in signoff/pending. On a clean
-clone of this landing's code with an empty HOME, on 8 cores (2026-12-25), it took 29.6 minutes and 190.6
-CPU-minutes (user and sys), over its budget of 150 CPU-minutes: the six whole-converter runs of the adc bench
-took 22.1 to 24.8 CPU-minutes each in ngspice, with 11 to 14 CPU-seconds of block runs and under a second of
-model beside each. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget of
-every bench. On a machine with 2 cores the run would take about 95 minutes, within the 120 at which CI stops.
+clone of this landing's code with an empty HOME, on 8 cores (2026-12-26), it took 55.1 minutes and 330.6
+CPU-minutes (user and sys), over its aims of 30 minutes and 150 CPU-minutes: the six whole-converter runs of
+the adc bench took 35.5 to 39.1 CPU-minutes each in ngspice on Sparse, and the two dual runs started only 26
+minutes in. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget. On a
+machine with 2 cores the run would take about 165 minutes, beyond the 120 at which CI stops.
 
 Other targets, none of them in CI:
 
@@ -230,6 +297,7 @@ Other targets, none of them in CI:
 | `make flow` | the SAR logic through the stock OpenROAD flow at 120 MHz (scripts/flow.sh), with its reports, logic_delays.inc and logic_power.txt under build/flow (also part of `make all`) |
 | `make rules` | the own LU.b and wide-metal rules on the drawn array (also part of `make test`) |
 | `make records` | five records of the whole converter (the 24-sample record at 95 % of full scale, a small input, one near Nyquist, one at 108 % of full scale and one with a 45 % clock duty) at ss_cold and ff_hot, both ranges, extracted array; RECORDS_JOBS (8) and RECORDS_OUT (build/records) set the cores and the folder (benches/README.md) |
+| `make dual` | arorangesar_dual's eight-sample quadrature record at tt, ss_cold and ff_hot in both ranges, and one record with channel A at 110 % of full scale at tt, high range, extracted arrays; DUAL_JOBS (6) and DUAL_OUT (build/dual) set the cores and the folder (benches/README.md) |
 | `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (doc/corners.md) |
 | `make stress-saves` | runs the stress bench at tt and writes benches/stress_saves.inc again from its flattened netlist, needed whenever the macro's devices change |
 
@@ -237,10 +305,10 @@ Other targets, none of them in CI:
 
 | Folder | Contents |
 |---|---|
-| spice/ | One hand-written block a file, and spice/arorangesar.spice, the top level. sar_capdac.spice is written by scripts/gen_capdac.py |
-| rtl/ | sar_logic.sv and its d_cosim wrapper |
+| spice/ | One hand-written block a file, spice/arorangesar.spice, the top level, and spice/arorangesar_dual.spice, the dual macro's. sar_capdac.spice is written by scripts/gen_capdac.py |
+| rtl/ | sar_sequencer.sv and sar_register.sv, from which sar_logic.sv (one channel) and sar_logic_dual.sv (two) are built, and their d_cosim wrappers |
 | model/ | arorangesar_model.sv, the real-number model of the converter around rtl/sar_logic.sv |
-| constraints/ | sar_logic.sdc, the SAR logic's timing constraints at 120 MHz |
+| constraints/ | sar_logic.sdc and sar_logic_dual.sdc, the SAR logic's timing constraints at 120 MHz with the loads of its outputs |
 | benches/ | ngspice decks, the adc bench, the trim search, the model, logic and flow benches and their testbenches |
 | scripts/ | The adc and weights benches' measurements, the spectrum measurement, the model's block runs, the flow script and its report reader, the capacitor array's netlist generator (gen_capdac.py) and layout script (draw_capdac.py), the own rules (own_rules.py) and the datasheet's plots |
 | tests/ | Tests of the measurement, report and rule code, their cases in tests/cases/, and planted faults in tests/faults/ |
@@ -252,9 +320,10 @@ Other targets, none of them in CI:
 signoff/pending lists every row still open, each with its reason: the own rules that signoff's analog
 configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
 gate kicks beyond the rails in the switch decode (gate_overshoot), and a "timestep too small" stop of the
-converter deck whose failing element is not named yet: `make records` ran 19 of its 20 runs to their end, and
-one record at ff_hot stopped at 49.72 ns. The run-time rows and gate_overshoot are out of reach after the
-recorded attempts in doc/failures.md and stand as unmet with their best figures. The stress bench also prints
-the largest junction forward bias of any device, an own stretch row against 0.3 V, which the floating stack
-nodes of the switch decode miss at about 0.5 V (doc/failures.md). Only the capacitor array is drawn. The
-other blocks are schematics with estimated wire loads.
+converter deck whose failing element is not named: on KLU it stopped 3 of 53 whole-converter runs, one of
+them a CI run, and the decks now solve with Sparse 1.3, which is not yet shown to be free of it
+(doc/failures.md). The run-time rows and gate_overshoot are out of reach after the recorded attempts in
+doc/failures.md and stand as unmet with their best figures. The stress bench also prints the largest junction
+forward bias of any device, an own stretch row against 0.3 V, which the floating stack nodes of the switch
+decode miss at about 0.5 V (doc/failures.md). Only the capacitor array is drawn. The other blocks are
+schematics with estimated wire loads.

@@ -18,15 +18,33 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, junction_forward_v (every MOS), junction_forward_lv_v, junction_forward_hv_v, with the worst devices by name |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
 | model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
-| logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params) and benches/reset_tb.sv (the logic alone) in Icarus | failures, checks, reset_unknown_outputs |
-| flow | arorangesar | command, benches/flow.py, no corners | reads the reports that `make flow` (scripts/flow.sh) writes under build/flow | setup_slack_ns, hold_slack_ns, route_violations |
+| logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params), benches/reset_tb.sv (the logic alone), benches/logic_dual_tb.sv (dual logic against two copies of the model, different inputs on A and B) and benches/reset_dual_tb.sv (RST_N released at 14 phases of the clock) in Icarus | failures, checks, reset_unknown_outputs, reset_checks, dual_failures, dual_checks, dual_reset_unknown_outputs, dual_reset_failures, dual_reset_checks, dual_reset_phases |
+| flow | arorangesar | command, benches/flow.py, no corners | reads the reports that `make flow` (scripts/flow.sh) writes under build/flow | setup_slack_ns, hold_slack_ns, route_violations, dac_clock_to_output_ns |
+| flow_dual | arorangesar | command, benches/flow.py --dual, no corners | reads the reports of the dual logic's run of the same script under build/flow_dual | dual_setup_slack_ns, dual_hold_slack_ns, dual_route_violations, dual_dac_clock_to_output_ns |
+| dual | arorangesar (tt, high range, and ff_hot, low range), dual (`benches/dual.toml`) | deck benches/dual.sp (through benches/dual_fixture.inc), post script scripts/dual_post.py | arorangesar_dual: both channels, extracted arrays, dual SAR logic in d_cosim; 3 samples a channel of 1.875 MHz at 87 % FS, channel B in quadrature | dual_ref_settle_lsb, dual_eoc_missed, dual_power_mw, dual_sample_skew_ps, each channel's code_error and ref_settle |
+| dual_records, dual_overrange | dual (`make dual`) | decks benches/dual_records.sp, dual_overrange.sp, the same fixture and post script | the same macro; 8 samples a channel in quadrature at 90 % FS, and channel A at 110 % FS beside channel B at 87 % | the same figures, with clipped samples and wraps per channel |
 | weights | sar_capdac, crossings | deck benches/weights.sp (.ac), post script scripts/weights_post.py, 20 fixed-seed samples | extracted sar_capdac alone, capacitance only | dnl_lsb, cpar_p_ff, cpar_n_ff, cpar_diff_pct, per-bit weights |
 
 The configurations are signoff/arorangesar.toml and signoff/sar_capdac.toml (both run whole in CI),
-benches/records.toml (`make records`) and benches/crossings.toml (`make crossings`, doc/corners.md). The
-last two are never run in CI.
+benches/records.toml (`make records`), benches/crossings.toml (`make crossings`, doc/corners.md) and
+benches/dual.toml (`make dual`). The last three are never run in CI.
 
 ## CI budget
+
+The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
+(2026-12-26), took 55.1 minutes and 330.6 CPU-minutes (user and sys from `/usr/bin/time`), over its aims of
+30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget). sar_capdac ended SIGNOFF PASS and arorangesar
+SIGNOFF OPEN, its only failing row gate_overshoot. Nothing else ran on the machine. The six adc runs started
+first and took 35.5 to 39.1 CPU-minutes each in ngspice (cpu_adc_deck_s), against 29.6 to 32.9 on KLU in the
+run before it on the same code (2026-12-26, which stopped its ff_hot, low-range run at 1.291 us) and 22.1 to
+24.8 in the CI run of the last landing. Sparse accounts for about a fifth of that (doc/failures.md, Attempt
+11 of the timestep stop). The rest came with the logic's new routed ramps or with this machine, which ran
+the same 230 ns scratch deck in 252 CPU-seconds on 2026-12-26 against 148 on 2026-12-25; it was not
+separated. signoff started the two dual runs (16 to 21 CPU-minutes each, read from the process list) 26 minutes in, after the benches
+of every row above theirs in the configuration, so they set the end of the run. On 2 cores the whole run
+would take about 165 minutes, beyond the 120 at which CI stops.
+
+The figures below are those of the last landing's CI run.
 
 The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
 (2026-12-25), took 29.6 minutes and 190.6 CPU-minutes (user and sys from `/usr/bin/time`), over its 150
@@ -91,7 +109,7 @@ recorded attempts in doc/failures.md show why, and the CI run above gives the fi
 minutes a run.
 
 The deck integrates with gear at reltol = 1e-3 instead of the project's
-gear at 1e-4, with the KLU solver and rshunt = 1e12. Until this landing it used the trapezoidal rule at
+gear at 1e-4, with the Sparse 1.3 solver and rshunt = 1e12 (KLU until 2026-12-26, below). Until an earlier landing it used the trapezoidal rule at
 reltol = 1e-3, which needed 2.3 times less CPU than gear at 1e-4 for the same result: over the first 230 ns
 at tt (two conversions, 20 comparator decisions), the differential top-plate voltage at each decision
 agreed between the two within 6 uV wherever it was below 10 mV, and within 0.2 % of its value above that
@@ -142,6 +160,11 @@ operating point while the top plates float, and the 1 Tohm it puts on every node
 ngspice places across every junction. KLU against sparse on the same 230 ns agreed within 0.17 mV above
 10 mV and within 11 uV below at tt, and within 12 uV at every decision at ss_cold, where sparse took 2410 s
 and KLU 145 s (scratch runs on the schematic, trapezoidal rule).
+With rshunt, cshunt, gear and the comparator clock held during tracking, that gap is gone: the first 120 ns
+took 121 CPU-seconds on Sparse and 95 on KLU at ss_cold, and the first 230 ns 311 and 252 at tt, where
+every decision agreed within 6.7 uV and 0.05 % (scratch runs of 2026-12-26, extracted array). The decks have
+solved with Sparse since a CI run's adc deck stopped on KLU (doc/failures.md, Attempt 11 of the timestep
+stop).
 
 The sampler bench runs on the default sparse solver, because the comparator's SR latch sits at its balance
 point in the operating point, where KLU failed to converge at tt and ff_hot. It took as long as KLU at
@@ -174,7 +197,7 @@ VREFN and the mean of VCM before sampling, and the settling residue of VREFP - V
 the MSB step. scripts/model_blocks.py writes these into model.params in the run folder, and the model reads
 every one of them or stops.
 
-The model (model/arorangesar_model.sv) holds the same rtl/sar_logic.sv. It samples both inputs at the
+The model (model/arorangesar_model.sv) holds the same rtl/sar_logic.sv, with rtl/sar_sequencer.sv and rtl/sar_register.sv. It samples both inputs at the
 aperture delay after the edge that ends tracking, adds kT/C noise on each top plate, and finds the top-plate
 voltages at every decision by charge conservation on the extracted capacitances. The references carry the
 settling residue, scaled by the units of the bits that moved at the last edge, and the comparator decides
@@ -276,6 +299,11 @@ rising, its first restoring stage was switching, and CLKC was about to fall, wit
 by more than 0.07 V and no XSPICE input near its threshold (a scratch run of that record to 60 ns with
 every node saved stops at the same 49.7194 ns in one CPU-minute, so the case is kept as a test for a later
 fix, doc/failures.md).
+The same record with the Sparse 1.3 solver in place of KLU ran to its end with code error 0 LSB and
+ref_settle 0.027 LSB in 35.2 CPU-minutes (scratch run of 2026-12-26), but Sparse at trtol 2 stopped it at
+808 ns (doc/failures.md, Attempt 10 of the timestep stop). The records above ran on KLU. After a CI run's
+adc deck stopped on KLU as well, every whole-converter deck now solves with Sparse (Attempt 11), and the
+records have not been run again on it.
 
 ref_settle at ff_hot fell from 0.27 LSB in the records of the deck before the comparator clock change to
 0.03 LSB here. The references' step responses are the same in both decks within 1 mV (scratch runs of the
@@ -408,6 +436,18 @@ and `--out build/dev/flow_after`, 2026-12-25). The worst setup path at the slow 
 | hold slack, slow / fast Liberty | 0.2740 / 0.1151 ns | 0.2926 / 0.1245 ns | 0.2913 / 0.1242 ns |
 | route violations | 0 | 0 | 0 |
 
+The SAR logic is now built from a sequencer and a register (rtl/sar_sequencer.sv, rtl/sar_register.sv),
+which the dual logic shares. The single block's ports and cycles are the same, but synthesis and placement
+moved (`make flow`, 2026-12-26, every figure the same on rerun). At the slow Liberty the delays went from
+0.6826 to 0.6353 ns for trk, 0.6630 to 0.6733 ns for hi and 0.6423 to 0.6534 ns for dout, and the ramps
+from 0.4008 to 0.2343 ns for trk, 0.1495 to 0.2585 ns for hi and 0.2732 to 0.2600 ns for lo. Setup slack
+went from 0.0833 to 0.0860 ns, hold slack from 0.1242 to 0.1224 ns, the latest DAC control from 0.6826 to
+0.6800 ns after the clock (slow Liberty, no derate), and the block's typical power from 0.3148 to
+0.3204 mW. The dual block, routed by the same script with TRK_TOP at 132 fF and TRK at 147 fF (both
+channels' level shifters and their routes, and the shared delay line's HOLD gate on TRK), has setup slack
+0.0469 ns, hold slack 0.1235 ns, no route violation, its latest DAC control 0.7172 ns after the clock and
+0.5031 mW at the typical Liberty (`python3 benches/flow.py --dual`).
+
 With these delays and ramps in the decks, the short benches ran at tt on 2026-12-25 (`signoff sim
 signoff/arorangesar.toml BENCH --corner tt`, high range for stress and sampler, schematic, with the extracted
 array in stress and sampler). The stress bench gave an overshoot of 0.306 V and a largest gate voltage of 3.606 V, against 0.298 and
@@ -427,3 +467,140 @@ and no other whole-converter run was made.
 | power | 3.373 mW | 3.361 mW |
 | aperture | 1.349 ns | 1.279 ns |
 
+
+## Dual macro
+
+arorangesar_dual (spice/arorangesar_dual.spice) is the converter twice on one set of reference drivers.
+Channels A (I) and B (Q) each have their own sar_sampling_network, array and sar_comparator, and share
+ref_bias, ref_ladder, the three ref_follower drivers, the clock buffer, sar_delay and one d_cosim instance of
+the dual SAR logic. benches/dual_fixture.inc drives channel B with channel A's sine a quarter period ahead,
+and scripts/dual_post.py judges each channel with the adc post script's own measurement under the names of
+its channel. It adds the figures of the pair: dual_ref_settle_lsb (the worst of either channel's decisions),
+dual_eoc_missed (conversions in which either channel has no EOC), dual_power_mw (both rails and the logic)
+and dual_sample_skew_ps. It fails when the channels do not sample together, or when a channel's codes follow
+the other channel's input better than its own, which is what swapped outputs give.
+
+The fixture gives each channel the routed delays and ramps of the dual block's own flow
+(benches/logic_timing_dual.inc, from build/flow_dual/logic_delays.inc), and the post script adds the routed
+dual logic's power at the typical Liberty (build/flow_dual/logic_power.txt, 0.503 mW).
+
+### Kicks on the shared references
+
+With merged-capacitor switching every DAC step of either channel takes charge from VREFP and gives it to
+VREFN, so the two channels' kicks always add. A source follower recovers from a pull down through its own
+gm, but from a push up only through its sink current, so the kick does not simply double. We measured it
+first on a scratch copy of the single macro with a second sampling network and comparator on the same
+controls, so that both arrays step together, which is the worst case. The record is the adc deck's sine at
+87 % FS, 3 conversions, low range, schematic blocks with the extracted array, with 150 fF on each line as in
+the single macro. The first row is the single macro's own figure from its adc runs.
+
+| Main followers, VREFP / VREFN / VCM | ff_hot | fast_hot_low_supply | CPU-minutes a run |
+|---|---|---|---|
+| single macro, 300 / 300 / 100 uA | 0.031 | 0.234 | |
+| 300 / 300 / 100 uA | 0.386 | 1.665 | 13.0, 12.0 |
+| 400 / 400 / 33 uA | 0.152 | 0.683 | 13.0, 11.7 |
+| 400 / 600 / 100 uA | | 0.573 | 11.4 |
+| 500 / 500 / 100 uA | | 0.371 | 11.5 |
+
+ref_settle is in LSB, limit 0.5. At fast_hot_low_supply the slow Liberty's logic delays meet the shortest
+t_d, so the DAC step comes about 0.7 ns closer to the decision than at ff_hot. VREFN then rises by about
+14 LSB at the step, against 6 LSB of dip on VREFP, and recovers with a time constant of about 0.5 ns.
+VREFN alone at 600 uA gains less than both lines at 500 uA.
+
+The VCM driver already runs at 100 uA in the single macro, because ref_bias gives it a third of the
+followers' bias (1.33 uA), so no current can be taken from it without going below the single macro's. At
+33 uA VCM dipped by 26 to 38 mV at each sampling instant (tt, high range), which is common mode but not
+needed. The dual therefore keeps VCM at 100 uA and runs VREFP and VREFN at 400 uA each (ref_follower's
+main_fingers = 160 and sink_fingers = 200), which holds the settling row at ff_hot with margin and the
+power row at tt. 500 uA on both lines would hold fast_hot_low_supply with margin as well, at about 0.66 mW
+more at tt, which the 5.0 mW budget does not hold.
+
+### Follower loops with the dual sizes
+
+Scratch copies of the loops and startup decks with the dual's follower sizes, both arrays' heaviest state
+on the lines and 300 fF of wire on each line (2026-12-26, schematic with the extracted arrays). The single
+macro's loops bench at tt gave the same 77.8 deg and 164 ohm as before with the parameters at their
+defaults.
+
+| Figure (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin, worst loop, high / low range (at least 45 deg) | 78.2 / 74.3 | 78.1 / 73.4 | 78.9 / 75.9 |
+| Rout of VREFP and VREFN (single macro 164 / 148 / 195) | 123 ohm | 111 ohm | 146 ohm |
+| Rout of VCM | 357 ohm | 309 ohm | 439 ohm |
+| startup settling, high / low range (at most 20 us) | 4.3 / 4.4 us | 4.6 / 4.7 us | 4.1 / 4.2 us |
+
+### Shared comparator clock
+
+sar_delay drives both comparators' clock inputs and 40 fF of wire in the dual. Scratch copies of the delay
+bench with one and with two comparators (45 % clock, schematic, 2026-12-26):
+
+| Figure (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_d, one / two comparators (2.8 to 4.3 ns, at least 3.4 at ss_cold) | 3.439 / 3.474 | 4.020 / 4.075 | 3.321 / 3.346 |
+| decision time (at most 2.3 ns) | 0.434 / 0.455 | 0.797 / 0.841 | 0.315 / 0.324 |
+| decision window (at least 0.5 ns) | 1.758 / 1.729 | 1.204 / 1.145 | 2.034 / 2.022 |
+| CLKC 10 to 90 % rise | 0.113 / 0.181 | 0.148 / 0.256 | 0.095 / 0.142 |
+
+Every row holds, so the dual shares sar_delay. The edge stays well below the 0.7 ns edge that once let the
+comparator regenerate before its reset devices turned off.
+
+### Verilator shim and the dual logic's outputs
+
+ngspice's Verilator shim tests each output bit with a shift of a 32-bit integer, so bit 32 of a 33-bit output
+vector reads bit 0. With trk there, TRK followed DOUTB and both channels gave code 128 on every sample,
+because the bottom plates never tracked. The cosim wrapper (rtl/sar_logic_dual_cosim.sv) therefore puts 32
+bits in its vector and leaves trk out, and the deck drives TRK from trk_top, which the sequencer sets
+exactly as trk, through trk's own routed delay and ramp.
+
+### Runs of the dual
+
+The first runs (2026-12-26, scratch configurations) had the single logic's routed delays and power standing
+in for the dual block's and the 33-bit vector's TRK taken from bit 31. They set the follower sizes above.
+VREFP and VREFN at 400 uA, VCM at 100 uA, schematic blocks with the extracted arrays, one thread each beside
+up to two other runs, CPU time as user and sys of the signoff process and its children:
+
+| Record | Corner, range | dual_ref_settle (at most 0.5 LSB) | dual_eoc_missed | Code error A / B | dual_power | CPU-minutes |
+|---|---|---|---|---|---|---|
+| dual | tt, high | 0.080 | 0 | 0 / 0 | 4.774 mW | 12.3 |
+| dual | ff_hot, low | stop at 166.43 ns | | | | 5.3 |
+| dual | fast_hot_low_supply, low | 0.448 | 0 | 0 / 0 | 4.354 mW | 11.2 |
+| dual_records | tt, high | 0.080 | 0 | 1 / 1 | 4.774 mW | 27.7 |
+| dual_records | ff_hot, low | 0.133 | 0 | 1 / 1 | 5.461 mW | 28.3 |
+
+The stop at ff_hot, low range, came with "timestep too small, cause unrecorded" as CLK's falling edge ran
+through the delay line, as in the single macro's small record (doc/failures.md). On the dual block's own
+routed timing and power, the same short record at ff_hot, low range (`signoff sim signoff/arorangesar.toml
+dual --corner ff_hot --at range_high=0`, 2026-12-26) ran to its end with dual_ref_settle 0.141 LSB, no
+missed EOC and code error 1 / 0 LSB, in 18 minutes of wall time beside eight other runs on 8 cores. In every run the two
+channels' sampling instants agree to within 0.1 fs, because both sampling switches take TRK_TOP through
+equal level shifters.
+
+### make dual
+
+`make dual` runs the eight-conversion quadrature record (dual_records, both channels at 90 % of full scale,
+channel B a quarter period ahead) at tt, ss_cold and ff_hot in both ranges, and beside it one record with
+channel A at 110 % of full scale and channel B at 87 % (dual_overrange) at tt, high range. Both are in
+benches/dual.toml, on the dual block's routed timing, with the extracted arrays. DUAL_JOBS (6) sets the
+cores of the first and DUAL_OUT (build/dual) the folder. It needs the dual logic's library,
+build/cosim/sar_logic_dual.so.
+
+It ran on 2026-12-26 (`make dual`, 36 minutes, schematic blocks with the extracted arrays). Every record ran
+to its end and met every row. The last column is each run's wall time with eight runs side by side on 8
+cores, close to its CPU time. Code errors are after offset and gain removal, and the limits are 1 LSB at tt
+in the high range and 2 LSB elsewhere.
+
+| Record | Corner, range | Code error A / B (LSB) | EOC missed | dual_ref_settle (LSB) | dual_power (mW) | Minutes |
+|---|---|---|---|---|---|---|
+| dual_records | tt, high | 1 / 1 | 0 | 0.076 | 4.948 | 30.4 |
+| dual_records | tt, low | 1 / 1 | 0 | 0.072 | 4.952 | 30.3 |
+| dual_records | ss_cold, high | 1 / 1 | 0 | 0.045 | 4.373 | 29.2 |
+| dual_records | ss_cold, low | 1 / 1 | 0 | 0.038 | 4.378 | 28.6 |
+| dual_records | ff_hot, high | 1 / 1 | 0 | 0.148 | 5.629 | 31.2 |
+| dual_records | ff_hot, low | 0 / 0 | 0 | 0.142 | 5.634 | 32.1 |
+| dual_overrange | tt, high | 1 / 1 | 0 | 0.078 | 4.947 | 30.9 |
+
+In the over-range record, channel A clipped its 2 samples beyond full scale at the rails with no wrapped
+code, and channel B beside it kept a code error of 1 LSB and the same settling of VREFP - VREFN (0.078 LSB
+against 0.076 LSB in the record without over-range), because a clipped channel switches its capacitors
+exactly as a full-scale one does. The power holds the routed dual logic's 0.503 mW in every run (the
+typical Liberty's figure); the budget of 5.0 mW is stated at tt.

@@ -58,13 +58,13 @@ DOUT    ==== previous word =========================X b7 X b6 X b5 ... X b0 X 0
 |---|---|---|
 | Conversion rate | 10 MS/s at 120 MHz | design |
 | Latency, sampling edge to the last bit on DOUT | 16 clocks (133 ns) | design (rtl/sar_logic.sv) |
-| Aperture delay t_ap, CLK to the top plates opening | 1.03 ns (tt), 1.53 ns (ss_cold), 0.93 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
+| Aperture delay t_ap, CLK to the top plates opening | 0.99 ns (tt), 1.43 ns (ss_cold), 0.89 ns (ff_hot) | schematic with the extracted array and routed logic delays, adc bench |
 | Comparator clock delay t_d, CLK rising to CLKC rising | 3.44 ns (tt), 4.02 ns (ss_cold), 3.32 ns (ff_hot) | schematic, delay bench |
 | CLK falling to CLKC falling | 1.91 ns (tt), 2.30 ns (ss_cold), 1.94 ns (ff_hot) | schematic, delay bench |
 | CLKC high time with a 45 % clock | 2.19 ns (tt), 2.00 ns (ss_cold), 2.35 ns (ff_hot) | schematic, delay bench |
 | Comparator decision time at 0.88 mV | 0.43 ns (tt), 0.80 ns (ss_cold), 0.32 ns (ff_hot) | schematic, delay bench |
 | Time from the decision to the end of CLKC's high time, 45 % clock (at least 0.5 ns) | 1.76 ns (tt), 1.20 ns (ss_cold), 2.03 ns (ff_hot) | schematic, delay bench |
-| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO, at the level shifters' load | at most 0.68 ns (slow), 0.45 ns (typical), 0.31 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
+| Routed SAR logic, CLK to TRK, TRK_TOP, HI and LO, at the level shifters' load | at most 0.68 ns (slow), 0.45 ns (typical), 0.32 ns (fast Liberty) | routed logic with its parasitics, OpenROAD flow |
 
 Reset is asserted asynchronously: with RST_N low, TRK is high, every capacitor sits on VCM, and EOC and DOUT
 are low, with the clock running or stopped. The logic leaves reset on the second rising CLK edge after RST_N
@@ -105,19 +105,61 @@ ff_hot (ff, 125 C, 1.32 V, 3.6 V, fast passives). doc/corners.md adds four cross
 
 ## Power
 
-At tt, 10 MS/s and a sine in the high range, the macro draws 3.66 mW, against the specification's 4 mW:
+At tt, 10 MS/s and a sine in the high range, the macro draws 3.67 mW, against the specification's 4 mW:
 
 | Rail | Part | Power | Source |
 |---|---|---|---|
-| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.265 mW | schematic, extracted array, adc bench |
+| VDDH, 3.3 V | reference followers and bias, level shifters, switch decode | 3.263 mW | schematic, extracted array, adc bench |
 | VDD, 1.2 V | comparator, delay line and clock buffer | 0.082 mW | schematic, adc bench |
-| VDD, 1.2 V | SAR logic, routed, at 120 MHz | 0.315 mW | routed logic, typical Liberty, OpenROAD flow (inputs switching: cmp 0.5 and rst_n 0 transitions a clock) |
-| | total | 3.66 mW | |
+| VDD, 1.2 V | SAR logic, routed, at 120 MHz | 0.320 mW | routed logic, typical Liberty, OpenROAD flow (inputs switching: cmp 0.5 and rst_n 0 transitions a clock) |
+| | total | 3.67 mW | |
 
-The same adc runs give 3.26 mW at ss_cold and 4.13 mW at ff_hot (high range, with the logic's typical
+The adc runs of the last landing's CI run gave 3.26 mW at ss_cold and 4.13 mW at ff_hot (high range, with the logic's typical
 power), which the specification does not bound. The three replica followers draw most of it: each main
 follower carries 300 uA from VDDH whether or not the converter runs. VREF draws at most 8.2 uA (trim bench)
 and IBIAS takes its 10 uA from the SoC.
+
+## Dual macro
+
+arorangesar_dual digitises I and Q with two channels of this converter on one set of reference drivers.
+Both channels sample at the same instant and convert in lockstep from one CLK, RST_N, RANGE and trim word,
+so I and Q carry no skew. Each channel has its own inputs and serial output, and one EOC serves both.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINAP, VINAN | in | Input of channel A (I), as VINP and VINN above |
+| VINBP, VINBN | in | Input of channel B (Q), the same |
+| VREF, IBIAS, CLK, RST_N, RANGE, TRIMH[3:0], TRIML[3:0] | in | As above, one of each for both channels |
+| DOUTA, DOUTB | out | Serial data of channel A and B, MSB first, changing on the same rising CLK edges |
+| EOC | out | High for one clock, the clock before the first bit of both words |
+| VDD, VSS, VDDH | supply | As above |
+
+The conversion timing is the one drawn above for both channels at once. One reset synchroniser and one state
+counter drive both SAR registers, so a release of RST_N anywhere in the clock starts both channels on the
+same edge (the dual logic's reset test releases it at 14 phases of the clock). The two channels' sampling
+instants agree to within 0.1 fs in every dual run. The trim words set the full scale of both channels
+together, since the references are shared.
+
+| Parameter | Value | Source |
+|---|---|---|
+| Code error after offset and gain removal, each channel, 8 samples a channel in quadrature | at most 1 LSB at every corner and range | schematic, extracted arrays, routed dual logic, `make dual` |
+| VREFP - VREFN against its settled value before every decision of either channel | 0.078 LSB (tt, high range), 0.141 LSB (ff_hot, low range) | the same, dual bench |
+| Sampling instants of the two channels | within 0.1 fs | the same |
+| Routed dual logic, CLK to the DAC controls, slow Liberty | at most 0.72 ns | routed logic with its parasitics, OpenROAD flow |
+
+At tt, 10 MS/s and a sine in the high range, the pair draws 4.95 mW against the 5.0 mW budget of the
+dual macro:
+
+| Rail | One channel (arorangesar) | arorangesar_dual | Two arorangesar macros |
+|---|---|---|---|
+| VDDH, 3.3 V (followers and bias, level shifters, switch decode) | 3.263 mW | 4.337 mW | 6.527 mW |
+| VDD, 1.2 V (comparators, delay line, clock buffer) | 0.082 mW | 0.106 mW | 0.164 mW |
+| VDD, 1.2 V (routed SAR logic, typical Liberty) | 0.320 mW | 0.503 mW | 0.641 mW |
+| total | 3.67 mW | 4.95 mW | 7.33 mW |
+
+A channel driven beyond full scale clips at code 0 or 255 and leaves the other channel's codes and the shared
+references' settling as they are (channel A at 110 % of full scale beside channel B at 87 %, tt, high range,
+`make dual`).
 
 ## Offset
 
@@ -186,12 +228,12 @@ scripts/datasheet_plots.py draws the first three from a `signoff run` of signoff
 ## Sources
 
 Every figure above, unless its row says otherwise, comes from `bash .ci/run` on a clean clone of this
-landing on 2026-12-25, which ran `signoff run` on signoff/sar_capdac.toml (SIGNOFF PASS) and
+landing on 2026-12-26, which ran `signoff run` on signoff/sar_capdac.toml (SIGNOFF PASS) and
 signoff/arorangesar.toml (SIGNOFF OPEN, its only failing row gate_overshoot in signoff/pending). The benches are described in benches/README.md, the drawn array in doc/layout.md,
 and four more corner crossings in doc/corners.md, where every row was met. The stress bench finds edges in
-the switch decode that kick sg13_hv gates 0.28 to 0.36 V beyond their rails,
-over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (one of the 20
-runs of `make records` did); both stand open in signoff/pending. The same bench finds floating stack nodes
+the switch decode that kick sg13_hv gates 0.28 to 0.31 V beyond their rails,
+over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (3 of 53 runs did on
+the KLU solver, and the decks now use Sparse); both stand open in signoff/pending. The same bench finds floating stack nodes
 of the decode forward-biasing their junctions by 0.50 V at every corner (an own stretch row of 0.3 V). The blocks other than the
 capacitor array are schematics with estimated wire loads, and their layout is not drawn yet. The noise
 figures are estimates from .noise, because ngspice's devices are silent in transient.

@@ -94,8 +94,9 @@ def simulate(name, bench, folder):
     for source in sources:
         if not Path(source).is_file():
             raise BenchError(f"{source} is missing")
-    run(["iverilog", "-g2012", "-o", str(binary)] + sources, folder, folder / f"{name}.compile.log",
-        f"iverilog of {name}")
+    # -I finds the testbenches' shared include, benches/logic_tb_common.svh
+    compile_command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(binary)] + sources
+    run(compile_command, folder, folder / f"{name}.compile.log", f"iverilog of {name}")
     output = run(["vvp", "-n", str(binary)] + bench["plusargs"], folder, folder / f"{name}.log", f"vvp of {name}")
     try:
         return parse_figures(output, bench["failed"], bench["checks"], bench.get("others", ()))

@@ -2,14 +2,8 @@
 `timescale 1ns / 1fs
 module logic_dual_tb;
 
-  localparam real PERIOD_NS = 1e9 / 120e6;
-  localparam real HALF_NS = PERIOD_NS / 2;
-  localparam real VCM_V = 0.6;
-  localparam real VFS_V = 0.9;
-  localparam real LSB_V = VFS_V / 256;
-  localparam int STATES = 12;
-  localparam int MAX_LISTED = 20;
-  localparam int MIN_WORDS = 600;
+  localparam int SEED = 20260311;
+`include "logic_tb_common.svh"
 
   logic clk = 1'b0;
   logic rst_n;
@@ -69,40 +63,10 @@ module logic_dual_tb;
     .dout_b (dout_b)
   );
 
-  // Tallies
-  int checks = 0;
-  int failures = 0;
-  int words_judged = 0;
   int words_apart = 0;
-  bit finished = 1'b0;
-
-  task automatic fail(string what);
-    failures++;
-    if (failures <= MAX_LISTED)
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    else if (failures == MAX_LISTED + 1)
-      $display("FAIL further failures are not listed");
-  endtask
-
-  task automatic check(bit ok, string what);
-    checks++;
-    if (!ok) fail(what);
-  endtask
 
   function automatic int reference_state();
     return int'(reference_a.logic_core.state);
-  endfunction
-
-  function automatic bit tracking_state(int state);
-    return state == 11 || state <= 2;
-  endfunction
-
-  function automatic int ideal_code(real difference_v);
-    real code;
-    code = $floor(128.0 + 256.0 * difference_v / VFS_V);
-    if (code < 0.0) return 0;
-    if (code > 255.0) return 255;
-    return int'(code);
   endfunction
 
   // Dual logic against both references
@@ -181,20 +145,8 @@ module logic_dual_tb;
     if (eoc === 1'b1) dout_place = 0;
   endtask
 
-  // Watch for any change while the clock is stopped or reset is held
-  bit watching = 1'b0;
-  int changes = 0;
-
   always @(dut.state or trk or trk_top or hi_a or lo_a or hi_b or lo_b or eoc or dout_a or dout_b or cmp_a or cmp_b)
     if (watching) changes++;
-
-  task automatic hold_still(string what, real hold_ns);
-    changes  = 0;
-    watching = 1'b1;
-    #(hold_ns);
-    watching = 1'b0;
-    check(changes == 0, $sformatf("%0d changes while %s", changes, what));
-  endtask
 
   task automatic clock_cycle(real held_high_ns = 0.0);
     clk = 1'b1;
@@ -252,16 +204,6 @@ module logic_dual_tb;
     set_inputs(difference_a_v, difference_b_v);
     run_to_state(11);
   endtask
-
-  int seed = 20260311;
-
-  function automatic real uniform();
-    return real'($random(seed) & 32'h7fffffff) / 2147483648.0;
-  endfunction
-
-  function automatic real random_input();
-    return (uniform() - 0.5) * VFS_V;
-  endfunction
 
   // Reset in mid-conversion
   // Assert and release times are counted from the rising edge into the state.

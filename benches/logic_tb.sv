@@ -2,14 +2,8 @@
 `timescale 1ns / 1fs
 module logic_tb;
 
-  localparam real PERIOD_NS = 1e9 / 120e6;
-  localparam real HALF_NS = PERIOD_NS / 2;
-  localparam real VCM_V = 0.6;
-  localparam real VFS_V = 0.9;
-  localparam real LSB_V = VFS_V / 256;
-  localparam int STATES = 12;
-  localparam int MAX_LISTED = 20;
-  localparam int MIN_WORDS = 600;
+  localparam int SEED = 20260117;
+`include "logic_tb_common.svh"
 
   logic clk = 1'b0;
   logic rst_n;
@@ -28,25 +22,6 @@ module logic_tb;
     .sample_ns(sample_ns)
   );
 
-  // Tallies
-  int checks = 0;
-  int failures = 0;
-  int words_judged = 0;
-  bit finished = 1'b0;
-
-  task automatic fail(string what);
-    failures++;
-    if (failures <= MAX_LISTED)
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    else if (failures == MAX_LISTED + 1)
-      $display("FAIL further failures are not listed");
-  endtask
-
-  task automatic check(bit ok, string what);
-    checks++;
-    if (!ok) fail(what);
-  endtask
-
   // Reference of the logic
   // expected_state is the state after the last edge. After reset is released
   // the counter must hold 0 for the two edges of the synchroniser.
@@ -62,18 +37,6 @@ module logic_tb;
   // DOUT reader, armed by EOC
   int         dout_place = 8;
   logic [7:0] dout_word;
-
-  function automatic bit tracking_state(int state);
-    return state == 11 || state <= 2;
-  endfunction
-
-  function automatic int ideal_code(real difference_v);
-    real code;
-    code = $floor(128.0 + 256.0 * difference_v / VFS_V);
-    if (code < 0.0) return 0;
-    if (code > 255.0) return 255;
-    return int'(code);
-  endfunction
 
   task automatic check_reset_values(string when);
     check(dut.logic_core.state === 4'd0, $sformatf("%s: state %0d, not 0", when, dut.logic_core.state));
@@ -176,20 +139,8 @@ module logic_tb;
     #(HALF_NS);
   endtask
 
-  // Watch for any change while the clock is stopped or reset is held
-  bit watching = 1'b0;
-  int changes = 0;
-
   always @(dut.logic_core.state or dut.trk or dut.trk_top or dut.hi or dut.lo or dut.eoc or dut.dout or dut.cmp)
     if (watching) changes++;
-
-  task automatic hold_still(string what, real hold_ns);
-    changes  = 0;
-    watching = 1'b1;
-    #(hold_ns);
-    watching = 1'b0;
-    check(changes == 0, $sformatf("%0d changes while %s", changes, what));
-  endtask
 
   // Reset
   task automatic assert_reset(string where);
@@ -234,16 +185,6 @@ module logic_tb;
     set_input(difference_v);
     run_to_state(11);
   endtask
-
-  int seed = 20260117;
-
-  function automatic real uniform();
-    return real'($random(seed) & 32'h7fffffff) / 2147483648.0;
-  endfunction
-
-  function automatic real random_input();
-    return (uniform() - 0.5) * VFS_V;
-  endfunction
 
   // Reset in mid-conversion
   // Assert and release times are counted from the rising edge into the state.

@@ -18,7 +18,7 @@ signoff/arorangesar.limits.toml and signoff/arorangesar.toml.
 | stress | arorangesar | deck benches/stress.sp (saves benches/stress_saves.inc), post script scripts/stress_post.py | whole macro, two conversions after reset at +45 % and -45 % of full scale (MSB decided each way), references settled from the operating point, 230 ns | overshoot_v (max over sg13_hv devices and time of max(\|VGS\|, \|VGD\|) - VDDH), gate_max_v, vgs_max_v, vgd_max_v, vgb_max_v, junction_forward_v (every MOS), junction_forward_lv_v, junction_forward_hv_v, with the worst devices by name |
 | delay | arorangesar, crossings | deck | clock buffer, sar_delay, comparator and latch | td_ns, decision_ns |
 | model | arorangesar | command, benches/model.py with scripts/model_blocks.py, scripts/spectrum.py | block runs at the corner (benches/model_capacitances.sp on the extracted array, comparator_offset.sp, comparator_noise.sp, model_references.sp on the whole macro for one conversion), then model/arorangesar_model.sv in Icarus (benches/model_tb.sv) on 1024 samples of 302.734375 kHz at -0.5 dBFS | enob_bits, sfdr_db, sinad_db and every parameter |
-| logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params), benches/reset_tb.sv (the logic alone), benches/logic_dual_tb.sv (dual logic against two copies of the model, different inputs on A and B) and benches/reset_dual_tb.sv (RST_N released at 14 phases of the clock) in Icarus | failures, checks, reset_unknown_outputs, reset_checks, dual_failures, dual_checks, dual_reset_unknown_outputs, dual_reset_failures, dual_reset_checks, dual_reset_phases |
+| logic | arorangesar | command, benches/logic.py, no corners | benches/logic_tb.sv (SAR logic inside the model, ideal converter of benches/logic_model.params), benches/reset_tb.sv (the logic alone), benches/logic_dual_tb.sv (dual logic against two copies of the model, different inputs on A and B) and benches/reset_dual_tb.sv (RST_N released at 14 phases of the clock) in Icarus; the two self-checking benches share their tallies, ideal code, seeded inputs and still-watch from benches/logic_tb_common.svh | failures, checks, reset_unknown_outputs, reset_checks, dual_failures, dual_checks, dual_reset_unknown_outputs, dual_reset_failures, dual_reset_checks, dual_reset_phases |
 | flow | arorangesar | command, benches/flow.py, no corners | reads the reports that `make flow` (scripts/flow.sh) writes under build/flow | setup_slack_ns, hold_slack_ns, route_violations, dac_clock_to_output_ns |
 | flow_dual | arorangesar | command, benches/flow.py --dual, no corners | reads the reports of the dual logic's run of the same script under build/flow_dual | dual_setup_slack_ns, dual_hold_slack_ns, dual_route_violations, dual_dac_clock_to_output_ns |
 | dual | arorangesar (tt, high range, and ff_hot, low range), dual (`benches/dual.toml`) | deck benches/dual.sp (through benches/dual_fixture.inc), post script scripts/dual_post.py | arorangesar_dual: both channels, extracted arrays, dual SAR logic in d_cosim; 3 samples a channel of 1.875 MHz at 87 % FS, channel B in quadrature | dual_ref_settle_lsb, dual_eoc_missed, dual_power_mw, dual_sample_skew_ps, each channel's code_error and ref_settle |

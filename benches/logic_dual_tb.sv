@@ -5,8 +5,6 @@ module logic_dual_tb;
   localparam int SEED = 20260311;
 `include "logic_tb_common.svh"
 
-  logic clk = 1'b0;
-  logic rst_n;
   real  vinp_a = VCM_V;
   real  vinn_a = VCM_V;
   real  vinp_b = VCM_V;
@@ -65,7 +63,7 @@ module logic_dual_tb;
 
   int words_apart = 0;
 
-  function automatic int reference_state();
+  function automatic int present_state();
     return int'(reference_a.logic_core.state);
   endfunction
 
@@ -125,7 +123,7 @@ module logic_dual_tb;
   // Everything half a period after an edge
   task automatic check_edge();
     int state;
-    state = reference_state();
+    state = present_state();
     compare($sformatf("state %0d", state));
     if (state == 3) begin
       sampled_a = input_a;
@@ -172,16 +170,10 @@ module logic_dual_tb;
     watching = 1'b1;
   endtask
 
-  task automatic release_reset();
-    watching = 1'b0;
-    check(changes == 0, $sformatf("%0d changes while reset was held", changes));
-    rst_n = 1'b1;
-  endtask
-
   // Conversions
   // Each starts in a tracking state and ends after the edge into state 11.
   task automatic set_inputs(real difference_a_v, real difference_b_v);
-    if (!tracking_state(reference_state())) $fatal(1, "logic_dual_tb: inputs changed in state %0d", reference_state());
+    if (!tracking_state(present_state())) $fatal(1, "logic_dual_tb: inputs changed in state %0d", present_state());
     input_a = difference_a_v;
     input_b = difference_b_v;
     vinp_a = VCM_V + difference_a_v / 2;
@@ -190,72 +182,23 @@ module logic_dual_tb;
     vinn_b = VCM_V - difference_b_v / 2;
   endtask
 
-  task automatic run_to_state(int state);
-    int cycles;
-    cycles = 0;
-    while (reference_state() != state || cycles == 0) begin
-      clock_cycle();
-      cycles++;
-      if (cycles > 2 * STATES) $fatal(1, "logic_dual_tb: state %0d not reached", state);
-    end
-  endtask
-
   task automatic convert(real difference_a_v, real difference_b_v);
     set_inputs(difference_a_v, difference_b_v);
     run_to_state(11);
   endtask
 
-  // Reset in mid-conversion
-  // Assert and release times are counted from the rising edge into the state.
-  task automatic reset_during(int state, real assert_ns, int held_cycles, real release_ns);
+  task automatic set_random_inputs();
     set_inputs(random_input(), random_input());
-    if (state != 0) run_to_state(state - 1);
-    fork
-      begin
-        #(assert_ns);
-        assert_reset($sformatf("in state %0d", state));
-      end
-    join_none
-    clock_cycle();
-    repeat (held_cycles) clock_cycle();
-    fork
-      begin
-        #(release_ns);
-        release_reset();
-      end
-    join_none
-    clock_cycle();
-    repeat (3) convert(random_input(), random_input());
   endtask
 
-  // Stopped clock
-  task automatic stop_during(int state, logic level, real stop_ns);
-    set_inputs(random_input(), random_input());
-    if (level) begin
-      run_to_state(state - 1);
-      clock_cycle(stop_ns);
-    end else begin
-      run_to_state(state);
-      hold_still("clock held low", stop_ns);
-    end
-    run_to_state(11);
+  task automatic convert_random();
+    convert(random_input(), random_input());
   endtask
 
   initial begin
     real phase;
 
-    // power-up reset, released in the low phase
-    #1;
-    assert_reset("at power-up");
-    #(PERIOD_NS - 1);
-    repeat (3) clock_cycle();
-    fork
-      begin
-        #(HALF_NS + 1.7);
-        release_reset();
-      end
-    join_none
-    clock_cycle();
+    power_up();
     convert(0.5 * LSB_V, -0.5 * LSB_V);
 
     // sweeps in opposite directions, one seeded point inside every code

@@ -5,8 +5,6 @@ module logic_tb;
   localparam int SEED = 20260117;
 `include "logic_tb_common.svh"
 
-  logic clk = 1'b0;
-  logic rst_n;
   real  vinp = VCM_V;
   real  vinn = VCM_V;
   logic dout, eoc;
@@ -156,12 +154,6 @@ module logic_tb;
     watching = 1'b1;
   endtask
 
-  task automatic release_reset();
-    watching = 1'b0;
-    check(changes == 0, $sformatf("%0d changes while reset was held", changes));
-    rst_n = 1'b1;
-  endtask
-
   // Conversions
   // Each starts in a tracking state and ends after the edge into state 11.
   task automatic set_input(real difference_v);
@@ -171,73 +163,28 @@ module logic_tb;
     vinn = VCM_V - difference_v / 2;
   endtask
 
-  task automatic run_to_state(int state);
-    int cycles;
-    cycles = 0;
-    while (expected_state != state || cycles == 0) begin
-      clock_cycle();
-      cycles++;
-      if (cycles > 2 * STATES) $fatal(1, "logic_tb: state %0d not reached", state);
-    end
-  endtask
-
   task automatic convert(real difference_v);
     set_input(difference_v);
     run_to_state(11);
   endtask
 
-  // Reset in mid-conversion
-  // Assert and release times are counted from the rising edge into the state.
-  task automatic reset_during(int state, real assert_ns, int held_cycles, real release_ns);
+  function automatic int present_state();
+    return expected_state;
+  endfunction
+
+  task automatic set_random_inputs();
     set_input(random_input());
-    if (state != 0) run_to_state(state - 1);
-    fork
-      begin
-        #(assert_ns);
-        assert_reset($sformatf("in state %0d", state));
-      end
-    join_none
-    clock_cycle();
-    repeat (held_cycles) clock_cycle();
-    fork
-      begin
-        #(release_ns);
-        release_reset();
-      end
-    join_none
-    clock_cycle();
-    repeat (3) convert(random_input());
   endtask
 
-  // Stopped clock
-  task automatic stop_during(int state, logic level, real stop_ns);
-    set_input(random_input());
-    if (level) begin
-      run_to_state(state - 1);
-      clock_cycle(stop_ns);
-    end else begin
-      run_to_state(state);
-      hold_still("clock held low", stop_ns);
-    end
-    run_to_state(11);
+  task automatic convert_random();
+    convert(random_input());
   endtask
 
   initial begin
     int edges [16];
     edges = '{1, 2, 4, 8, 16, 32, 64, 96, 127, 128, 129, 160, 192, 224, 254, 255};
 
-    // power-up reset, released in the low phase
-    #1;
-    assert_reset("at power-up");
-    #(PERIOD_NS - 1);
-    repeat (3) clock_cycle();
-    fork
-      begin
-        #(HALF_NS + 1.7);
-        release_reset();
-      end
-    join_none
-    clock_cycle();
+    power_up();
     convert(0.5 * LSB_V);
 
     // sweep, one seeded point inside every code

@@ -1,7 +1,10 @@
 // Shared by logic_tb and logic_dual_tb: timing and scale, tallies, the logic's
-// tracking states, the ideal code, the seeded inputs and the still-watch. The
-// including module sets SEED before the include and raises `changes` from its
-// own always block, since each bench watches its own outputs.
+// tracking states, the ideal code, the seeded inputs, the still-watch and the
+// sequencing of conversions, resets and stopped clocks. The including module
+// sets SEED before the include and raises `changes` from its own always block,
+// since each bench watches its own outputs. It also defines present_state(),
+// clock_cycle(), assert_reset(), set_random_inputs() and convert_random(),
+// which the tasks at the end call.
 
   localparam real PERIOD_NS = 1e9 / 120e6;
   localparam real HALF_NS = PERIOD_NS / 2;
@@ -11,6 +14,10 @@
   localparam int STATES = 12;
   localparam int MAX_LISTED = 20;
   localparam int MIN_WORDS = 600;
+
+  // The clock and reset that each bench drives into its logic
+  logic clk = 1'b0;
+  logic rst_n;
 
   // Tallies
   int checks = 0;
@@ -65,4 +72,71 @@
     #(hold_ns);
     watching = 1'b0;
     check(changes == 0, $sformatf("%0d changes while %s", changes, what));
+  endtask
+
+  task automatic release_reset();
+    watching = 1'b0;
+    check(changes == 0, $sformatf("%0d changes while reset was held", changes));
+    rst_n = 1'b1;
+  endtask
+
+  // Power-up reset, held for three clocks and released in the low phase
+  task automatic power_up();
+    #1;
+    assert_reset("at power-up");
+    #(PERIOD_NS - 1);
+    repeat (3) clock_cycle();
+    fork
+      begin
+        #(HALF_NS + 1.7);
+        release_reset();
+      end
+    join_none
+    clock_cycle();
+  endtask
+
+  task automatic run_to_state(int state);
+    int cycles;
+    cycles = 0;
+    while (present_state() != state || cycles == 0) begin
+      clock_cycle();
+      cycles++;
+      if (cycles > 2 * STATES) $fatal(1, "%m: state %0d not reached", state);
+    end
+  endtask
+
+  // Reset in mid-conversion
+  // Assert and release times are counted from the rising edge into the state.
+  task automatic reset_during(int state, real assert_ns, int held_cycles, real release_ns);
+    set_random_inputs();
+    if (state != 0) run_to_state(state - 1);
+    fork
+      begin
+        #(assert_ns);
+        assert_reset($sformatf("in state %0d", state));
+      end
+    join_none
+    clock_cycle();
+    repeat (held_cycles) clock_cycle();
+    fork
+      begin
+        #(release_ns);
+        release_reset();
+      end
+    join_none
+    clock_cycle();
+    repeat (3) convert_random();
+  endtask
+
+  // Stopped clock
+  task automatic stop_during(int state, logic level, real stop_ns);
+    set_random_inputs();
+    if (level) begin
+      run_to_state(state - 1);
+      clock_cycle(stop_ns);
+    end else begin
+      run_to_state(state);
+      hold_still("clock held low", stop_ns);
+    end
+    run_to_state(11);
   endtask

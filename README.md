@@ -200,7 +200,7 @@ place of two. The routed dual logic's power is the typical Liberty's figure at 1
 A channel driven beyond full scale leaves the other alone. In the over-range record of `make dual` (tt, high
 range), channel A at 110 % of full scale clipped its 2 samples beyond the range at the rails with no wrapped
 code, and channel B at 87 % beside it kept a code error of 1 LSB, with VREFP - VREFN within 0.078 LSB of its
-settled value against 0.076 LSB without over-range, because a clipped channel switches its capacitors as a
+settled value against 0.077 LSB without over-range, because a clipped channel switches its capacitors as a
 full-scale one does.
 
 ## Corners
@@ -321,8 +321,8 @@ signoff/pending lists every row still open, each with its reason: the own rules 
 configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
 gate kicks beyond the rails in the switch decode (gate_overshoot), and a "timestep too small" stop of the
 converter deck whose failing element is not named: on KLU it stopped 3 of 53 whole-converter runs, one of
-them a CI run, and the decks now solve with Sparse 1.3, which is not yet shown to be free of it
-(doc/failures.md). The run-time rows and gate_overshoot are out of reach after the recorded attempts in
+them a CI run, and on Sparse 1.3, which the decks now use, 1 of the 27 runs of `make records` and `make dual`
+(the small record at ff_hot, high range, which stopped on KLU too; doc/failures.md, benches/README.md). The run-time rows and gate_overshoot are out of reach after the recorded attempts in
 doc/failures.md and stand as unmet with their best figures. The stress bench also prints the largest junction
 forward bias of any device, an own stretch row against 0.3 V, which the floating stack nodes of the switch
 decode miss at about 0.5 V (doc/failures.md). Only the capacitor array is drawn. The other blocks are

@@ -271,15 +271,42 @@ signoff launches all 20 runs even when one misses, and the target fails after. R
 
     make records RECORDS_JOBS=4 RECORDS_OUT=build/records_4
 
-`make records` ran on 2026-12-25 with this landing's deck (the comparator clock held during tracking, the
-latch started decided, trtol 1; `make records RECORDS_JOBS=8`, schematic blocks with the extracted array).
-Pairs are high range / low range. The last column is the wall time of each run in minutes with eight runs
-side by side on 8 cores, up to four development runs and, for the last three, a run of the whole CI beside
-them, so it is close to the run's CPU time. The whole target took 85 minutes and 558 CPU-minutes (user and
-sys of `time make records`).
-19 of the 20 runs ran to their end and met every row. The small record at ff_hot, high range, stopped at
-49.72 ns with "timestep too small, cause unrecorded" and has no figures (signoff/pending,
-converter_timestep_stop).
+`make records` ran again on 2026-12-26 with the deck of this landing, which solves with Sparse 1.3 in place of
+KLU (doc/failures.md, Attempt 11 of the timestep stop), schematic blocks with the extracted array. Its 20 runs
+were started one by one with the target's own command for one record, corner and range (`signoff sim
+benches/records.toml <record> --corner <corner> --at range_high=<0 or 1>`), eight at a time on 8 cores
+beside the 7 runs of `make dual`, the longest first. Pairs are high range / low range. The last column is
+each run's CPU time (user and sys of the signoff process and its children) in minutes.
+19 of the 20 runs ran to their end and met every row. The small record at ff_hot, high range, the same
+record that stopped on KLU, stopped at 1.05801 us with "timestep too small, cause unrecorded" and a step of
+1.25e-21 s, and has no figures (signoff/pending, converter_timestep_stop).
+
+| Record | Corner | code_error (LSB) | eoc_missed | ref_settle (LSB) | clipped, wraps | clock_duty_pct | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| adc_long | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.018 | 0, 0 / 0, 0 | 49.9 / 49.9 | 55.0 / 54.0 |
+| adc_long | ff_hot | 1 / 1 | 0 / 0 | 0.028 / 0.030 | 0, 0 / 0, 0 | 49.8 / 49.8 | 64.0 / 64.3 |
+| small | ss_cold | 0 / 0 | 0 / 0 | 0.024 / 0.021 | 0, 0 / 0, 0 | 49.9 / 49.9 | 34.1 / 32.9 |
+| small | ff_hot | stop at 1.058 us / 0 | stop / 0 | stop / 0.028 | stop / 0, 0 | stop / 49.8 | 22.6 / 35.0 |
+| nyquist | ss_cold | 2 / 2 | 0 / 0 | 0.018 / 0.017 | 0, 0 / 0, 0 | 49.9 / 49.9 | 33.3 / 36.4 |
+| nyquist | ff_hot | 1 / 2 | 0 / 0 | 0.028 / 0.029 | 0, 0 / 0, 0 | 49.8 / 49.8 | 38.2 / 36.7 |
+| overrange | ss_cold | 1 / 1 | 0 / 0 | 0.017 / 0.018 | 6, 0 / 6, 0 | 49.9 / 49.9 | 32.7 / 32.9 |
+| overrange | ff_hot | 1 / 1 | 0 / 0 | 0.029 / 0.029 | 6, 0 / 6, 0 | 49.8 / 49.8 | 37.0 / 36.4 |
+| duty45 | ss_cold | 1 / 1 | 0 / 0 | 0.017 / 0.018 | 0, 0 / 0, 0 | 44.9 / 44.9 | 28.9 / 31.7 |
+| duty45 | ff_hot | 1 / 1 | 0 / 0 | 0.026 / 0.026 | 0, 0 / 0, 0 | 44.8 / 44.8 | 29.5 / 29.2 |
+
+The nyquist record's code error reached its limit of 2 LSB at ss_cold in both ranges and at ff_hot, low range
+(1 LSB on KLU below): a record whose input moves by up to 230 LSB from one sample to the next is the one most
+sensitive to the last decisions, and a change of solver moves each decision voltage by a few microvolts, so a
+code can fall to the other side of an edge. The aperture delay was 1.42 to 1.44 ns at ss_cold and 0.886 to
+0.889 ns at ff_hot in every record, and the power 3.260 to 3.265 mW at ss_cold and 4.136 to 4.141 mW at ff_hot.
+
+The run before it, with KLU, on 2026-12-25 (the comparator clock held during tracking, the latch started
+decided, trtol 1; `make records RECORDS_JOBS=8`, schematic blocks with the extracted array), is kept below.
+Its last column is the wall time of each run in minutes with eight runs side by side on 8 cores, up to four
+development runs and, for the last three, a run of the whole CI beside them, so it is close to the run's CPU
+time. The whole target took 85 minutes and 558 CPU-minutes (user and sys of `time make records`). 19 of the
+20 runs ran to their end and met every row. The small record at ff_hot, high range, stopped at 49.72 ns with
+"timestep too small, cause unrecorded" and has no figures.
 
 | Record | Corner | code_error (LSB) | eoc_missed | ref_settle (LSB) | clipped, wraps | clock_duty_pct | Minutes |
 |---|---|---|---|---|---|---|---|
@@ -294,16 +321,14 @@ converter_timestep_stop).
 | duty45 | ss_cold | 1 / 1 | 0 / 0 | 0.018 / 0.017 | 0, 0 / 0, 0 | 44.9 / 44.9 | 25 / 26 |
 | duty45 | ff_hot | 1 / 1 | 0 / 0 | 0.026 / 0.026 | 0, 0 / 0, 0 | 44.8 / 44.8 | 24 / 24 |
 
-The stop came as CLK's falling edge ran through the delay line: the second ramp (S2) was at 0.61 V and
+The KLU stop came as CLK's falling edge ran through the delay line: the second ramp (S2) was at 0.61 V and
 rising, its first restoring stage was switching, and CLKC was about to fall, with no junction forward-biased
 by more than 0.07 V and no XSPICE input near its threshold (a scratch run of that record to 60 ns with
-every node saved stops at the same 49.7194 ns in one CPU-minute, so the case is kept as a test for a later
-fix, doc/failures.md).
-The same record with the Sparse 1.3 solver in place of KLU ran to its end with code error 0 LSB and
-ref_settle 0.027 LSB in 35.2 CPU-minutes (scratch run of 2026-12-26), but Sparse at trtol 2 stopped it at
-808 ns (doc/failures.md, Attempt 10 of the timestep stop). The records above ran on KLU. After a CI run's
-adc deck stopped on KLU as well, every whole-converter deck now solves with Sparse (Attempt 11), and the
-records have not been run again on it.
+every node saved stops at the same 49.7194 ns in one CPU-minute, doc/failures.md).
+The same record with Sparse in place of KLU ran to its end in a scratch run (code error 0 LSB, ref_settle
+0.027 LSB, 35.2 CPU-minutes, 2026-12-26), before the logic's split moved the routed delays and ramps; in the
+records above, on this landing's deck, Sparse stopped it at 1.058 us instead. So on either solver the same
+record, corner and range stops, at a time that moves with the solver and the deck, and the other 19 records end.
 
 ref_settle at ff_hot fell from 0.27 LSB in the records of the deck before the comparator clock change to
 0.03 LSB here. The references' step responses are the same in both decks within 1 mV (scratch runs of the
@@ -584,23 +609,30 @@ benches/dual.toml, on the dual block's routed timing, with the extracted arrays.
 cores of the first and DUAL_OUT (build/dual) the folder. It needs the dual logic's library,
 build/cosim/sar_logic_dual.so.
 
-It ran on 2026-12-26 (`make dual`, 36 minutes, schematic blocks with the extracted arrays). Every record ran
-to its end and met every row. The last column is each run's wall time with eight runs side by side on 8
-cores, close to its CPU time. Code errors are after offset and gain removal, and the limits are 1 LSB at tt
-in the high range and 2 LSB elsewhere.
+Its 7 runs ran again on 2026-12-26 with the deck of this landing, which solves with Sparse 1.3, schematic
+blocks with the extracted arrays, each started with the target's own command for one corner and range
+(`signoff sim benches/dual.toml dual_records --corner <corner> --at range_high=<0 or 1>`, and dual_overrange
+at tt, high range), eight at a time on 8 cores beside the 20 runs of `make records`. Every record ran to its
+end and met every row. The last column is each run's CPU time (user and sys of the signoff process and its
+children). Code errors are after offset and gain removal, and the limits are 1 LSB at tt in the high range
+and 2 LSB elsewhere.
 
-| Record | Corner, range | Code error A / B (LSB) | EOC missed | dual_ref_settle (LSB) | dual_power (mW) | Minutes |
+| Record | Corner, range | Code error A / B (LSB) | EOC missed | dual_ref_settle (LSB) | dual_power (mW) | CPU-minutes |
 |---|---|---|---|---|---|---|
-| dual_records | tt, high | 1 / 1 | 0 | 0.076 | 4.948 | 30.4 |
-| dual_records | tt, low | 1 / 1 | 0 | 0.072 | 4.952 | 30.3 |
-| dual_records | ss_cold, high | 1 / 1 | 0 | 0.045 | 4.373 | 29.2 |
-| dual_records | ss_cold, low | 1 / 1 | 0 | 0.038 | 4.378 | 28.6 |
-| dual_records | ff_hot, high | 1 / 1 | 0 | 0.148 | 5.629 | 31.2 |
-| dual_records | ff_hot, low | 0 / 0 | 0 | 0.142 | 5.634 | 32.1 |
-| dual_overrange | tt, high | 1 / 1 | 0 | 0.078 | 4.947 | 30.9 |
+| dual_records | tt, high | 1 / 1 | 0 | 0.077 | 4.947 | 41.2 |
+| dual_records | tt, low | 1 / 1 | 0 | 0.072 | 4.952 | 40.9 |
+| dual_records | ss_cold, high | 1 / 1 | 0 | 0.044 | 4.373 | 38.4 |
+| dual_records | ss_cold, low | 1 / 1 | 0 | 0.038 | 4.378 | 37.9 |
+| dual_records | ff_hot, high | 1 / 1 | 0 | 0.148 | 5.629 | 42.9 |
+| dual_records | ff_hot, low | 1 / 1 | 0 | 0.140 | 5.634 | 43.6 |
+| dual_overrange | tt, high | 1 / 1 | 0 | 0.078 | 4.947 | 40.6 |
+
+The first run of `make dual` (2026-12-26, KLU, 36 minutes of wall time with eight runs side by side) ran every
+record to its end with the same rows met and figures within 0.002 LSB and 0.001 mW of these, except the code
+error at ff_hot, low range, 0 / 0 LSB there. Each run took 28.6 to 32.1 minutes of wall time on KLU.
 
 In the over-range record, channel A clipped its 2 samples beyond full scale at the rails with no wrapped
 code, and channel B beside it kept a code error of 1 LSB and the same settling of VREFP - VREFN (0.078 LSB
-against 0.076 LSB in the record without over-range), because a clipped channel switches its capacitors
+against 0.077 LSB in the record without over-range, Sparse runs above), because a clipped channel switches its capacitors
 exactly as a full-scale one does. The power holds the routed dual logic's 0.503 mW in every run (the
 typical Liberty's figure); the budget of 5.0 mW is stated at tt.

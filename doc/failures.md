@@ -274,6 +274,14 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   at tt, and costs about 23 % more CPU a run. The CI run of this landing (benches/README.md) is its first whole
   record set; Sparse is not shown to be free of the stop, which stays pending.
 
+  The records and `make dual` then ran again on Sparse (2026-12-26, benches/README.md): 26 of their 27 runs
+  ended and met every row, and the small record at ff_hot, high range, stopped at 1.05801 us with "timestep
+  too small, cause unrecorded" and the same step of 1.25e-21 s. It is the record, corner and range that
+  stopped on KLU at 49.72 ns, and that ran to its end on Sparse before the logic's split moved the routed
+  ramps. Sparse thus stops the deck too, less often in this tally (1 in 27 against 3 in 53), and the stop
+  stays pending (converter_timestep_stop) with its failing element not named. That record at ff_hot, high
+  range, is the case for the next attempt: it stops on both solvers, in 1 to 23 CPU-minutes.
+
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with
 about 25 fF of route. The adc deck then put a kit buffer behind each output bridge, whose delay added to the

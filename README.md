@@ -283,11 +283,12 @@ logic and the flow):
 
 `.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for sar_capdac and
 SIGNOFF OPEN for arorangesar, whose only failing row (gate_overshoot) stands in signoff/pending. On a clean
-clone of this landing's code with an empty HOME, on 8 cores (2026-12-26), it took 55.1 minutes and 330.6
+clone of this landing's code with an empty HOME, on 8 cores (2026-12-26), it took 38.5 minutes and 262.4
 CPU-minutes (user and sys), over its aims of 30 minutes and 150 CPU-minutes: the six whole-converter runs of
-the adc bench took 35.5 to 39.1 CPU-minutes each in ngspice on Sparse, and the two dual runs started only 26
-minutes in. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget. On a
-machine with 2 cores the run would take about 165 minutes, beyond the 120 at which CI stops.
+the adc bench took 28.2 to 31.0 CPU-minutes each in ngspice on Sparse and set the end of the run, with the two
+dual runs started 16 minutes in beside them. This stands in signoff/pending (ci_cpu_budget), and
+benches/README.md has the budget. On a machine with 2 cores the run would take about 131 minutes, beyond the
+120 at which CI stops.
 
 Other targets, none of them in CI:
 
@@ -321,8 +322,9 @@ signoff/pending lists every row still open, each with its reason: the own rules 
 configurations cannot take, the whole-converter run time and with it the CPU time of the whole CI run, the
 gate kicks beyond the rails in the switch decode (gate_overshoot), and a "timestep too small" stop of the
 converter deck whose failing element is not named: on KLU it stopped 3 of 53 whole-converter runs, one of
-them a CI run, and on Sparse 1.3, which the decks now use, 1 of the 27 runs of `make records` and `make dual`
-(the small record at ff_hot, high range, which stopped on KLU too; doc/failures.md, benches/README.md). The run-time rows and gate_overshoot are out of reach after the recorded attempts in
+them a CI run, and on Sparse 1.3, which the decks now use, 1 of 43 (the small record at ff_hot, high range,
+which stopped on KLU too, while the other 26 runs of `make records` and `make dual` and the 16 of two CI runs
+ended; doc/failures.md, benches/README.md). The run-time rows and gate_overshoot are out of reach after the recorded attempts in
 doc/failures.md and stand as unmet with their best figures. The stress bench also prints the largest junction
 forward bias of any device, an own stretch row against 0.3 V, which the floating stack nodes of the switch
 decode miss at about 0.5 V (doc/failures.md). Only the capacitor array is drawn. The other blocks are

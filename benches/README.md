@@ -31,18 +31,35 @@ benches/dual.toml (`make dual`). The last three are never run in CI.
 
 ## CI budget
 
-The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
-(2026-12-26), took 55.1 minutes and 330.6 CPU-minutes (user and sys from `/usr/bin/time`), over its aims of
-30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget). sar_capdac ended SIGNOFF PASS and arorangesar
-SIGNOFF OPEN, its only failing row gate_overshoot. Nothing else ran on the machine. The six adc runs started
-first and took 35.5 to 39.1 CPU-minutes each in ngspice (cpu_adc_deck_s), against 29.6 to 32.9 on KLU in the
-run before it on the same code (2026-12-26, which stopped its ff_hot, low-range run at 1.291 us) and 22.1 to
-24.8 in the CI run of the last landing. Sparse accounts for about a fifth of that (doc/failures.md, Attempt
-11 of the timestep stop). The rest came with the logic's new routed ramps or with this machine, which ran
-the same 230 ns scratch deck in 252 CPU-seconds on 2026-12-26 against 148 on 2026-12-25; it was not
-separated. signoff started the two dual runs (16 to 21 CPU-minutes each, read from the process list) 26 minutes in, after the benches
-of every row above theirs in the configuration, so they set the end of the run. On 2 cores the whole run
-would take about 165 minutes, beyond the 120 at which CI stops.
+Each whole `bash .ci/run` measured on a clean clone with an empty HOME, on 8 cores (wall time and user and sys
+CPU of `/usr/bin/time`), newest first:
+
+| Run | Code | Wall (min) | CPU-minutes | One adc run, ngspice (CPU-min) | Dual runs | Result |
+|---|---|---|---|---|---|---|
+| 2026-12-26, 08:10 | this landing, Sparse, the dual macro in | 38.5 | 262.4 | 28.2 to 31.0 | started at 16 min, about 14 and 15 CPU-min | capdac PASS, arorangesar OPEN (gate_overshoot) |
+| 2026-12-26, earlier | the same deck, dual rows below the own benches | 55.1 | 330.6 | 35.5 to 39.1 | started at 26 min, 16 to 21 CPU-min | capdac PASS, arorangesar OPEN (gate_overshoot) |
+| 2026-12-26 | the logic's split, KLU | not recorded | not recorded | 29.6 to 32.9 | not recorded | FAIL: adc run at ff_hot, low range, stopped at 1.291 us |
+| 2026-12-25 | the last landing (agreement in the adc bench) | 29.6 | 190.6 | 22.1 to 24.8 | none | capdac PASS, arorangesar OPEN (gate_overshoot) |
+| 2026-12-25 | the landing before (agree bench) | 45.5 | 217.1 | 17.9 to 20.2 | none | capdac PASS, arorangesar OPEN (gate_overshoot); another run beside it |
+
+The limits are 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
+
+The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores
+(2026-12-26, 08:10 to 08:48 UTC), took 38.5 minutes and 262.4 CPU-minutes (user 15,634 s and sys 109 s
+from `/usr/bin/time -v`), over its aims of 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
+sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN, its only failing row gate_overshoot. Nothing
+else ran on the machine but a scratch poller, not part of the project, that listed the ngspice processes
+every 30 s. Every row's figure was the same as in the CI run before it on the same deck (below). The six adc
+runs started 3.5 minutes in and took 28.2 to 31.0 CPU-minutes each in ngspice (cpu_adc_deck_s: 30.1 and
+30.3 at tt, 28.2 and 28.7 at ss_cold, 31.0 and 30.7 at ff_hot, high and low range), and ended about 34
+minutes in. signoff started the two dual runs 16.4 minutes in, after the benches of the locked rows, and
+they took about 14 and 15 CPU-minutes (tt and ff_hot, read from the process list) and ended before the adc
+runs. The run before, on the same deck, took 55.1 minutes and 330.6 CPU-minutes, with 35.5 to 39.1
+CPU-minutes an adc run and the dual runs started 26 minutes in, behind the benches of every own row then
+above theirs. The adc runs' fifth less CPU with the same figures is the machine's, which varies from day to
+day (the same 230 ns scratch deck took 252 CPU-seconds on 2026-12-26 and 148 on 2026-12-25). On 2 cores the
+whole run would take about 131 minutes, beyond the 120 at which CI stops. Each adc run, at up to 31
+CPU-minutes, is over the 23 that a single run of CI should take (signoff/pending, adc_cpu_budget).
 
 The figures below are those of the last landing's CI run.
 

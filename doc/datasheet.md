@@ -233,7 +233,7 @@ signoff/arorangesar.toml (SIGNOFF OPEN, its only failing row gate_overshoot in s
 and four more corner crossings in doc/corners.md, where every row was met. The stress bench finds edges in
 the switch decode that kick sg13_hv gates 0.28 to 0.31 V beyond their rails,
 over its own 0.1 V row, and a whole-converter simulation can stop with "timestep too small" (3 of 53 runs did on
-the KLU solver, and 1 of the 27 record runs of 2026-12-26 on Sparse, which the decks now use); both stand open
+the KLU solver, and 1 of 43 on Sparse, which the decks now use); both stand open
 in signoff/pending. The same bench finds floating stack nodes
 of the decode forward-biasing their junctions by 0.50 V at every corner (an own stretch row of 0.3 V). The blocks other than the
 capacitor array are schematics with estimated wire loads, and their layout is not drawn yet. The noise

@@ -278,7 +278,9 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   ended and met every row, and the small record at ff_hot, high range, stopped at 1.05801 us with "timestep
   too small, cause unrecorded" and the same step of 1.25e-21 s. It is the record, corner and range that
   stopped on KLU at 49.72 ns, and that ran to its end on Sparse before the logic's split moved the routed
-  ramps. Sparse thus stops the deck too, less often in this tally (1 in 27 against 3 in 53), and the stop
+  ramps. With the two CI runs on Sparse (6 adc and 2 dual runs each, all ended, 2026-12-26), Sparse has
+  stopped 1 of 43 whole-converter runs. It thus stops the deck too, less often in this tally (1 in 43
+  against 3 in 53 on KLU), and the stop
   stays pending (converter_timestep_stop) with its failing element not named. That record at ff_hot, high
   range, is the case for the next attempt: it stops on both solvers, in 1 to 23 CPU-minutes.
 

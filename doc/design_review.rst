@@ -285,7 +285,11 @@ would be exceeded without a failing row.
      - CLKC is held low while TRK is high (sar_delay's NOR driver with
        HOLD), its edge is squared up by two small stages, the decks start
        the latch decided and keep ngspice's trtol of 1 (doc/failures.md,
-       Attempts 6 to 9 of the timestep stop).
+       Attempts 6 to 9 of the timestep stop). The decks solve with Sparse
+       1.3 in place of KLU (Attempts 10 and 11). On it 1 of 43 runs still
+       stopped, the small record at ff_hot, high range, at 1.058 us
+       (2026-12-26), so the stop stays open in signoff/pending
+       (converter_timestep_stop) with its failing element not named.
      - ``make records`` (five inputs, ss_cold and ff_hot, both ranges,
        benches/README.md) and every whole-converter run of CI; the stress
        bench's junction_forward_v.

@@ -8,9 +8,9 @@
 * Sparse 1.3, ngspice's default solver, with rshunt giving every node 1 Tohm to
 * ground, which moves a held top plate by less than 0.01 LSB in a conversion.
 * KLU was 23 % cheaper with the same decisions within 7 uV, but its runs stopped
-* with "timestep too small, cause unrecorded" in 3 of 53, and Sparse ran the one
-* of them that was tried to its end (doc/failures.md). Sparse is not shown to be
-* free of such stops either.
+* with "timestep too small, cause unrecorded" in 3 of 53. Sparse stopped 1 of 43,
+* the record that also stopped on KLU (doc/failures.md), so it is not free of
+* such stops either.
 * cshunt puts 10 aF from every node to ground, far below any real node's wiring.
 * Two records that stopped with "timestep too small, cause unrecorded" without it
 * ran to their end with it, and the decisions moved by at most 52 uV. It does not

@@ -283,6 +283,23 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   against 3 in 53 on KLU), and the stop
   stays pending (converter_timestep_stop) with its failing element not named. That record at ff_hot, high
   range, is the case for the next attempt: it stops on both solvers, in 1 to 23 CPU-minutes.
+- Attempt 12, a short case on Sparse and the state at its stop (scratch runs of that record's deck in
+  build/a12, 2026-12-26, one thread each, ff_hot, high range, nothing else changed unless named). With
+  rshunt = 1e13 in place of 1e12 the deck stops at 49.7132 ns in 50 CPU-seconds, every time it is run (three
+  runs, one of them with every node saved from 45 ns). That is within 6.2 ps of the instant at which KLU
+  stopped the same record of the earlier deck (49.7194 ns), which points at the circuit's state at that
+  instant rather than at either solver's arithmetic. At the last accepted point CLK had fallen, the
+  delay line's first ramp S1 was at 0.995 V and its second ramp S2 at 0.607 V, both in the steepest part of
+  their swing. The steps had doubled at every point over the last 0.6 ns, from 38 ps to 221 ps, and
+  the last step moved S1 by 0.099 V and S2 by 0.114 V. Newton then failed at every step down to
+  1.25e-21 s, without naming a node. Of four one-line changes to the same 60 ns case, three ran past
+  49.71 ns to 60 ns: tmax = 0.1 ns in place of 1 ns (59.6 CPU-seconds), cshunt = 2e-17 in place of 1e-17
+  (60.7) and ideal 20 fF capacitors in place of the delay line's two MOS gate capacitors (67.2, a diagnostic
+  change only). The fourth, maxord = 1 (backward Euler), stopped at 0.2 ps. Since 10 aF more on every node
+  also removes the stop, none of them names the element. The long step across the ramps is the one lead
+  that this case adds. A tmax of 0.1 ns would cap the steps there at about the same CPU over these 60 ns,
+  but it has not been run on whole records, and one case proves nothing, so it is not in the decks; it is
+  the next attempt, to be judged on a tally of whole runs as Sparse was.
 
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with

@@ -300,6 +300,10 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   that this case adds. A tmax of 0.1 ns would cap the steps there at about the same CPU over these 60 ns,
   but it has not been run on whole records, and one case proves nothing, so it is not in the decks; it is
   the next attempt, to be judged on a tally of whole runs as Sparse was.
+  The whole record (1.7 us) was also run four ways. Unchanged on Sparse it stopped again at 1.05801 us
+  (19.5 CPU-minutes), so that stop repeats too. With gmin = 1e-13 it stopped earlier, at 591.4 ns, with
+  "trouble with node vinp" (11.8). With rshunt = 1e11 it ran to its end (30.0), and so did KLU on this
+  landing's deck (25.2). Every setting tried so far thus both ends some runs and stops others.
 
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with

@@ -304,6 +304,13 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   (19.5 CPU-minutes), so that stop repeats too. With gmin = 1e-13 it stopped earlier, at 591.4 ns, with
   "trouble with node vinp" (11.8). With rshunt = 1e11 it ran to its end (30.0), and so did KLU on this
   landing's deck (25.2). Every setting tried so far thus both ends some runs and stops others.
+  With tmax = 0.1 ns, three whole records at ff_hot ran to their end: the stopping one (code error 0 LSB,
+  ref_settle 0.029 LSB, 27.2 CPU-minutes), small in the low range (0 LSB, 0.029 LSB, 26.6) and nyquist in
+  the high range (1 LSB, 0.027 LSB, 26.8), against 0 LSB and 0.028 LSB and 1 LSB and 0.028 LSB in the Sparse
+  records. They took less CPU than those records (35.0 and 38.2), but they ran three to six side by side
+  where the records ran eight, so the cost of the smaller step is not separated. tmax = 0.1 ns is the next
+  attempt for the whole tally (the records, `make dual` and CI); it was not put in the decks here because no
+  time was left to run that tally again.
 
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with

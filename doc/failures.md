@@ -309,8 +309,8 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   the high range (1 LSB, 0.027 LSB, 26.8), against 0 LSB and 0.028 LSB and 1 LSB and 0.028 LSB in the Sparse
   records. They took less CPU than those records (35.0 and 38.2), but they ran three to six side by side
   where the records ran eight, so the cost of the smaller step is not separated. tmax = 0.1 ns is the next
-  attempt for the whole tally (the records, `make dual` and CI); it was not put in the decks here because no
-  time was left to run that tally again.
+  attempt for the whole tally (the records, `make dual` and CI), and it stays out of the decks until that
+  tally has run with it.
 
 **Logic outputs timed at 20 fF and rebuffered in the deck.** The SDC loaded every output of the SAR logic with
 20 fF, while each HI and LO output drives 55 fF of level-shifter gate and TRK and TRK_TOP 41 fF, each with

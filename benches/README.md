@@ -56,8 +56,9 @@ minutes in. signoff started the two dual runs 16.4 minutes in, after the benches
 they took about 14 and 15 CPU-minutes (tt and ff_hot, read from the process list) and ended before the adc
 runs. The run before, on the same deck, took 55.1 minutes and 330.6 CPU-minutes, with 35.5 to 39.1
 CPU-minutes an adc run and the dual runs started 26 minutes in, behind the benches of every own row then
-above theirs. The adc runs' fifth less CPU with the same figures is the machine's, which varies from day to
-day (the same 230 ns scratch deck took 252 CPU-seconds on 2026-12-26 and 148 on 2026-12-25). On 2 cores the
+above theirs. The deck and every figure were the same in both runs, so the adc runs' fifth less CPU lies
+outside the deck; the machine's speed varies from day to day (the same 230 ns scratch deck took 252
+CPU-seconds on 2026-12-26 and 148 on 2026-12-25), but it was not measured between these two runs. On 2 cores the
 whole run would take about 131 minutes, beyond the 120 at which CI stops. Each adc run, at up to 31
 CPU-minutes, is over the 23 that a single run of CI should take (signoff/pending, adc_cpu_budget).
 
@@ -312,9 +313,9 @@ record that stopped on KLU, stopped at 1.05801 us with "timestep too small, caus
 | duty45 | ff_hot | 1 / 1 | 0 / 0 | 0.026 / 0.026 | 0, 0 / 0, 0 | 44.8 / 44.8 | 29.5 / 29.2 |
 
 The nyquist record's code error reached its limit of 2 LSB at ss_cold in both ranges and at ff_hot, low range
-(1 LSB on KLU below): a record whose input moves by up to 230 LSB from one sample to the next is the one most
-sensitive to the last decisions, and a change of solver moves each decision voltage by a few microvolts, so a
-code can fall to the other side of an edge. The aperture delay was 1.42 to 1.44 ns at ss_cold and 0.886 to
+(1 LSB on KLU below). The change of solver moved the decision voltages by up to 6.7 uV over the first 230 ns
+at tt (doc/failures.md, Attempt 10), enough to move a code whose sample lies near a code edge; which samples
+moved was not traced. The aperture delay was 1.42 to 1.44 ns at ss_cold and 0.886 to
 0.889 ns at ff_hot in every record, and the power 3.260 to 3.265 mW at ss_cold and 4.136 to 4.141 mW at ff_hot.
 
 The run before it, with KLU, on 2026-12-25 (the comparator clock held during tracking, the latch started

@@ -280,8 +280,8 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   stopped on KLU at 49.72 ns, and that ran to its end on Sparse before the logic's split moved the routed
   ramps. With the two CI runs on Sparse (6 adc and 2 dual runs each, all ended, 2026-12-26), Sparse has
   stopped 1 of 43 whole-converter runs. It thus stops the deck too, less often in this tally (1 in 43
-  against 3 in 53 on KLU), and the stop
-  stays pending (converter_timestep_stop) with its failing element not named. That record at ff_hot, high
+  against 3 in 53 on KLU), and the stop stays pending (converter_timestep_stop) with its failing element
+  not named. That record at ff_hot, high
   range, is the case for the next attempt: it stops on both solvers, in 1 to 23 CPU-minutes.
 - Attempt 12, a short case on Sparse and the state at its stop (scratch runs of that record's deck in
   build/a12, 2026-12-26, one thread each, ff_hot, high range, nothing else changed unless named). With
@@ -303,7 +303,7 @@ PSP model starts each retry from the last failed Newton iterate rather than from
   The whole record (1.7 us) was also run four ways. Unchanged on Sparse it stopped again at 1.05801 us
   (19.5 CPU-minutes), so that stop repeats too. With gmin = 1e-13 it stopped earlier, at 591.4 ns, with
   "trouble with node vinp" (11.8). With rshunt = 1e11 it ran to its end (30.0), and so did KLU on this
-  landing's deck (25.2). Every setting tried so far thus both ends some runs and stops others.
+  landing's deck (25.2). Each of these settings has now both ended some runs and stopped others.
   With tmax = 0.1 ns, three whole records at ff_hot ran to their end: the stopping one (code error 0 LSB,
   ref_settle 0.029 LSB, 27.2 CPU-minutes), small in the low range (0 LSB, 0.029 LSB, 26.6) and nyquist in
   the high range (1 LSB, 0.027 LSB, 26.8), against 0 LSB and 0.028 LSB and 1 LSB and 0.028 LSB in the Sparse

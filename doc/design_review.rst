@@ -335,4 +335,10 @@ would be exceeded without a failing row.
      - minor
      - Every converter bench of CI ran again on the new routed delays.
      - The CI run of this landing (README results).
+   * - 26
+     - The comparator_noise figures integrate the input pair alone and leave
+       out the reset (kT/C) noise of DP/DN and XP/XN, so they read low.
+     - minor
+     - Noise labels narrowed in the datasheet, README and corners document.
+     - No bench; documents only.
 

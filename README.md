@@ -76,7 +76,7 @@ whose only failing row, gate_overshoot, stands in signoff/pending.
 | model_enob_high / model_enob_low | at least 7.2 / 6.8 bits | 7.86 / 7.77 | 7.87 / 7.83 | 7.84 / 7.64 | model | model |
 | model_sfdr (stretch) | at least 55 dB | 65.3 / 66.4 | 65.1 / 65.5 | 66.7 / 65.4 | model | model |
 | agreement, high range | at most 1 LSB | 1 | 1 | 1 | model against schematic, extracted array | adc |
-| comparator_noise (estimate from .noise) | at most 500 uV | 166 | 108 | 271 | schematic | comparator_noise |
+| comparator_noise (estimate from .noise, input pair only, without the reset noise of the comparator's internal nodes) | at most 500 uV | 166 | 108 | 271 | schematic | comparator_noise |
 | comparator_offset (own row), sigma of 20 samples | at most 5 mV | 3.12 | 3.00 | 3.64 | schematic | comparator_offset |
 | vfs_trim, 20 samples | at most 3 % | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic | trim |
 | loop_phase_margin | at least 45 deg | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load | loops |
@@ -223,7 +223,7 @@ since changed. doc/corners.md gives each block and range, the run options and th
 | td_window (2.8 to 4.3 ns, floor 3.4 ns on slow MOS) | 4.020 | 2.912 | 4.006 | 3.328 |
 | decision_time (at most 2.3 ns) | 0.797 | 0.401 | 0.769 | 0.329 |
 | decision_window, 45 % duty (at least 0.5 ns) | 1.204 | 2.329 | 1.241 | 2.023 |
-| comparator_noise, estimate from .noise (at most 500 uV) | 108.5 | 287.5 | 114.5 | 274.4 |
+| comparator_noise, estimate from .noise, input pair only, without the reset noise of the comparator's internal nodes (at most 500 uV) | 108.5 | 287.5 | 114.5 | 274.4 |
 | comparator offset sigma, 5 samples (at most 5 mV) | 1.90 | 2.10 | 1.92 | 1.98 |
 | loop_phase_margin (at least 45 deg) | 73.1 | 76.4 | 70.9 | 76.9 |
 | startup_time (at most 20 us) | 4.66 | 4.29 | 4.30 | 4.58 |

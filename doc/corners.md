@@ -79,10 +79,10 @@ rows. In the reference rows, three values stand for VREFP / VREFN / VCM.
 | sar_delay | delay | fast_hot_low_supply | | t_d 2.905 ns (2.8 to 4.3 ns) | | met | blocks |
 | sar_delay | delay | slow_mos_fast_passives | | t_d 3.917 ns (2.8 to 4.3 ns, floor 3.4 ns) | | met | blocks |
 | sar_delay | delay | fast_mos_slow_passives | | t_d 3.353 ns (2.8 to 4.3 ns) | | met | blocks |
-| sar_comparator | delay, comparator_noise, comparator_offset | slow_cold | | decision 0.908 ns (at most 2.3 ns), noise 96.9 uV (at most 500 uV), offset sigma 1.90 mV of 5 samples (at most 5 mV) | integration window 561 ps, VDD power 41 uW, offsets -1.23 to 3.61 mV | met | blocks, mismatch |
-| sar_comparator | delay, comparator_noise, comparator_offset | fast_hot_low_supply | | decision 0.482 ns, noise 257.5 uV, offset sigma 2.10 mV | integration window 219 ps, VDD power 53 uW, offsets -0.14 to 5.27 mV | met | blocks, mismatch |
-| sar_comparator | delay, comparator_noise, comparator_offset | slow_mos_fast_passives | | decision 0.882 ns, noise 102.1 uV, offset sigma 1.92 mV | integration window 525 ps, VDD power 39 uW, offsets -1.20 to 3.70 mV | met | blocks, mismatch |
-| sar_comparator | delay, comparator_noise, comparator_offset | fast_mos_slow_passives | | decision 0.379 ns, noise 227.8 uV, offset sigma 1.98 mV | integration window 167 ps, VDD power 98 uW, offsets -0.36 to 4.73 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | slow_cold | | decision 0.908 ns (at most 2.3 ns), noise (input pair only, without the reset noise of the comparator's internal nodes) 96.9 uV (at most 500 uV), offset sigma 1.90 mV of 5 samples (at most 5 mV) | integration window 561 ps, VDD power 41 uW, offsets -1.23 to 3.61 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | fast_hot_low_supply | | decision 0.482 ns, noise (input pair only, without the reset noise of the comparator's internal nodes) 257.5 uV, offset sigma 2.10 mV | integration window 219 ps, VDD power 53 uW, offsets -0.14 to 5.27 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | slow_mos_fast_passives | | decision 0.882 ns, noise (input pair only, without the reset noise of the comparator's internal nodes) 102.1 uV, offset sigma 1.92 mV | integration window 525 ps, VDD power 39 uW, offsets -1.20 to 3.70 mV | met | blocks, mismatch |
+| sar_comparator | delay, comparator_noise, comparator_offset | fast_mos_slow_passives | | decision 0.379 ns, noise (input pair only, without the reset noise of the comparator's internal nodes) 227.8 uV, offset sigma 1.98 mV | integration window 167 ps, VDD power 98 uW, offsets -0.36 to 4.73 mV | met | blocks, mismatch |
 | ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_cold | high | phase margin 77.8 / 81.8 / 85.7 deg (at least 45), settling 4.61 us (at most 20 us), VFS error 0.42 % worst of 5 (at most 3 %) | amplifier gain 84.6 / 83.9 / 80.1 dB, Rout 148 / 149 / 309 ohm | met | blocks, mismatch |
 | ref_bias, ref_ladder, ref_follower | loops, startup, trim | slow_cold | low | phase margin 73.1 / 77.9 / 84.6 deg, settling 4.66 us, VFS error 0.42 % | amplifier gain 84.7 / 84.3 / 80.1 dB, Rout 148 / 149 / 309 ohm | met | blocks, mismatch |
 | ref_bias, ref_ladder, ref_follower | loops, startup, trim | fast_hot_low_supply | high | phase margin 79.2 / 82.5 / 86.0 deg, settling 4.18 us, VFS error 0.39 % | amplifier gain 76.3 / 72.5 / 73.4 dB, Rout 196 / 197 / 442 ohm | met | blocks, mismatch |
@@ -209,7 +209,7 @@ driver (doc/failures.md, the timestep stop), and the delay bench runs with a 45 
 time that the macro takes. The delay and comparator_noise benches ran again at every crossing on that circuit
 (`signoff sim benches/crossings.toml delay comparator_noise -j 2`, 2026-12-25, schematic). Every row was met.
 
-| Crossing | t_d (ns) | Falling delay (ns) | CLKC high (ns) | Decision (ns) | Decision window (ns, at least 0.5) | Noise (uV, at most 500) |
+| Crossing | t_d (ns) | Falling delay (ns) | CLKC high (ns) | Decision (ns) | Decision window (ns, at least 0.5) | Noise, input pair only, without the reset noise of the comparator's internal nodes (uV, at most 500) |
 |---|---|---|---|---|---|---|
 | slow_cold | 4.020 | 2.304 | 2.002 | 0.797 | 1.204 | 108.5 |
 | fast_hot_low_supply | 2.912 | 1.917 | 2.731 | 0.401 | 2.329 | 287.5 |

@@ -85,7 +85,7 @@ Pairs are high range / low range, and each figure is the worst over the samples 
 | SFDR on that record (dB) | at least 55 (stretch) | 64.9 / 67.1 | 65.2 / 65.8 | 67.5 / 65.7 | model, model bench |
 | Model against transistors, noise off, every sample of the 16-sample record (LSB) | at most 1 | 1 / - | 1 / - | 1 / - | model and schematic with the extracted array, adc bench |
 | Track error of the sampled input (LSB) | at most 0.5 | 0.384 / 0.401 | 0.393 / 0.406 | 0.388 / 0.412 | schematic, extracted array, sampler bench |
-| Comparator input noise, estimate from .noise (uV rms) | at most 500 | 166 | 108 | 271 | schematic, comparator_noise bench |
+| Comparator input-pair noise over the integration window, estimate from .noise, without the reset (kT/C) noise of the comparator's internal nodes (uV rms) | at most 500 | 166 | 108 | 271 | schematic, comparator_noise bench |
 | Comparator offset, sigma of 20 mismatch samples (mV) | at most 5 | 3.12 | 3.00 | 3.64 | schematic, comparator_offset bench |
 | VFS error after the 27 C trim, 20 mismatch samples (%) | at most 3 | 0.47 / 0.49 | 0.45 / 0.54 | 0.54 / 0.53 | schematic, trim bench |
 | DAC DNL, 20 mismatch samples (LSB) | at most 0.5 | 0.139 | 0.136 | 0.143 | extracted array, weights bench |
@@ -93,12 +93,13 @@ Pairs are high range / low range, and each figure is the worst over the samples 
 | Reference loop phase margin (deg) | at least 45 | 77.8 / 73.9 | 77.8 / 73.1 | 78.5 / 75.4 | schematic, extracted array as load, loops bench |
 
 The agreement row runs in the high range only. The model's ENOB carries the comparator's systematic offset,
-its noise estimate, kT/C noise on the top plates, the extracted capacitances of every bit, the references'
-static error and their settling residue at each decision, all from block runs at the same corner
-(benches/README.md). It leaves out the sampling switches' charge injection and the input's tracking error,
-which the sampler bench holds under 0.42 LSB. Its top plates hold the extracted array alone, so about 0.91
-of the input reaches its comparator where the circuit passes 0.81 to 0.84, and the comparator's offset and
-noise weigh about 10 % less in the model than referred to the circuit's input.
+its input-pair noise estimate (without the reset noise of the comparator's internal nodes), kT/C noise on the
+top plates, the extracted capacitances of every bit, the references' static error and their settling residue
+at each decision, all from block runs at the same corner (benches/README.md). It leaves out the sampling
+switches' charge injection and the input's tracking error, which the sampler bench holds under 0.42 LSB. Its
+top plates hold the extracted array alone, so about 0.91 of the input reaches its comparator where the circuit
+passes 0.81 to 0.84, and the comparator's offset and noise weigh about 10 % less in the model than referred to
+the circuit's input.
 
 The corners are tt (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold (ss, -40 C, 1.08 V, 3.0 V, slow passives) and
 ff_hot (ff, 125 C, 1.32 V, 3.6 V, fast passives). doc/corners.md adds four crossings of these ranges.

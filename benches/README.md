@@ -36,7 +36,8 @@ CPU of `/usr/bin/time`), newest first:
 
 | Run | Code | Wall (min) | CPU-minutes | One adc run, ngspice (CPU-min) | Dual runs | Result |
 |---|---|---|---|---|---|---|
-| 2026-12-26, 08:10 | this landing, Sparse, the dual macro in | 38.5 | 262.4 | 28.2 to 31.0 | started at 16 min, about 14 and 15 CPU-min | capdac PASS, arorangesar OPEN (gate_overshoot) |
+| 2026-12-26, 17:15 | this landing (comparator noise labels, documents only), the same deck | 52.3 | 357.6 | 37.3 to 42.7 | started at 23 min, 17.3 and 18.8 min wall each, one thread | capdac PASS, arorangesar OPEN (gate_overshoot) |
+| 2026-12-26, 08:10 | the landing before, Sparse, the dual macro in | 38.5 | 262.4 | 28.2 to 31.0 | started at 16 min, about 14 and 15 CPU-min | capdac PASS, arorangesar OPEN (gate_overshoot) |
 | 2026-12-26, earlier | the same deck, dual rows below the own benches | 55.1 | 330.6 | 35.5 to 39.1 | started at 26 min, 16 to 21 CPU-min | capdac PASS, arorangesar OPEN (gate_overshoot) |
 | 2026-12-26 | the logic's split, KLU | not recorded | not recorded | 29.6 to 32.9 | not recorded | FAIL: adc run at ff_hot, low range, stopped at 1.291 us |
 | 2026-12-25 | the last landing (agreement in the adc bench) | 29.6 | 190.6 | 22.1 to 24.8 | none | capdac PASS, arorangesar OPEN (gate_overshoot) |
@@ -44,7 +45,21 @@ CPU of `/usr/bin/time`), newest first:
 
 The limits are 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
 
-The whole `bash .ci/run` on a clean clone of this landing's last code, with an empty HOME, on 8 cores
+The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
+(2026-12-26, 17:15 to 18:07 UTC), took 52.3 minutes and 357.6 CPU-minutes (user 21,311 s and sys 142 s from
+`/usr/bin/time -v`), over its aims of 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
+sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN, its only failing row gate_overshoot. Nothing else
+ran on the machine but short reads of the log and the process list. This landing changed documents only, and
+every row's worst figure and range in signoff's report agreed, to its printed digits, with the README's
+Results table from the run before. The six adc runs started 4.3 minutes in and took 37.3 to 42.7 CPU-minutes each in ngspice
+(cpu_adc_deck_s: 42.5 and 40.3 at tt, 38.8 and 37.3 at ss_cold, 42.7 and 41.4 at ff_hot, high and low range),
+and ended 42 to 47.6 minutes in. signoff started the two dual runs 23.4 minutes in, and each ran 17.3 and 18.8
+minutes of wall time on one thread (tt and ff_hot, from their files' times) and ended before the adc runs. The
+same deck thus took 36 % more CPU than in the run before on the same day, so the difference lies outside the
+deck; the machine's speed between the two runs was not measured. On 2 cores this run would take about 179
+minutes, beyond the 120 at which CI stops.
+
+The run of the landing before, on a clean clone of its last code, with an empty HOME, on 8 cores
 (2026-12-26, 08:10 to 08:48 UTC), took 38.5 minutes and 262.4 CPU-minutes (user 15,634 s and sys 109 s
 from `/usr/bin/time -v`), over its aims of 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
 sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN, its only failing row gate_overshoot. Nothing

@@ -283,12 +283,12 @@ logic and the flow):
 
 `.ci/run` installs what is missing and then runs this command. It ends with SIGNOFF PASS for sar_capdac and
 SIGNOFF OPEN for arorangesar, whose only failing row (gate_overshoot) stands in signoff/pending. On a clean
-clone of this landing's code with an empty HOME, on 8 cores (2026-12-26, 17:15), it took 52.3 minutes and 357.6
-CPU-minutes (user and sys), over its aims of 30 minutes and 150 CPU-minutes: the six whole-converter runs of
-the adc bench took 37.3 to 42.7 CPU-minutes each in ngspice on Sparse and set the end of the run, with the two
-dual runs started 23 minutes in beside them. The same deck took 38.5 minutes and 262.4 CPU-minutes earlier
-that day. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget and every
-measured run. On a machine with 2 cores the run would take about 179 minutes, beyond the 120 at which CI
+clone of this landing's code with an empty HOME, on 8 cores (2026-12-26, 17:15), it took 52.3 minutes and
+357.6 CPU-minutes (user and sys), over its aims of 30 minutes and 150 CPU-minutes: the six whole-converter
+runs of the adc bench took 37.3 to 42.7 CPU-minutes each in ngspice on Sparse and set the end of the run, with
+the two dual runs started 23 minutes in beside them. The same deck took 38.5 minutes and 262.4 CPU-minutes
+earlier that day. This stands in signoff/pending (ci_cpu_budget), and benches/README.md has the budget and
+every measured run. On a machine with 2 cores the run would take about 179 minutes, beyond the 120 at which CI
 stops.
 
 Other targets, none of them in CI:

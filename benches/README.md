@@ -45,19 +45,19 @@ CPU of `/usr/bin/time`), newest first:
 
 The limits are 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
 
-The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores
-(2026-12-26, 17:15 to 18:07 UTC), took 52.3 minutes and 357.6 CPU-minutes (user 21,311 s and sys 142 s from
+The whole `bash .ci/run` on a clean clone of this landing's code, with an empty HOME, on 8 cores (2026-12-26,
+17:15 to 18:07 UTC), took 52.3 minutes and 357.6 CPU-minutes (user 21,311 s and sys 142 s from
 `/usr/bin/time -v`), over its aims of 30 minutes and 150 CPU-minutes (signoff/pending, ci_cpu_budget).
 sar_capdac ended SIGNOFF PASS and arorangesar SIGNOFF OPEN, its only failing row gate_overshoot. Nothing else
 ran on the machine but short reads of the log and the process list. This landing changed documents only, and
 every row's worst figure and range in signoff's report agreed, to its printed digits, with the README's
-Results table from the run before. The six adc runs started 4.3 minutes in and took 37.3 to 42.7 CPU-minutes each in ngspice
-(cpu_adc_deck_s: 42.5 and 40.3 at tt, 38.8 and 37.3 at ss_cold, 42.7 and 41.4 at ff_hot, high and low range),
-and ended 42 to 47.6 minutes in. signoff started the two dual runs 23.4 minutes in, and each ran 17.3 and 18.8
-minutes of wall time on one thread (tt and ff_hot, from their files' times) and ended before the adc runs. The
-same deck thus took 36 % more CPU than in the run before on the same day, so the difference lies outside the
-deck; the machine's speed between the two runs was not measured. On 2 cores this run would take about 179
-minutes, beyond the 120 at which CI stops.
+Results table from the run before. The six adc runs started 4.3 minutes in and took 37.3 to 42.7 CPU-minutes
+each in ngspice (cpu_adc_deck_s: 42.5 and 40.3 at tt, 38.8 and 37.3 at ss_cold, 42.7 and 41.4 at ff_hot, high
+and low range), and ended 42 to 47.6 minutes in. signoff started the two dual runs 23.4 minutes in, and they
+ran for 17.3 and 18.8 minutes of wall time, each on one thread (tt and ff_hot, from their files' times) and
+ended before the adc runs. The whole run took 36 % more CPU than the run before, on the same deck and day, so
+the difference lies outside the deck; the machine's speed between the two runs was not measured. On 2 cores
+this run would take about 179 minutes, beyond the 120 at which CI stops.
 
 The run of the landing before, on a clean clone of its last code, with an empty HOME, on 8 cores
 (2026-12-26, 08:10 to 08:48 UTC), took 38.5 minutes and 262.4 CPU-minutes (user 15,634 s and sys 109 s
